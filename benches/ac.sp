@@ -13,12 +13,12 @@ vd psrc nsrc dc 0.05 ac 1
 
 .control
 set appendwrite
-save v(out) v(ref) @n.x1.xcore.xmt3.nsg13_hv_nmos[ids]
+save v(out) v(ref) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
 
 * BIAS CHECK
 op
-let itail_ua = @n.x1.xcore.xmt3.nsg13_hv_nmos[ids] * 1e6
-print itail_ua
+let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
+print iref_ua
 
 * INP AT VDD, THEN AT 1.8 V
 ac dec 40 10k 1g

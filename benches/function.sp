@@ -17,7 +17,7 @@ vd psrc nsrc pwl(0 0 2u 0 2.001u 0.02 4u 0.02 4.001u 0.1)
 .meas tran vi20 avg par('v(inp)-v(inn)') from=3.5u to=4u
 .meas tran vi100 avg par('v(inp)-v(inn)') from=5.5u to=6u
 .meas tran gain param='(vo100-vo20)/(vi100-vi20)'
-.meas tran itail find @n.x1.xcore.xmt3.nsg13_hv_nmos[ids] at=1.9u
-.meas tran itail_ua param='itail*1e6'
-.save v(out) v(ref) v(inp) v(inn) @n.x1.xcore.xmt3.nsg13_hv_nmos[ids]
+.meas tran iref find @n.x1.xbias.xmref.nsg13_hv_nmos[ids] at=1.9u
+.meas tran iref_ua param='iref*1e6'
+.save v(out) v(ref) v(inp) v(inn) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
 .end

@@ -18,12 +18,12 @@ vd psrc nsrc dc 0
 
 .control
 set appendwrite
-save v(x) i(vi) @n.xcore.xmt3.nsg13_hv_nmos[ids]
+save v(x) i(vi) @n.xbias.xmref.nsg13_hv_nmos[ids]
 
 * BIAS CHECK
 op
-let itail_ua = @n.xcore.xmt3.nsg13_hv_nmos[ids] * 1e6
-print itail_ua
+let iref_ua = @n.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
+print iref_ua
 
 * ZERO SENSE, THEN FULL SCALE
 foreach sense 0 0.1

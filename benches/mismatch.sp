@@ -12,7 +12,7 @@ vd psrc nsrc dc 0 ac 0
 
 .control
 set appendwrite
-save v(out) v(ref) v(inp) v(inn) @n.x1.xcore.xmt3.nsg13_hv_nmos[ids]
+save v(out) v(ref) v(inp) v(inn) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
 
 * Set before any analysis, so that the sweep limits live in the constant plot
 let cmstep = (vddc - 1.8) / 8
@@ -20,8 +20,8 @@ let cmstop = vddc + cmstep / 10
 
 * BIAS CHECK
 op
-let itail_ua = @n.x1.xcore.xmt3.nsg13_hv_nmos[ids] * 1e6
-print itail_ua
+let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
+print iref_ua
 
 * INP FROM 1.8 V TO VDD IN EIGHT EQUAL STEPS, AT 0 AND 100 MV
 foreach sense 0 0.1

@@ -13,8 +13,8 @@ vd psrc nsrc dc 0.05 ac 1
 .control
 * BIAS CHECK
 op
-let itail_ua = @n.x1.xcore.xmt3.nsg13_hv_nmos[ids] * 1e6
-print itail_ua
+let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
+print iref_ua
 
 noise v(out,ref) vd lin 1 100k 100k
 setplot noise1

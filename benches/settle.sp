@@ -12,12 +12,12 @@ vd psrc nsrc pwl(0 0 1u 0 1.001u 0.1 2u 0.1 2.001u 0)
 
 .control
 set appendwrite
-save v(out) v(ref) v(psrc) v(nsrc) @n.x1.xcore.xmt3.nsg13_hv_nmos[ids]
+save v(out) v(ref) v(psrc) v(nsrc) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
 
 * BIAS CHECK
 op
-let itail_ua = @n.x1.xcore.xmt3.nsg13_hv_nmos[ids] * 1e6
-print itail_ua
+let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
+print iref_ua
 
 * INP AT VDD, THEN AT 1.8 V
 tran 0.2n 3u 0 0.5n

@@ -1,4 +1,4 @@
-PUFICA bias start-up on a supply ramp, judged on a feedback-pair tail
+PUFICA bias start-up on a supply ramp, judged on the tail reference Mref
 .include ../ip/pufica.spice
 .include drive.spice
 .param vdd=3.3 vref=1.5 cload=2p tramp=10u
@@ -13,26 +13,25 @@ vd psrc nsrc dc 0
 
 .control
 set appendwrite
-save v(vdd) @n.x1.xcore.xmt3.nsg13_hv_nmos[ids] @n.x1.xbias.xmstart.nsg13_hv_nmos[ids] @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+save v(vdd) @n.x1.xbias.xmstart.nsg13_hv_nmos[ids] @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
 
 * REFERENCE: DC OPERATING POINT AT THE FULL SUPPLY
 * The ramp is held flat for this op, because a failed op falls back to a transient
 * op that starts from the ramp's first value, 0 V.
 alter @vsup[pwl] = [ 0 $&vddc 1 $&vddc ]
 op
-let itail = @n.x1.xcore.xmt3.nsg13_hv_nmos[ids]
-settype notype itail
-write startup.raw itail
+let iref = @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+settype notype iref
+write startup.raw iref
 
 alter @vsup[pwl] = [ 0 0 $&tramp $&vddc ]
 let tstop = tramp + 5e-6
 let tmax = tstop / 2000
 tran $&tmax $&tstop 0 $&tmax
 let vdd = v(vdd)
-let itail = @n.x1.xcore.xmt3.nsg13_hv_nmos[ids]
+let iref = @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
 let istart = @n.x1.xbias.xmstart.nsg13_hv_nmos[ids]
-let ibias = @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
-settype notype vdd itail istart ibias
-write startup.raw vdd itail istart ibias
+settype notype vdd iref istart
+write startup.raw vdd iref istart
 .endc
 .end

@@ -5,7 +5,7 @@ import numpy as np
 
 from pufica import measure, raw
 
-DESIGN_TAIL_CURRENT = 60e-6  # A
+DESIGN_REFERENCE_CURRENT = 20e-6  # A, Mref, a third of each core tail
 
 
 def vector(plot, name):
@@ -72,10 +72,11 @@ def mismatch(plots):
 
 def startup(plots):
     operating_point, transient = plots
+    reference = vector(transient, "iref")
     seconds = measure.startup_time(
-        vector(transient, "time"), vector(transient, "vdd"), vector(transient, "itail"),
-        vector(transient, "istart"), vector(transient, "ibias"),
-        single(operating_point, "itail"), DESIGN_TAIL_CURRENT)
+        vector(transient, "time"), vector(transient, "vdd"), reference,
+        vector(transient, "istart"), reference,
+        single(operating_point, "iref"), DESIGN_REFERENCE_CURRENT)
     return [("t_us", seconds * 1e6)]
 
 

@@ -97,9 +97,9 @@ def test_mismatch_bench(tmp_path, write_raw, post):
 def test_startup_bench(tmp_path, write_raw, post, startup_run):
     run, expected = startup_run
     plots = [
-        ("Operating Point", {"itail": np.array([run["itail_ref"]])}),
+        ("Operating Point", {"iref": np.array([run["itail_ref"]])}),
         ("Transient Analysis",
-         {name: run[name] for name in ("time", "vdd", "itail", "istart", "ibias")}),
+         {"time": run["time"], "vdd": run["vdd"], "iref": run["itail"], "istart": run["istart"]}),
     ]
     path = write_raw(tmp_path / "startup.raw", plots)
 
