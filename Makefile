@@ -2,13 +2,19 @@ CELLS   := pufica_bias pufica_core pufica_fold pufica_out
 NETLIST := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG  := signoff/pufica.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT  := build/layout/pufica_core.gds
 BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
+CROSSINGS := crossings/crossings.toml
+CROSSING_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: all netlist sim spread test signoff check clean
+.PHONY: all netlist layout rules sim spread crossings test signoff check clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(CELLS:%=$(NETLIST)/%.spice)
 
@@ -20,21 +26,50 @@ $(NETLIST)/%.spice: xschem/%.sch
 	    -o $(NETLIST) -N $*.spice $< || { rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-sim: netlist
+# Magic writes its cells into the folder it runs in, so it runs in build/layout
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/pufica_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pufica_core.tcl \
+	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@ || { echo "$@: Magic wrote no GDS"; cat build/layout/magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+rules: $(LAYOUT)
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT) --cell pufica_core
+
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-spread: netlist
+spread: netlist layout
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	    signoff sim $(CONFIG) core --corner $$corner || exit 1; \
 	done
 
+# signoff sim with --samples also runs every other bench of the call over the samples, so
+# the nominal benches and the mismatch bench take two calls. Both run, and either failing
+# fails the target.
+crossings: netlist layout
+	@mkdir -p build/crossings
+	bash -o pipefail -c '{ status=0; \
+	    signoff sim $(CROSSINGS) function ac loop settle startup op --corner $(CROSSING_CORNERS) \
+	        -j 4 --out build/crossings/nominal || status=1; \
+	    signoff sim $(CROSSINGS) mismatch --corner $(CROSSING_CORNERS) --samples 30 \
+	        -j 4 --out build/crossings/mismatch || status=1; \
+	    exit $$status; } 2>&1 | tee build/crossings/crossings.log'
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
-	signoff run $(CONFIG)
+# every configuration runs, and any that fails fails the target
+signoff: netlist layout
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
-check: test signoff
+check: test rules signoff
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 

@@ -41,7 +41,12 @@ end
 let out0 = dc1.vo + (dc2.vo - dc1.vo) * dc1.isum / (dc1.isum - dc2.isum)
 let out1 = dc3.vo + (dc4.vo - dc3.vo) * dc3.isum / (dc3.isum - dc4.isum)
 let gain = (out1 - out0) / (dc3.vid - dc1.vid)
-print gain
+let step = 0
+while step < length(gain)
+  let value = gain[step]
+  echo gain = $&value
+  let step = step + 1
+end
 let spread_pct = 100 * (vecmax(gain) - vecmin(gain)) / mean(gain)
 print spread_pct
 .endc

@@ -12,6 +12,9 @@ xfold vdd 0 suma sumb o1 vbp vbpc vbnc pufica_fold
 xout vdd 0 o1 x vbpo pufica_out
 vi x out dc 0 ac 0
 ii 0 x dc 0 ac 0
+xwa suma 0 cparasitic C=10f
+xwb sumb 0 cparasitic C=10f
+xwt vbt 0 cparasitic C=10f
 
 vp psrc 0 {vdd}
 vd psrc nsrc dc 0

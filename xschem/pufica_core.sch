@@ -8,7 +8,6 @@ T {INPUT AND FEEDBACK TRANSCONDUCTORS} -60 -140 0 0 0.4 0.4 {}
 T {DEGENERATION} -60 120 0 0 0.4 0.4 {}
 T {SPLIT TAILS} -60 300 0 0 0.4 0.4 {}
 T {GAIN DIVIDER} -60 560 0 0 0.4 0.4 {}
-T {WIRE LOADS} -60 860 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -70 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 -40 0 0 {name=p3 lab=ref}
@@ -22,7 +21,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=suma}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=s1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {gm/Id 9.6 at 60 uA, strong inversion} 40 40 0 0 0.15 0.15 {}
+T {gm/Id 9.6 at 60 uA, moderate inversion} 40 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=3u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=sumb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=inn}
@@ -55,24 +54,24 @@ C {sg13g2_pr/rppd.sym} 800 200 0 0 {name=RF2 w=2u l=7.5u model=rppd body=vss spi
 C {lab_pin.sym} 800 170 0 1 {name=l23 lab=mf}
 C {lab_pin.sym} 800 230 0 1 {name=l24 lab=s4}
 T {same units as R_in} 840 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MT1 l=4u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=MT1 l=4u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l25 lab=s1}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=vbt}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=vss}
-T {60 uA, Vdsat 0.2 V for the feedback pair's 0.55 V sources} 40 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MT2 l=4u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {60 uA, Vdsat 0.2 V for the feedback pair's 0.55 V sources, 15 um fingers as the pairs} 40 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MT2 l=4u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 1 {name=l29 lab=s2}
 C {lab_pin.sym} 280 400 0 0 {name=l30 lab=vbt}
 C {lab_pin.sym} 320 430 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MT3 l=4u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 400 0 0 {name=MT3 l=4u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l33 lab=s3}
 C {lab_pin.sym} 580 400 0 0 {name=l34 lab=vbt}
 C {lab_pin.sym} 620 430 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 620 400 0 1 {name=l36 lab=vss}
 T {start-up is judged on this tail} 640 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=MT4 l=4u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 400 0 0 {name=MT4 l=4u w=120u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=l37 lab=s4}
 C {lab_pin.sym} 880 400 0 0 {name=l38 lab=vbt}
 C {lab_pin.sym} 920 430 0 1 {name=l39 lab=vss}
@@ -117,27 +116,10 @@ C {sg13g2_pr/rppd.sym} 1000 650 0 0 {name=RD2 w=2u l=19.2u model=rppd body=vss s
 C {lab_pin.sym} 1000 620 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1000 680 0 1 {name=l64 lab=vss}
 T {end dummies of the divider row} 1020 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 870 0 1 {name=l65 lab=suma}
-C {lab_pin.sym} 0 930 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 100 870 0 1 {name=l67 lab=sumb}
-C {lab_pin.sym} 100 930 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 870 0 1 {name=l69 lab=tap}
-C {lab_pin.sym} 200 930 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 870 0 1 {name=l71 lab=s1}
-C {lab_pin.sym} 300 930 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 870 0 1 {name=l73 lab=s2}
-C {lab_pin.sym} 400 930 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 900 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 870 0 1 {name=l75 lab=s3}
-C {lab_pin.sym} 500 930 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 870 0 1 {name=l77 lab=s4}
-C {lab_pin.sym} 600 930 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 900 0 0 {name=CW8 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 700 870 0 1 {name=l79 lab=vbt}
-C {lab_pin.sym} 700 930 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/rppd.sym} 1000 200 0 0 {name=RD3 w=2u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 170 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 1000 230 0 1 {name=l82 lab=vss}
+C {sg13g2_pr/rppd.sym} 1100 200 0 0 {name=RD4 w=2u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 170 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1100 230 0 1 {name=l84 lab=vss}
+T {end dummies of the R_in and R_fb row} 1140 200 0 0 0.15 0.15 {}
