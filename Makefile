@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: all netlist layout rules sim spread crossings test signoff check clean
+.PHONY: all netlist layout rules picture sim spread crossings test signoff check clean
 
 all: netlist layout
 
@@ -39,6 +39,10 @@ $(LAYOUT): layout/pufica_core.tcl layout/extblock.py
 
 rules: $(LAYOUT)
 	$(PYTHON_EXE) layout/rules.py $(LAYOUT) --cell pufica_core
+
+# doc/layout.png is committed, so it is remade by hand after a layout change
+picture: $(LAYOUT)
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/layout.png
 
 sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -28,10 +28,10 @@ C {sg13g2_pr/rppd.sym} 400 -50 0 0 {name=RZ w=2u l=8u model=rppd body=vss spicep
 C {lab_pin.sym} 400 -80 0 1 {name=l9 lab=o1}
 C {lab_pin.sym} 400 -20 0 1 {name=l10 lab=cz}
 T {about 1/gm of MD, moves the zero out} 420 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CC w=20u l=20u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CC w=20u l=23u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 400 70 0 1 {name=l11 lab=cz}
 C {lab_pin.sym} 400 130 0 1 {name=l12 lab=out}
-T {0.6 pF, bottom plate on the driven out node} 420 110 0 0 0.15 0.15 {}
+T {0.69 pF, bottom plate on the driven out node, sized for 60 deg with the core extracted} 420 110 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 280 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 250 0 1 {name=l13 lab=out}
 C {lab_pin.sym} 0 310 0 1 {name=l14 lab=vss}
