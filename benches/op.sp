@@ -16,8 +16,14 @@ let tap = v(x1.xcore.tap)
 let idd_ua = -i(vsup) * 1e6
 print fold_drop o1 tap idd_ua
 
+* CORE DEVICES FROM THE NETS LABELLED IN ITS LAYOUT
+* The extracted core renames its devices, so M1 and MT3 give their Vds alone.
+let m1_vds = v(x1.suma) - v(x1.xcore.s1)
+let mt3_vds = v(x1.xcore.s3)
+print m1_vds mt3_vds
+
 * DRAIN CURRENT AND VDS - VDSAT OF THE DEVICES THAT SET HEADROOM
-foreach dev xcore.xm1 xcore.xmt3 xfold.xmnc1 xfold.xmn1 xout.xmd
+foreach dev xfold.xmnc1 xfold.xmn1 xout.xmd
   let ua = abs(@n.x1.{$dev}.nsg13_hv_nmos[ids]) * 1e6
   let margin = abs(@n.x1.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.x1.{$dev}.nsg13_hv_nmos[vdss])
   echo {$dev} ua $&ua margin $&margin

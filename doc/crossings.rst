@@ -50,14 +50,17 @@ because CI runs every configuration there.
 Run
 ---
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-25, on
-the schematic of every leaf (pufica_core, pufica_fold, pufica_out and
-pufica_bias), because no layout is drawn yet. The target calls ``signoff sim``
-twice. The function, ac, loop, settle, startup and op benches run once at each
-crossing, and the mismatch bench runs 30 fixed-seed samples at each crossing.
-The noise, supply and core benches were not run, and the idd row, which the
+Every figure below comes from one run of ``make crossings`` on 2026-12-25,
+with the core extracted from its drawn layout (``build/layout/pufica_core.gds``)
+and the fold, output stage and bias as schematics, and with the 0.69 pF Miller
+capacitor. The target calls ``signoff sim`` twice. The function, ac, loop,
+settle, startup and op benches run once at each crossing, and the mismatch
+bench runs 30 fixed-seed samples (seeds 1 to 30) at each crossing. The noise,
+supply and core benches were not run, and the idd row, which the
 specification bounds at tt alone, is not judged here. The log is kept in
-``build/crossings/crossings.log``.
+``build/crossings/crossings.log``. An earlier run of the same target on the
+schematic of every leaf, with the 0.6 pF capacitor, met every row as well, with
+a phase margin of 60.5 deg at ff_hot_low.
 
 Results
 -------
@@ -75,61 +78,64 @@ as its least and greatest value over 30 samples and nine common-mode steps.
      - ff_cold_wcs
    * - function, gain (V/V)
      - 9.6 to 10.4
-     - 10.055
-     - 10.059
-     - 10.223
+     - 10.056
+     - 10.060
+     - 10.225
    * - bw, f3db_mhz (MHz)
      - at least 4
-     - 16.53
-     - 16.17
-     - 11.24
+     - 14.19
+     - 13.84
+     - 9.52
    * - pm, pm_deg (deg)
      - at least 55
-     - 60.53
-     - 61.37
-     - 65.24
+     - 63.12
+     - 63.89
+     - 67.61
    * - settle, t_ns (ns)
      - at most 250
-     - 74.8
-     - 75.0
-     - 101.8
+     - 82.7
+     - 82.6
+     - 109.3
    * - startup, t_us over the 1, 10 and 100 us ramps (us)
      - at most 2
-     - 0.53
-     - 0.58
-     - 0.82
+     - 0.54
+     - 0.59
+     - 0.85
    * - gain_error, gain_err_pct (%)
      - -4 to 4
-     - -2.08 to 1.11
-     - -2.07 to 1.11
-     - -2.10 to 2.82
+     - -1.85 to 1.35
+     - -1.83 to 1.37
+     - -1.94 to 3.00
    * - offset, sigma of offset_mv (mV)
      - at most 3
-     - 1.52
-     - 1.58
-     - 1.18
+     - 1.26
+     - 1.32
+     - 0.95
    * - cmrr, cmrr_db (dB)
      - at least 60
-     - 85.5
-     - 84.5
-     - 87.6
+     - 84.1
+     - 83.7
+     - 84.6
    * - cmrr_1mhz, cmrr_1mhz_db (dB, stretch)
      - at least 40
-     - 71.5
-     - 73.2
-     - 72.5
+     - 69.1
+     - 71.1
+     - 70.3
 
-Every row is met at every crossing. The smallest margin is the gain error at
-ff_cold_wcs, where sample 18 reaches 2.82 % against the limit of 4 %. The
-worst start-up is always on the 1 us ramp. On the 10 and 100 us ramps the
-bias is already within 5 % of its final current when the supply passes 3.0 V,
-so those ramps read 0. The bw_stretch row (at least 8 MHz) is met as well.
+Every row is met at every crossing, and so is the bw_stretch row (at least
+8 MHz). The smallest margin is the gain error at ff_cold_wcs, where sample 10
+reaches 3.00 % against the limit of 4 %. The worst start-up is always on the
+1 us ramp. On the 10 and 100 us ramps the bias is already within 5 % of its
+final current when the supply passes 3.0 V, so those ramps read 0.
 
 Operating point
 ---------------
 
 The op bench and the bias check of the function bench give the headroom
-figures below, at inp = vdd and zero sense. A margin is Vds - Vdsat.
+figures below, at inp = vdd and zero sense. A margin is Vds - Vdsat. The core's
+devices are renamed by extraction, so M1 and MT3 give their Vds alone, from
+the nets s1 and s3 that are labelled in the core's layout. Their Vdsat is
+about 0.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -147,51 +153,51 @@ figures below, at inp = vdd and zero sense. A margin is Vds - Vdsat.
      - 931
      - 449
    * - fold_drop (V)
-     - 0.707
-     - 0.743
-     - 0.411
+     - 0.706
+     - 0.741
+     - 0.410
    * - o1 (V)
      - 0.970
      - 1.099
      - 0.875
-   * - margin of xcore.xm1, input device (V)
-     - 0.172
-     - 0.239
-     - 0.654
-   * - margin of xcore.xmt3, tail (V)
-     - 0.371
-     - 0.266
-     - 0.464
+   * - m1_vds, input device (V)
+     - 0.431
+     - 0.509
+     - 0.810
+   * - mt3_vds, feedback tail (V)
+     - 0.638
+     - 0.545
+     - 0.628
    * - margin of xfold.xmp1, fold source (V)
-     - 0.160
-     - 0.170
-     - 0.097
+     - 0.159
+     - 0.168
+     - 0.096
    * - margin of xfold.xmnc1, mirror cascode (V)
      - 0.092
-     - 0.161
+     - 0.162
      - 0.374
    * - margin of xfold.xmn1, mirror bottom (V)
-     - 0.141
-     - 0.160
-     - 0.077
+     - 0.137
+     - 0.156
+     - 0.074
 
 Note the following points:
 
 - At the two hot crossings the bias runs 1.44 and 1.52 times its design
   current, because bcs rppd lowers the resistor of the constant-gm loop. The
-  fold drop rises to 0.74 V, and the input device keeps 0.17 V of margin at
-  ff_hot_low against 0.5 V at tt (Design review, DR2). The gain still reads
-  10.055 there.
+  fold drop rises to 0.74 V, and the input device keeps 0.43 V of Vds at
+  ff_hot_low, about 0.2 V above its Vdsat (Design review, DR2). The gain still
+  reads 10.056 there.
 - At ff_cold_wcs the bias runs 0.74 times its design current. The fold source
-  and the mirror bottom keep 97 mV and 77 mV of margin, close to the 0.12 V and
+  and the mirror bottom keep 96 mV and 74 mV of margin, close to the 0.12 V and
   0.10 V that they keep at tt (Design failures, Circuit).
 - The supply current reaches 0.93 mA at ss_hot_bcs. The idd row is not judged
   at the crossings, and this is still below its limit of 1.2 mA.
 - The output driver, the fold cascode and the output load keep more than
   0.85 V of margin at every crossing.
 
-Every operating point at the full supply was found by dynamic gmin stepping. No run fell back to
-a transient operating point or needed source stepping, and no run was void.
-Some runs print singular-matrix warnings and rppd warnings that a terminal
-voltage exceeds vmax. Every such warning comes from the first Newton attempt,
-before gmin stepping starts, and none follows a converged point.
+No run fell back to a transient operating point, and no run was void. At
+ss_hot_bcs, 26 of the 38 runs found their first operating point only by source
+stepping, after dynamic and true gmin stepping failed. Every other run converged
+with dynamic gmin stepping. A converged point from source stepping is a true DC
+solution, and the bias current and gain of those runs agree with the others.
