@@ -77,7 +77,8 @@ Blocks
 
 Leaf cells are xschem schematics under ``xschem/``, netlisted by ``make`` into
 ``build/netlist/``. The top level ``ip/pufica.spice`` is hand-written SPICE with
-port order ``vdd vss inp inn ref out``.
+port order ``vdd vss inp inn ref out``. The core is also drawn (see Layout), and
+every sign-off row simulates its extracted netlist in place of its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -88,9 +89,10 @@ port order ``vdd vss inp inn ref out``.
      - Current at tt
    * - pufica_core
      - inp inn ref out suma sumb vbt vss
-     - M1 to M4 (120/3 um, 8 fingers), four 120/4 um tails, R_in and R_fb
-       (two 7.5 um rppd units each, about 2 kOhm), divider of eight 2.5 kOhm
-       units and a 0.8-unit centring segment over one unit, two end dummies
+     - M1 to M4 (120/3 um, 8 fingers), four 120/4 um tails (8 fingers of
+       15 um, as the pairs), R_in and R_fb (two 7.5 um rppd units each, about
+       2 kOhm) with two end dummies, divider of eight 2.5 kOhm units and a
+       0.8-unit centring segment over one unit, two end dummies
      - 240 uA
    * - pufica_fold
      - vdd vss suma sumb o1 vbp vbpc vbnc
@@ -101,8 +103,8 @@ port order ``vdd vss inp inn ref out``.
    * - pufica_out
      - vdd vss o1 out vbpo
      - 32/1 um NMOS driver, 400/1 um PMOS load on its own line vbpo (200 uA),
-       Cc of 0.6 pF (cap_cmim, 20 by 20 um) in series with Rz (about 1 kOhm)
-       from o1 to out
+       Cc of 0.69 pF (cap_cmim, 20 by 23 um) in series with Rz (about
+       1 kOhm) from o1 to out
      - 200 uA, which also feeds the divider
    * - pufica_bias
      - vdd vss vbt vbp vbpc vbnc vbpo
@@ -110,23 +112,71 @@ port order ``vdd vss inp inn ref out``.
        for each line, a DC start-up path that switches off
      - 90 uA
 
-Every signal net of a schematic carries a ``cap_cpara`` wire load of 5 to
-20 fF. The MOS wrapper computes junction areas from ``w`` and ``ng``.
+Every signal net of the fold, output and bias schematics carries a
+``cap_cpara`` wire load of 5 to 20 fF. The core's schematic has none, because
+its wiring comes from the extraction of its layout, and the top level carries
+10 fF on each of suma, sumb and vbt for the wiring between the core and the
+fold and bias (the loop bench, which wires the leaves itself, carries the same
+three). The MOS wrapper computes junction areas from ``w`` and ``ng``.
 
 The plan's fold and bias had a line ``vbn`` between them. The fold's NMOS
 mirror takes its gate from its own diode node and its cascodes from vbnc, so
 vbn had no load and was dropped from both cells.
+
+Layout
+------
+
+The core is drawn by one Magic script, ``layout/pufica_core.tcl``, run in batch
+with the kit's magicrc and device generators (``make layout``). Every MOS unit
+is a two-finger generator cell (15 um fingers), and the core is one common
+centroid in three parts.
+
+- The pairs are two rows of ten units, ``D M1 M3 M2 M4 M4 M2 M3 M1 D`` over
+  ``D M4 M2 M3 M1 M1 M3 M2 M4 D``. Each of M1 to M4 has two units in each row,
+  placed symmetrically about the array's centre, and D is an end dummy with its
+  gate, drain and source tied to vss.
+- The tails are a second two-row array with the same pattern (T1 to T4), below
+  the pairs.
+- R_in and R_fb are one row ``RD3 RI1 RF1 RF2 RI2 RD4``, so each resistor's two
+  units share a centroid. The divider is one row ``RD1 RT1 RT2 RT3 RT4 RB1 RT5
+  RT6 RT7 RT8 RTC RD2``, with RB1 among the top units and a dummy at each end.
+
+Sources and drains are joined by Metal2 buses that run over each row's fingers,
+and gates by Metal2 buses in the channel between the two rows of an array.
+Every bus ends on a Metal3 trunk to the right of the arrays, and the resistor
+heads reach the same trunks on Metal4 tracks. A substrate-tie ring round both
+MOS arrays, with a bar between them, keeps every N+ area within about 17 um of
+a tie. Every port (``inp inn ref out suma sumb vbt vss``) is labelled on its
+trunk, and the internal nets s1 to s4, tap, d1 to d8, mi and mf are labelled
+too, so that benches can probe them in the extracted netlist. Magic writes
+rppd without EXTBlock, so ``layout/extblock.py`` adds it over each resistor's
+pSD.
+
+``signoff/core.toml`` (kind analog) checks the drawn core: the kit's DRC deck,
+LVS against the schematic, extraction (capacitance only), and the row
+core_gain, the core bench's gain at each common-mode step at tt, ss_hot and
+ff_cold. ``make rules`` runs the project's own measurement of LU.b and of the
+wide-line spacings of Metal1 to Metal5 and TopMetal2 (``layout/rules.py``) on
+the same GDS. ``signoff/pufica.toml`` gives the core its layout key, so every
+row there runs on the extracted core.
+
+Magic extracts each rppd body as a net that only capacitors touch. Such nets
+leave the DC matrix singular, so both configurations set ``rshunt=1e12``
+(3 pA at the supply).
 
 Headroom
 --------
 
 A constant-gm bias raises every current about 1.1 times at ss_hot over tt and
 lowers it 0.77 times at ss_cold (tail current 66 and 46 uA), and fast and hot at
-3.0 V raises it 1.46 times, so headroom is judged hot. The table gives the
-operating point from the ``op`` bench (``make sim BENCH=op CORNER=...``) at
-inp = vdd and zero sense. The bench prints the fold drop and o1 as figures and
-each device's current and Vds - Vdsat as a line of its run.log. The fast-hot row is the ff_cold corner run with
-``--at vdd=3.0 --at temp=125`` (bcs passives).
+3.0 V raises it 1.44 times, so headroom is judged hot. The table gives the
+operating point from the ``op`` bench at inp = vdd and zero sense, with the core
+extracted, from ``signoff sim signoff/pufica.toml op --corner
+tt,ss_hot,ss_cold,ff_cold --out build/op`` and, for the fast-hot row, the
+ff_hot_low crossing of ``make crossings`` (bcs passives). The bench prints the
+fold drop, o1 and the Vds of M1 and MT3 (from the nets s1 and s3 that are
+labelled in the core's layout) as figures, and each fold and output device's
+current and Vds - Vdsat as a line of its run.log. M1's Vdsat is about 0.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -134,57 +184,56 @@ each device's current and Vds - Vdsat as a line of its run.log. The fast-hot row
    * - Corner
      - vdd (V)
      - Fold drop (V)
-     - M1 Vds - Vdsat (V)
+     - M1 Vds (V)
      - Fold source margin (V)
      - Mirror bottom margin (V)
      - o1 (V)
    * - tt
      - 3.3
-     - 0.53
-     - 0.51
+     - 0.52
+     - 0.71
      - 0.12
      - 0.10
      - 0.96
    * - ss_hot
      - 3.0
      - 0.65
-     - 0.32
+     - 0.57
      - 0.14
-     - 0.13
+     - 0.12
      - 1.02
    * - ss_cold
      - 3.0
-     - 0.43
-     - 0.65
+     - 0.42
+     - 0.81
      - 0.10
      - 0.08
      - 0.99
    * - ff_cold
      - 3.6
      - 0.47
-     - 0.60
-     - 0.12
+     - 0.78
+     - 0.11
      - 0.09
      - 0.92
    * - ff, 125 C
      - 3.0
      - 0.71
-     - 0.17
+     - 0.43
      - 0.16
      - 0.14
      - 0.97
 
 Fast and hot at 3.0 V is the tightest case for M1, and also for the o1-side
-NMOS cascode (0.09 V of margin). The same crossing was run once through the
-other benches with ``signoff sim signoff/pufica.toml BENCH --corner ff_cold
---at vdd=3.0 --at temp=125``: gain 10.06, bandwidth
-16.5 MHz, phase margin 60.5 deg, settling 75 ns, gain spread 1.9 % on the
-nominal devices. The slow-cold and passive crossings are not run yet.
+NMOS cascode (0.09 V of margin). The crossings (fast and hot at 3.0 V, and
+passives against transistors) are recorded with every bench's figures in the
+Corner crossings note.
 
 Loop
 ----
 
-The loop's unity-gain frequency is ``2 Gm_fb / (2 pi 9.8 Cc)``. The output pole
+The loop's unity-gain frequency is ``2 Gm_fb / (2 pi 9.8 Cc)``, 6.7 MHz at tt
+with Cc = 0.69 pF. The output pole
 (driver gm of about 1.2 mS into 2 pF plus the divider), the fold and mirror
 poles and the tap pole (2 kOhm into M3's gate) lie well above it. Rz moves the
 Miller zero out. Phase margin is taken at zero and full-scale sense, because
@@ -234,6 +283,12 @@ small-signal Gm formula with the kit's figures gives a smaller spread (about
 Benches
 -------
 
+Start-up is judged on Mref, the tail reference of the bias, whose gate is vbt
+and whose drain is its gate. Each core tail copies it at 1:3, and a probe inside
+the core would not survive extraction. The reference is Mref's current at a DC
+operating point of the same corner, which must be at least half of its 20 uA
+design value.
+
 Benches are plain ngspice decks in ``benches/``. They feed inp, inn and ref
 through 50 Ohm with 1 ns edges (``benches/drive.spice``), load out with
 ``{cload}`` and keep inp at vdd unless the bench sweeps common mode. Benches
@@ -260,7 +315,7 @@ into figures.
      - t_ns (worst edge)
    * - startup
      - vdd ramps in {tramp}, inp follows; reference from a DC op at a flat supply
-     - t_us, on the tail MT3
+     - t_us, on the tail reference Mref in the bias
    * - mismatch
      - DC sweep of inp from 1.8 V to vdd in eight equal steps at 0 and 100 mV;
        1 MHz AC, differential and common mode
@@ -273,9 +328,8 @@ into figures.
      - idd_ma (both)
    * - core
      - the core alone with the fold nodes held, out forced at ref and 1 V above
-       it, and the null of the summing currents interpolated; a diagnostic,
-       judged by no row
-     - spread_pct (gain spread over common mode)
+       it, and the null of the summing currents interpolated
+     - gain (each step, row core_gain of ``signoff/core.toml``), spread_pct
    * - op
      - operating point at inp = vdd
-     - fold drop, o1, saturation margins
+     - fold drop, o1, Vds of M1 and MT3, saturation margins

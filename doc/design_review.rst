@@ -26,7 +26,8 @@ specification alone and worked by arithmetic and single-device ngspice runs.
        falls below 55 deg at ff_cold. A model written with Gm / (2 pi 10 Cc) reads
        50 % low, and fold noise and offset were referred through half the real
        transconductance.
-     - Every loop figure uses 2 Gm_fb / (2 pi 10 Cc). Cc is 0.6 pF. The tap pole
+     - Every loop figure uses 2 Gm_fb / (2 pi 10 Cc). Cc is 0.69 pF (0.6 pF
+       until the core was drawn, see AR8 onwards). The tap pole
        is in the phase-margin list, and fold and mirror terms are referred
        through 2 Gm.
      - ``loop`` bench (row pm) and ``ac`` bench (row bw) at every corner. The
@@ -88,8 +89,9 @@ specification alone and worked by arithmetic and single-device ngspice runs.
      - On a 100 us ramp at ff_cold the supply is still 0.5 V short of its final
        value 2 us after it crosses 3.0 V, so the figure also measures the bias's
        supply sensitivity, and an input tail follows inp.
-     - The figure is taken on a feedback-pair tail (MT3), and the bias mirrors are
-       cascoded.
+     - The figure was taken on a feedback-pair tail (MT3) and is now taken on
+       Mref, the bias's tail reference, whose drain is its own gate, so neither
+       follows inp. The bias mirrors are cascoded.
      - ``startup`` bench at ff_cold with tramp = 100 us.
    * - SR1
      - medium
@@ -99,11 +101,11 @@ specification alone and worked by arithmetic and single-device ngspice runs.
        0.6 um rule past 10 um, or the 5 um rule on TopMetal2. A 0.5 um Metal2
        line 0.22 um from its neighbour over 5 um breaks the 0.24 um rule, and a
        deck that miscodes it reports zero errors.
-     - The layout is not drawn yet. Its description now carries the rule: a short
-       project script measures LU.b and every listed wide-line spacing on the
-       drawn core, with one passing and one failing shape per rule, and runs in
-       CI beside the kit deck.
-     - Not built yet; listed in ``signoff/pending`` as layout_rule_script.
+     - A short project script (``layout/rules.py``) measures LU.b and every
+       listed wide-line spacing on the drawn core, with a passing and a failing
+       shape per rule and layer in its tests, and runs in CI beside the kit
+       deck (``make rules``).
+     - ``tests/test_rules.py``; ``make rules`` in ``make check``.
    * - AR1
      - medium
      - The offset rests on the fold's 1.25 kOhm degeneration resistors, whose
@@ -159,6 +161,6 @@ specification alone and worked by arithmetic and single-device ngspice runs.
        the start-up band was not stated.
      - The core bench no longer closes a loop. It forces out at ref and 1 V
        above it and interpolates the null of the summing currents, and it stays
-       a diagnostic that no row judges. The start-up band is 5 % of the DC tail
-       current of MT3.
+       a diagnostic that no row judges. The start-up band is 5 % of the DC
+       current of the reference device (MT3 then, Mref now).
      - ``startup`` bench; tests of the start-up measurement.

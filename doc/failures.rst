@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and
-the fix. A figure before a fix comes from the operating point at tt of the
+Each entry is a failure met while the first cut was built or the core was
+drawn, with its cause and the fix. A figure before a fix comes from the operating point at tt of the
 netlist as it then stood, which is not kept. A figure after a fix comes from the
 ``op`` bench at tt (``make sim BENCH=op``) unless another run is named.
 
@@ -59,6 +59,49 @@ Offset led by small fold resistors
    (mismatch bench, 30 samples), most of it from the fold sources. The fold
    resistors are now 4 by 19.2 um and the mirror's 4 by 38 um, and the sigma is
    1.5 mV there.
+
+Layout and extraction
+---------------------
+
+Operating point lost with the core extracted
+   The first sign-off run on the extracted core (``signoff run
+   signoff/pufica.toml``) noted that the function, ac, loop, mismatch and noise
+   benches found their operating point only by ngspice's transient fallback,
+   at ss_cold and in the ac bench at tt. Magic extracts each rppd body as a net
+   of its own that only capacitors touch, 18 of them in the core, and they leave
+   the DC matrix singular. The same ss_cold deck converged with no fallback
+   once those capacitors were removed from a copy of its netlist, and also with
+   ``rshunt=1e12``, both at a gain of 10.1214. Both configurations now set
+   ``rshunt=1e12``, which draws 3 pA at the supply, and the next sign-off run
+   printed no fallback note. A shunt of 1 GOhm moved the gain by 2e-4, so the
+   shunt is kept at 1 TOhm. With the renamed nets of the labelled layout, the
+   first operating point at tt and ss_cold is now found by source stepping
+   after gmin stepping fails, with no fallback.
+
+Phase margin under 60 deg with the core extracted
+   With 0.6 pF of Miller capacitance the extracted core gave 59.9 deg at ff_cold
+   and 59.8 deg at the ff_hot_low crossing, against 60.6 and 60.5 deg on the
+   schematic, because the drawn buses add capacitance at suma and sumb and lower
+   the fold's pole. We tried three changes with ``signoff sim
+   crossings/crossings.toml loop ac`` at tt, ss_hot, ff_cold, ff_hot_low and
+   ff_cold_wcs. Rz from 8 to 12 um gave 60.7 deg at ff_cold. Cc of 0.69 pF
+   (20 by 23 um) gave 63.2 deg at ff_cold, 63.1 deg at ff_hot_low and 8.8 MHz
+   at ss_hot. Both together gave 64.0 deg and 8.6 MHz. Cc is now 0.69 pF alone,
+   which keeps the bandwidth above 8 MHz at every corner.
+
+Probes inside the core
+   The start-up bench, the bias checks and the op bench read devices of the
+   core by their schematic names (``@n.x1.xcore.xmt3``), which the extracted
+   netlist renumbers, and ``make crossings`` stopped on the op bench with "no
+   such device". The start-up figure and the bias checks now read Mref in the
+   bias, and the op bench takes the Vds of M1 and MT3 from the nets s1 and s3,
+   which are labelled in the core's layout.
+
+Core bench gain as a table
+   The first run of ``signoff/core.toml`` gave no value for the row core_gain,
+   because the core bench printed its gain vector as a table and signoff reads
+   only ``gain = number`` lines. The bench now echoes one line per common-mode
+   step.
 
 Benches and measurement
 -----------------------
