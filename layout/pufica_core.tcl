@@ -1,5 +1,3 @@
-# Run with: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pufica_core.tcl
-
 # DEVICE SIZES
 set FINGER_W 15.0         ;# every MOS finger, pairs and tails alike
 set PAIR_L 3.0
@@ -23,10 +21,9 @@ set TRUNK_PITCH 1.5
 set TIE_W 1.0
 set TIE_CLEAR 1.5         ;# tie to finger diffusion, outside the TGO marker
 
-# The generator's fingers: diffusion contacts every L + 0.38 um, 0.26 um of Metal1
+# The generator's fingers: a 0.26 um Metal1 stripe on each diffusion, every L + 0.38 um
 set STRIPE_OFFSET 0.15
 set STRIPE_GAP 0.38
-set STRIPE_W 0.26
 
 # COMMON-CENTROID PATTERNS
 # Each pair device and each tail has four two-finger units, two in each row, placed
@@ -74,6 +71,19 @@ proc via {type x y {wide 0.2} {high 0.2}} {
     rect $type [expr {$x - $wide / 2}] [expr {$y - $high / 2}] [expr {$x + $wide / 2}] [expr {$y + $high / 2}]
 }
 
+# substrate tie bar with one row of contacts along it
+proc tie {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2}]
+        rect psc [expr {$x1 + 0.3}] [expr {$y - 0.18}] [expr {$x2 - 0.3}] [expr {$y + 0.18}]
+    } else {
+        set x [expr {($x1 + $x2) / 2}]
+        rect psc [expr {$x - 0.18}] [expr {$y1 + 0.3}] [expr {$x + 0.18}] [expr {$y2 - 0.3}]
+    }
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
 # Metal4 track to a Metal3 trunk, or from a Metal2 bus to one
 proc trunk_x {net} {
     global TRUNKS TRUNK_PITCH TRUNK_X0
@@ -112,7 +122,7 @@ proc place {kind x y args} {
 # rows. Source and drain buses run in Metal2 over the fingers of each row.
 proc mos_array {name rows length buses gates y0 right} {
     global FINGER_W UNIT_GAP BUS_W BUS_PITCH GATE_BUS_W GATE_BUS_PITCH UNIT_NETS
-    global STRIPE_OFFSET STRIPE_GAP STRIPE_W TIE_CLEAR BUS_Y
+    global STRIPE_OFFSET STRIPE_GAP TIE_CLEAR BUS_Y
 
     set unit_w [expr {2 * $length + 1.06}]
     set pitch [expr {$unit_w + $UNIT_GAP}]
@@ -185,7 +195,7 @@ proc mos_array {name rows length buses gates y0 right} {
             incr index
         }
     }
-    return [list [expr {[llength [lindex $rows 0]] * $pitch - $UNIT_GAP}] [expr {$row_a + $height}]]
+    return [expr {$row_a + $height}]
 }
 
 # RESISTOR ROW
@@ -250,16 +260,15 @@ proc resistor_row {units x0 y0} {
 load pufica_core -silent
 box 0 0 0 0
 
-set MOS_RIGHT 0
-set TAIL_WIDTH [expr {10 * (2 * $TAIL_L + 1.06 + $UNIT_GAP) - $UNIT_GAP}]
+set TAIL_WIDTH [expr {[llength [lindex $TAIL_ROWS 0]] * (2 * $TAIL_L + 1.06 + $UNIT_GAP) - $UNIT_GAP}]
 set RING_RIGHT [expr {$TAIL_WIDTH + $TIE_CLEAR}]
 set TRUNK_X0 [expr {$RING_RIGHT + $TIE_W + 2.0}]
 
 # tails below, pairs above, one tie bar between them
-lassign [mos_array tail $TAIL_ROWS $TAIL_L $TAIL_BUSES $TAIL_GATES 0 $RING_RIGHT] tail_w tail_h
+set tail_h [mos_array tail $TAIL_ROWS $TAIL_L $TAIL_BUSES $TAIL_GATES 0 $RING_RIGHT]
 set TIE_MID [expr {$tail_h + $TIE_CLEAR}]
 set PAIR_Y [expr {$TIE_MID + $TIE_W + $TIE_CLEAR}]
-lassign [mos_array pair $PAIR_ROWS $PAIR_L $PAIR_BUSES $PAIR_GATES $PAIR_Y $RING_RIGHT] pair_w pair_h
+set pair_h [mos_array pair $PAIR_ROWS $PAIR_L $PAIR_BUSES $PAIR_GATES $PAIR_Y $RING_RIGHT]
 
 # SUBSTRATE TIES
 # One ring round both arrays and a bar between them keep every finger within
@@ -267,17 +276,8 @@ lassign [mos_array pair $PAIR_ROWS $PAIR_L $PAIR_BUSES $PAIR_GATES $PAIR_Y $RING
 set RING_LEFT [expr {-$TIE_CLEAR - $TIE_W}]
 set RING_LOW [expr {-$TIE_CLEAR - $TIE_W}]
 set RING_HIGH [expr {$pair_h + $TIE_CLEAR}]
-proc tie {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    set cx1 [expr {$x2 - $x1 > $y2 - $y1 ? $x1 + 0.3 : ($x1 + $x2) / 2 - 0.18}]
-    set cx2 [expr {$x2 - $x1 > $y2 - $y1 ? $x2 - 0.3 : ($x1 + $x2) / 2 + 0.18}]
-    set cy1 [expr {$x2 - $x1 > $y2 - $y1 ? ($y1 + $y2) / 2 - 0.18 : $y1 + 0.3}]
-    set cy2 [expr {$x2 - $x1 > $y2 - $y1 ? ($y1 + $y2) / 2 + 0.18 : $y2 - 0.3}]
-    rect psc $cx1 $cy1 $cx2 $cy2
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
 tie $RING_LEFT $RING_LOW [expr {$RING_RIGHT + $TIE_W}] [expr {$RING_LOW + $TIE_W}]
-tie $RING_LEFT [expr {$RING_HIGH}] [expr {$RING_RIGHT + $TIE_W}] [expr {$RING_HIGH + $TIE_W}]
+tie $RING_LEFT $RING_HIGH [expr {$RING_RIGHT + $TIE_W}] [expr {$RING_HIGH + $TIE_W}]
 tie $RING_LEFT $RING_LOW [expr {$RING_LEFT + $TIE_W}] [expr {$RING_HIGH + $TIE_W}]
 tie $RING_RIGHT $RING_LOW [expr {$RING_RIGHT + $TIE_W}] [expr {$RING_HIGH + $TIE_W}]
 tie $RING_LEFT $TIE_MID [expr {$RING_RIGHT + $TIE_W}] [expr {$TIE_MID + $TIE_W}]
@@ -294,7 +294,7 @@ set DIVIDER_Y [expr {$RES_TOP - ($DIVIDER_L + 0.86)}]
 resistor_row $DIVIDER_ROW 0 $DIVIDER_Y
 resistor_row $DEGEN_ROW [expr {[llength $DIVIDER_ROW] * $RES_PITCH + 3.0}] [expr {$RES_TOP - ($DEGEN_L + 0.86)}]
 
-# tracks to their trunks; d4 and mi stay local
+# tracks to their trunks, d4 and mi local
 foreach side {top bottom} tracks [list $TRACKS_ABOVE $TRACKS_BELOW] {
     foreach net $tracks {
         set y [track_y $side $net]
