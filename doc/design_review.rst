@@ -81,8 +81,9 @@ specification alone and worked by arithmetic and single-device ngspice runs.
      - medium
      - With the kit's body-effect coefficient the gain spreads 3.5 to 3.8 % over
        common mode, leaving little room under 4 % once mismatch is added.
-     - Strong inversion with R n near 2/gm, and the divider centred at tt with a
-       short segment. The spread is printed at every corner.
+     - R n near 2/gm, with the pairs at gm/Id 9.6 (moderate inversion, not the
+       strong inversion that the plan first named), and the divider centred at
+       tt with a short segment. The spread is printed at every corner.
      - ``mismatch`` bench (row gain_error, one figure per common-mode step).
    * - DR9
      - medium
