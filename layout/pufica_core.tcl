@@ -31,7 +31,7 @@ set STRIPE_GAP 0.38
 set PAIR_ROWS {{D M1 M3 M2 M4 M4 M2 M3 M1 D} {D M4 M2 M3 M1 M1 M3 M2 M4 D}}
 set TAIL_ROWS {{D T1 T3 T2 T4 T4 T2 T3 T1 D} {D T4 T2 T3 T1 T1 T3 T2 T4 D}}
 
-# device: gate, then source drain source
+# unit nets: gate, then the three diffusions
 array set UNIT_NETS {
     M1 {inp s1 suma s1}
     M2 {inn s2 sumb s2}
@@ -84,7 +84,7 @@ proc tie {x1 y1 x2 y2} {
     rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
-# Metal4 track to a Metal3 trunk, or from a Metal2 bus to one
+# trunk and track positions
 proc trunk_x {net} {
     global TRUNKS TRUNK_PITCH TRUNK_X0
     return [expr {$TRUNK_X0 + [lsearch $TRUNKS $net] * $TRUNK_PITCH}]
@@ -98,12 +98,14 @@ proc track_y {side net} {
     return [expr {$DIVIDER_Y - 1.5 - [lsearch $TRACKS_BELOW $net] * $TRACK_PITCH}]
 }
 
+# extent of each trunk
 proc reach {net y} {
     global TRUNK_LOW TRUNK_HIGH
     if {![info exists TRUNK_LOW($net)] || $y < $TRUNK_LOW($net)} { set TRUNK_LOW($net) $y }
     if {![info exists TRUNK_HIGH($net)] || $y > $TRUNK_HIGH($net)} { set TRUNK_HIGH($net) $y }
 }
 
+# one generator call a kind of unit, copies after it
 set GENERATED [dict create]
 proc place {kind x y args} {
     global GENERATED
@@ -143,16 +145,12 @@ proc mos_array {name rows length buses gates y0 right} {
     foreach pattern $rows row {B A} {
         if {$row eq "B"} {
             set y $y0
-            set stripe_low [expr {$y + 0.25}]
-            set stripe_high [expr {$y + 15.11}]
-            set gate_strip [expr {$y + 15.40}]
+            set gate_strip [expr {$y + $FINGER_W + 0.40}]
             set bus_first [expr {$y + 1.5}]
             set contacts {topc 1 botc 0}
             set inward 1
         } else {
             set y $row_a
-            set stripe_low [expr {$y + 0.44}]
-            set stripe_high [expr {$y + 15.30}]
             set gate_strip [expr {$y + 0.15}]
             set bus_first [expr {$y + 2.0}]
             set contacts {topc 0 botc 1}
@@ -213,7 +211,6 @@ proc resistor_row {units x0 y0} {
         place R$length $x $y0 sg13g2::rppd $name w $RES_W l $l bar 0 guard 0
         set head(bottom) [expr {$y0 + 0.19}]
         set head(top) [expr {$y0 + $l + 0.86 - 0.19}]
-        set mid [expr {$x + $RES_W / 2}]
 
         if {$top eq "vss" && $bottom eq "vss"} {
             # dummy: heads shorted along the body
