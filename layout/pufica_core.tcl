@@ -27,9 +27,11 @@ set STRIPE_GAP 0.38
 
 # COMMON-CENTROID PATTERNS
 # Each pair device and each tail has four two-finger units, two in each row, placed
-# symmetrically about the array's centre. D is an end dummy.
-set PAIR_ROWS {{D M1 M3 M2 M4 M4 M2 M3 M1 D} {D M4 M2 M3 M1 M1 M3 M2 M4 D}}
-set TAIL_ROWS {{D T1 T3 T2 T4 T4 T2 T3 T1 D} {D T4 T2 T3 T1 T1 T3 T2 T4 D}}
+# symmetrically about the array's centre. D is an end dummy. The devices on suma
+# (M1, M4) and on sumb (M2, M3) also share their second moment about the centre, so
+# a bowed threshold profile gives no offset either.
+set PAIR_ROWS {{D M1 M4 M2 M3 M3 M2 M4 M1 D} {D M3 M2 M4 M1 M1 M4 M2 M3 D}}
+set TAIL_ROWS {{D T1 T4 T2 T3 T3 T2 T4 T1 D} {D T3 T2 T4 T1 T1 T4 T2 T3 D}}
 
 # unit nets: gate, then the three diffusions
 array set UNIT_NETS {
