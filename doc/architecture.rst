@@ -131,15 +131,22 @@ with the kit's magicrc and device generators (``make layout``). Every MOS unit
 is a two-finger generator cell (15 um fingers), and the core is one common
 centroid in three parts.
 
-- The pairs are two rows of ten units, ``D M1 M3 M2 M4 M4 M2 M3 M1 D`` over
-  ``D M4 M2 M3 M1 M1 M3 M2 M4 D``. Each of M1 to M4 has two units in each row,
-  placed symmetrically about the array's centre, and D is an end dummy with its
-  gate, drain and source tied to vss.
+- The pairs are two rows of ten units, ``D M1 M4 M2 M3 M3 M2 M4 M1 D`` over
+  ``D M3 M2 M4 M1 M1 M4 M2 M3 D``. Each of M1 to M4 has two units in each row,
+  placed symmetrically about the array's centre, so a linear gradient cancels.
+  The two devices on each summing node (M1 and M4 on suma, M2 and M3 on sumb)
+  also add up to the same second moment about the centre (42 pitch squared), so
+  a bowed threshold profile gives no offset either. D is an end dummy with its
+  gate, drain and source tied to vss. LVS drops these shorted dummies, so the
+  schematic has no MOS dummies.
 - The tails are a second two-row array with the same pattern (T1 to T4), below
   the pairs.
 - R_in and R_fb are one row ``RD3 RI1 RF1 RF2 RI2 RD4``, so each resistor's two
   units share a centroid. The divider is one row ``RD1 RT1 RT2 RT3 RT4 RB1 RT5
   RT6 RT7 RT8 RTC RD2``, with RB1 among the top units and a dummy at each end.
+  The eight top units share RB1's centroid, and the 0.8-unit centring segment
+  RTC moves the top string's centroid 0.45 pitch (1.4 um) off RB1's. A gradient
+  of 1 % a millimetre then moves the gain by about 0.001 %, so RTC is not split.
 
 Sources and drains are joined by Metal2 buses that run over each row's fingers,
 and gates by Metal2 buses in the channel between the two rows of an array.
@@ -148,9 +155,10 @@ heads reach the same trunks on Metal4 tracks. A substrate-tie ring round both
 MOS arrays, with a bar between them, keeps every N+ area within about 17 um of
 a tie. Every port (``inp inn ref out suma sumb vbt vss``) is labelled on its
 trunk, and the internal nets s1 to s4, tap, d1 to d8, mi and mf are labelled
-too, so that benches can probe them in the extracted netlist. Magic writes
-rppd without EXTBlock, so ``layout/extblock.py`` adds it over each resistor's
-pSD.
+too, so that benches can probe them in the extracted netlist. The GDS that
+Magic writes for rppd has no EXTBlock (111/0) shape, so ``layout/extblock.py``
+adds it over each resistor's own pSD, which it finds by its overlap with the
+resistor body.
 
 ``signoff/core.toml`` (kind analog) checks the drawn core: the kit's DRC deck,
 LVS against the schematic, extraction (capacitance only), and the row
@@ -232,8 +240,13 @@ Corner crossings note.
 Loop
 ----
 
-The loop's unity-gain frequency is ``2 Gm_fb / (2 pi 9.8 Cc)``, 6.7 MHz at tt
-with Cc = 0.69 pF. The output pole
+To first order the loop's unity-gain frequency is ``2 Gm_fb / (2 pi 9.8 Cc)``.
+With Cc = 0.69 pF the loop bench measures 6.7 MHz at tt (fc_mhz) and 8.2 MHz at
+ff_cold (``signoff sim crossings/crossings.toml loop ac``, recorded in the
+Design failures note). With the feedback pair's Gm from a single-block run at
+tt the formula gives about 17 % more (Design review, AR8), and the behavioural
+model must account for that difference before it is compared with the
+transistors. The output pole
 (driver gm of about 1.2 mS into 2 pF plus the divider), the fold and mirror
 poles and the tap pole (2 kOhm into M3's gate) lie well above it. Rz moves the
 Miller zero out. Phase margin is taken at zero and full-scale sense, because
@@ -245,8 +258,10 @@ closed and the probe sees the main loop alone.
 Error budget
 ------------
 
-Figures are from the sign-off run (``make check``) on the schematic, 30
-mismatch samples a corner, unless a bench is named.
+Figures are from the sign-off run (``make check``) with the core extracted, 30
+mismatch samples a corner, unless a bench is named. The noise row, which the
+specification takes on the schematic, is run on the extracted core as well, and
+the README gives both figures.
 
 .. list-table::
    :header-rows: 1
@@ -284,8 +299,9 @@ Benches
 -------
 
 Start-up is judged on Mref, the tail reference of the bias, whose gate is vbt
-and whose drain is its gate. Each core tail copies it at 1:3, and a probe inside
-the core would not survive extraction. The reference is Mref's current at a DC
+and whose drain is its gate. Each core tail copies it at 1:3. Net voltages in
+the core survive extraction through their labels, but device currents do not,
+because the extracted devices are renumbered. The reference is Mref's current at a DC
 operating point of the same corner, which must be at least half of its 20 uA
 design value.
 

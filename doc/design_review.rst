@@ -9,6 +9,12 @@ come from the first review of the plan, SR1 from a second one, and AR1 to AR7
 from the review of the changed plan (the Architecture note, with vbn dropped and new
 first-cut sizes, divider and headroom figures), which was read with the
 specification alone and worked by arithmetic and single-device ngspice runs.
+AR8 to AR13 come from the same kind of review of the plan as changed for the
+drawn core (layout, tails of 15 um fingers, the core's wire loads left to
+extraction, Cc of 0.69 pF, start-up judged on Mref, and ``rshunt``). That
+review also found the headroom table, the tails' saturation, the gain spread,
+the LU.b reach, the start-up on Mref and the shunt sound, each by its own
+single-block ngspice runs or arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +171,71 @@ specification alone and worked by arithmetic and single-device ngspice runs.
        a diagnostic that no row judges. The start-up band is 5 % of the DC
        current of the reference device (MT3 then, Mref now).
      - ``startup`` bench; tests of the start-up measurement.
+   * - AR8
+     - medium
+     - The plan gave the loop's unity-gain frequency as 6.7 MHz at tt from
+       ``2 Gm_fb / (2 pi 9.8 Cc)``, but the feedback pair's Gm from a
+       single-block run (167 uS) puts the formula at 7.8 MHz, 17 % higher.
+       A model built on the formula would miss the 15 % agreement row.
+     - The plan now gives the measured crossover (fc_mhz of the loop bench) and
+       says that the formula reads about 17 % high and must be reconciled in
+       the model.
+     - ``loop`` bench (fc_mhz at every corner and crossing); the model_bw row,
+       still pending with the model.
+   * - AR9
+     - low
+     - The core's schematic lost its wire loads, and the plan still said that
+       its budget figures came from the schematic, while every row now runs on
+       the extracted core. The specification takes the noise row on the
+       schematic.
+     - The wire loads stay off the drawn core's schematic, because its wiring
+       now comes from extraction. The budget's sentence was corrected, and the
+       README gives every row, noise included, on the schematic and on the
+       extracted core (28.5 and 28.4 nV/rtHz at ss_hot).
+     - ``signoff run signoff/pufica.toml`` (extracted) and the schematic run
+       named in the README.
+   * - AR10
+     - low
+     - The first pair pattern cancelled linear gradients, but the devices on
+       suma (M1, M4) summed to 50 pitch squared of second moment about the
+       centre and those on sumb (M2, M3) to 34, so a bowed threshold profile of
+       q per pitch squared gave an offset of about 4q. The tails had the same
+       pattern.
+     - M3 and M4 (and T3 and T4) swapped places. Each summing node now sums to
+       42 pitch squared, and each pair still does too.
+     - ``layout/pufica_core.tcl`` patterns; ``signoff/core.toml`` (LVS). No
+       sign-off run sees a gradient, because the kit's mismatch is random.
+   * - AR11
+     - low
+     - The divider's top string is not centred on RB1. With RTC (0.8 unit) at
+       position 10 its centroid is 5.45 pitch against RB1 at 5, so a linear
+       gradient of g per pitch moves the gain by 0.41 g.
+     - None. A pitch is 3 um, so a gradient of 1 % a millimetre moves the gain
+       by about 0.001 %. Splitting RTC would add two contact resistances and
+       move the centring itself. The plan states the residue.
+     - ``function`` rows (gain at every corner); the Architecture note, Layout.
+   * - AR12
+     - low
+     - The reviewer read the kit's Magic output rules as writing EXTBlock over
+       rppd, which would make ``layout/extblock.py`` redundant, and warned that
+       a script keyed on pSD could also cover the tie ring's pSD.
+     - None needed. The GDS that Magic writes for the core holds no 111/0
+       shape (its layer list, read before the script runs), and the script
+       takes only the pSD that overlaps a resistor body.
+     - ``tests/test_extblock.py`` (a tie's pSD gets no EXTBlock);
+       ``signoff/core.toml`` (DRC).
+   * - AR13
+     - low
+     - The layout has eight MOS end dummies that the cell description did not
+       mention, so a schematic that followed the description might not match.
+     - The dummies have every terminal on vss, and LVS drops such shorted
+       devices. The plan now says so. The R_in and R_fb dummies are in the
+       schematic, as the divider's were.
+     - ``signoff/core.toml`` (LVS match).
+   * - AR14
+     - low
+     - The plan said that a probe inside the core would not survive extraction,
+       while the op bench reads the labelled nets s1 and s3.
+     - The note now says that net voltages survive through their labels and
+       device currents do not.
+     - ``op`` and ``startup`` benches in ``make crossings``.
