@@ -241,9 +241,8 @@ Loop
 ----
 
 To first order the loop's unity-gain frequency is ``2 Gm_fb / (2 pi 9.8 Cc)``.
-With Cc = 0.69 pF the loop bench measures 6.7 MHz at tt (fc_mhz) and 8.2 MHz at
-ff_cold (``signoff sim crossings/crossings.toml loop ac``, recorded in the
-Design failures note). With the feedback pair's Gm from a single-block run at
+With Cc = 0.69 pF the loop bench of the sign-off run measures 6.7 MHz at tt
+(fc_mhz) and 8.2 MHz at ff_cold. With the feedback pair's Gm from a single-block run at
 tt the formula gives about 17 % more (Design review, AR8), and the behavioural
 model must account for that difference before it is compared with the
 transistors. The output pole

@@ -52,8 +52,8 @@ Run
 
 Every figure below comes from one run of ``make crossings`` on 2026-12-25,
 with the core extracted from its drawn layout (``build/layout/pufica_core.gds``)
-and the fold, output stage and bias as schematics, and with the 0.69 pF Miller
-capacitor. The target calls ``signoff sim`` twice. The function, ac, loop,
+and the fold, output stage and bias as schematics, with the 0.69 pF Miller
+capacitor and with the pair and tail patterns of the Architecture note. The target calls ``signoff sim`` twice. The function, ac, loop,
 settle, startup and op benches run once at each crossing, and the mismatch
 bench runs 30 fixed-seed samples (seeds 1 to 30) at each crossing. The noise,
 supply and core benches were not run, and the idd row, which the
@@ -84,17 +84,17 @@ as its least and greatest value over 30 samples and nine common-mode steps.
    * - bw, f3db_mhz (MHz)
      - at least 4
      - 14.19
-     - 13.84
+     - 13.85
      - 9.52
    * - pm, pm_deg (deg)
      - at least 55
-     - 63.12
-     - 63.89
-     - 67.61
+     - 63.11
+     - 63.88
+     - 67.60
    * - settle, t_ns (ns)
      - at most 250
      - 82.7
-     - 82.6
+     - 82.5
      - 109.3
    * - startup, t_us over the 1, 10 and 100 us ramps (us)
      - at most 2
@@ -103,28 +103,28 @@ as its least and greatest value over 30 samples and nine common-mode steps.
      - 0.85
    * - gain_error, gain_err_pct (%)
      - -4 to 4
-     - -1.85 to 1.35
+     - -1.85 to 1.36
      - -1.83 to 1.37
-     - -1.94 to 3.00
+     - -1.94 to 3.01
    * - offset, sigma of offset_mv (mV)
      - at most 3
-     - 1.26
-     - 1.32
-     - 0.95
+     - 1.23
+     - 1.29
+     - 0.94
    * - cmrr, cmrr_db (dB)
      - at least 60
-     - 84.1
-     - 83.7
-     - 84.6
+     - 86.8
+     - 86.3
+     - 87.9
    * - cmrr_1mhz, cmrr_1mhz_db (dB, stretch)
      - at least 40
-     - 69.1
-     - 71.1
-     - 70.3
+     - 68.9
+     - 70.8
+     - 70.2
 
 Every row is met at every crossing, and so is the bw_stretch row (at least
 8 MHz). The smallest margin is the gain error at ff_cold_wcs, where sample 10
-reaches 3.00 % against the limit of 4 %. The worst start-up is always on the
+reaches 3.01 % against the limit of 4 %. The worst start-up is always on the
 1 us ramp. On the 10 and 100 us ramps the bias is already within 5 % of its
 final current when the supply passes 3.0 V, so those ramps read 0.
 
@@ -197,7 +197,7 @@ Note the following points:
   0.85 V of margin at every crossing.
 
 No run fell back to a transient operating point, and no run was void. At
-ss_hot_bcs, 26 of the 38 runs found their first operating point only by source
+ss_hot_bcs, 25 of the 38 runs found their first operating point only by source
 stepping, after dynamic and true gmin stepping failed. Every other run converged
 with dynamic gmin stepping. A converged point from source stepping is a true DC
 solution, and the bias current and gain of those runs agree with the others.

@@ -50,10 +50,10 @@ ss_cold and ff_cold, and it falls at the same corner on both sides.
 | settle, 1 % after 100 mV | at most 250 ns | 94.2 | 106.3 | 108.1 | ss_hot | met |
 | pm, into 2 pF | at least 55 deg | 66.0 | 63.9 | 63.2 | ff_cold | met |
 | startup, ramps 1 to 100 us | at most 2 us | 0.72 | 0.76 | 0.79 | ss_cold, 1 us ramp | met |
-| gain_error, every sample | -4 to 4 % | -1.89 to 2.10 | 2.43 | 2.64 | ff_cold | met |
-| offset, sigma | at most 3 mV | 1.06 | 1.33 | 1.22 | ss_hot | met |
-| cmrr, DC, every sample | at least 60 dB | 84.5 | 84.3 | 83.3 | ss_hot | met |
-| cmrr_1mhz, every sample | at least 40 dB | 71.9 | 71.6 | 68.9 | ss_hot | met (stretch) |
+| gain_error, every sample | -4 to 4 % | -1.89 to 2.11 | 2.43 | 2.65 | ff_cold | met |
+| offset, sigma | at most 3 mV | 1.04 | 1.33 | 1.19 | ss_hot | met |
+| cmrr, DC, every sample | at least 60 dB | 87.5 | 84.3 | 86.1 | ss_hot | met |
+| cmrr_1mhz, every sample | at least 40 dB | 71.8 | 71.6 | 68.8 | ss_hot | met (stretch) |
 | noise at 100 kHz | at most 40 nV/rtHz | 22.8 | 28.5 | 28.4 | ss_hot | met |
 | idd, idle and full scale | at most 1.2 mA | 0.613 | 0.613 | 0.613 | tt | met |
 | model_bw | at most 15 % | | | | | pending: no model yet |
