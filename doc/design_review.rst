@@ -167,8 +167,10 @@ single-block ngspice runs or arithmetic.
        ideal loop, which the bench rules do not allow for a sign-off figure, and
        the start-up band was not stated.
      - The core bench no longer closes a loop. It forces out at ref and 1 V
-       above it and interpolates the null of the summing currents, and it stays
-       a diagnostic that no row judges. The start-up band is 5 % of the DC
+       above it and interpolates the null of the summing currents. No
+       specification row judges it. Since the core was drawn, the project's own
+       row core_gain in ``signoff/core.toml`` holds its gain to 9.6 to
+       10.4 V/V, as a check of the core alone. The start-up band is 5 % of the DC
        current of the reference device (MT3 then, Mref now).
      - ``startup`` bench; tests of the start-up measurement.
    * - AR8
