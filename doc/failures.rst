@@ -97,6 +97,14 @@ Probes inside the core
    bias, and the op bench takes the Vds of M1 and MT3 from the nets s1 and s3,
    which are labelled in the core's layout.
 
+Planted fault lost behind the layout key
+   Once pufica_core had its layout key, the first sign-off run reported that
+   divider_short no longer failed spec:function_tt. The patch shortened the
+   divider in the schematic only, and every row now simulates the extracted
+   layout, which the patch left whole. The patch now takes RT8 out of the drawn
+   divider row as well, and its build remakes the layout, so the gain reads
+   9.10 V/V on the extracted core and the fault is caught again.
+
 Core bench gain as a table
    The first run of ``signoff/core.toml`` gave no value for the row core_gain,
    because the core bench printed its gain vector as a table and signoff reads
