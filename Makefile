@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: all netlist layout rules picture sim spread crossings test signoff check clean
+.PHONY: all netlist layout rules picture plots sim spread crossings test signoff check clean
 
 all: netlist layout
 
@@ -43,6 +43,11 @@ rules: $(LAYOUT)
 # doc/layout.png is committed, so it is remade by hand after a layout change
 picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/layout.png
+
+# The datasheet curves are committed too, and are redrawn by hand from a finished sign-off run
+RUN ?= build/signoff/pufica/spec
+plots:
+	$(PYTHON) doc/plots.py $(RUN) doc/plots
 
 sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -20,5 +20,12 @@ noise v(out,ref) vd lin 1 100k 100k
 setplot noise1
 let en_nv = inoise_spectrum * 1e9
 print en_nv
+
+* SPECTRUM FOR THE DATASHEET
+* en_nv stays on the single-point run above, and this sweep prints nothing. A single
+* point gives no integrated-noise plot, so the sweep's spectrum is noise2.
+noise v(out,ref) vd dec 20 1k 100meg
+setplot noise2
+write noise.raw inoise_spectrum
 .endc
 .end

@@ -1,0 +1,108 @@
+import struct
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).parents[1]
+CHARTS = ["gain_error_cm.png", "closed_loop.png", "step.png", "noise.png", "startup.png"]
+LIMITS = tomllib.loads((ROOT / "signoff" / "pufica.limits.toml").read_text())
+CORNERS = [corner["name"] for corner in LIMITS["corner"]]
+SPECS = {spec["name"]: spec for spec in LIMITS["spec"]}
+
+
+def plots(run, out):
+    return subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), str(run), str(out)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def mismatch_plots():
+    vcm = np.linspace(1.8, 3.3, 9)
+    offset = 0.4e-3 + 0.1e-3 * (vcm - 1.8)
+    gain = 10 * (1 + np.linspace(-0.01, 0.01, 9))
+    return [
+        ("DC transfer characteristic", {"vcm": vcm, "vid": np.zeros(9), "vo": gain * offset}),
+        ("DC transfer characteristic",
+         {"vcm": vcm, "vid": np.full(9, 0.1), "vo": gain * (0.1 + offset)}),
+        ("AC Analysis", {"frequency": np.array([1e6 + 0j]), "vo": np.array([10 - 0.1j])}),
+        ("AC Analysis", {"frequency": np.array([1e6 + 0j]), "vo": np.array([1e-3j])}),
+    ]
+
+
+def ac_plots():
+    freq = np.logspace(4, 9, 201) + 0j
+    return [("AC Analysis", {"frequency": freq, "vo": 10 / (1 + 1j * freq / pole)})
+            for pole in (12e6, 10e6)]
+
+
+def settle_plots():
+    time = np.linspace(0, 3e-6, 3001)
+    vid = np.where((time > 1e-6) & (time <= 2e-6), 0.1, 0)
+    return [("Transient Analysis", {"time": time, "vid": vid, "vo": 10 * vid})] * 2
+
+
+def noise_plots():
+    freq = np.logspace(3, 8, 101)
+    return [("Noise Spectral Density Curves",
+             {"frequency": freq, "inoise_spectrum": 20e-9 * (1 + 1e4 / freq)})]
+
+
+def startup_plots():
+    time = np.linspace(0, 20e-6, 2001)
+    vdd = 3.0 * np.minimum(time / 10e-6, 1)
+    iref = np.where(time > 9e-6, 15e-6, 0)
+    return [("Operating Point", {"iref": np.array([15e-6])}),
+            ("Transient Analysis", {"time": time, "vdd": vdd, "iref": iref, "istart": 0 * time})]
+
+
+@pytest.fixture
+def run(tmp_path, write_raw):
+    """A spec folder with every raw file that the charts read, made of synthetic curves."""
+    spec = tmp_path / "spec"
+    files = []
+    for corner in CORNERS:
+        cload = SPECS["bw"]["at"]["cload"]
+        folders = [(f"mismatch/{corner}_sample_{sample}", "mismatch", mismatch_plots)
+                   for sample in range(1, SPECS["gain_error"]["samples"] + 1)]
+        folders += [(f"ac/{corner}_cload_{cload}", "ac", ac_plots),
+                    (f"settle/{corner}_cload_{cload}", "settle", settle_plots),
+                    (f"noise/{corner}", "noise", noise_plots)]
+        if corner == "ss_cold":
+            folders += [(f"startup/{corner}_tramp_{tramp}", "startup", startup_plots)
+                        for tramp in SPECS["startup"]["at"]["tramp"]]
+        for folder, bench, make in folders:
+            (spec / folder).mkdir(parents=True)
+            files.append(write_raw(spec / folder / f"{bench}.raw", make()))
+    return spec, files
+
+
+def test_complete_run_draws_every_chart(run, tmp_path):
+    spec, files = run
+    result = plots(spec, tmp_path / "out")
+
+    assert result.returncode == 0, result.stderr
+    for chart in CHARTS:
+        header = (tmp_path / "out" / chart).read_bytes()[:24]
+        assert struct.unpack(">II", header[16:24]) == (640, 400)
+    listed = [line.strip() for line in result.stdout.splitlines() if line.startswith("  ")]
+    assert sorted(listed) == sorted(map(str, files))
+
+
+@pytest.mark.parametrize("missing", [
+    "mismatch/ff_cold_sample_30/mismatch.raw",
+    "ac/tt_cload_2p/ac.raw",
+    "settle/ss_hot_cload_2p/settle.raw",
+    "noise/ss_cold/noise.raw",
+    "startup/ss_cold_tramp_100u/startup.raw",
+])
+def test_missing_raw_file_fails(run, tmp_path, missing):
+    spec, _ = run
+    (spec / missing).unlink()
+    result = plots(spec, tmp_path / "out")
+
+    assert result.returncode != 0
+    assert str(spec / missing) in result.stderr
+    assert not (tmp_path / "out").exists()
