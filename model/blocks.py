@@ -1,0 +1,208 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from pufica import raw
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = Path(__file__).resolve().parent / "decks"
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+RUN_MINUTES = 10  # per deck; a longer run is a hung one
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
+PLACEHOLDER = re.compile(r"@([A-Z_0-9]+)@")
+QUANTITIES = ("ids", "gm", "gmb", "gds")
+
+
+class BlockError(Exception):
+    """A block run that failed or printed less than it must."""
+
+
+# NETLIST
+
+def subckt_lines(text, name):
+    """Return the device lines of subcircuit name, with continuation lines joined."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        lower = stripped.lower()
+        if lower.startswith(".subckt") and lower.split()[1] == name:
+            inside = True
+        elif inside and lower.startswith(".ends"):
+            return lines
+        elif inside and stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif inside:
+            lines.append(stripped)
+    raise BlockError(f"no complete .subckt {name} in the netlist")
+
+
+def _value(token):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(rf"({NUMBER})([fpnumk]?)", token.lower())
+    if not match:
+        raise BlockError(f"cannot read the value '{token}'")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def _parameters(tokens):
+    result = {}
+    for token in tokens:
+        if "=" in token:
+            key, value = token.split("=", 1)
+            result[key.lower()] = value
+    return result
+
+
+def core_devices(text):
+    """Group the core's MOS units by their role, from the gate and source nets of each line.
+
+    The extraction names every finger of the layout as a device of its own and may swap
+    drain and source, so the roles come from the nets, not from the instance names.
+    """
+    gates = {"inp": "m1", "inn": "m2", "tap": "m3", "ref": "m4"}
+    groups = {name: [] for name in ("m1", "m2", "m3", "m4", "mt1", "mt2", "mt3", "mt4")}
+    resistors = {"rin": [], "rfb": [], "top": [], "bottom": []}
+    for line in subckt_lines(text, "pufica_core"):
+        tokens = line.split()
+        instance = tokens[0].lower()
+        if "sg13_hv_nmos" in tokens:
+            drain, gate, source = (net.lower() for net in tokens[1:4])
+            parameters = _parameters(tokens[5:])
+            unit = (instance, _value(parameters["w"]), _value(parameters["l"]))
+            if gate in gates:
+                groups[gates[gate]].append(unit)
+            elif gate == "vbt":
+                sources = {drain, source} & {"s1", "s2", "s3", "s4"}
+                if len(sources) != 1:
+                    raise BlockError(f"tail {instance} touches no single source net")
+                groups["mt" + sources.pop()[1]].append(unit)
+            elif gate != "vss":
+                raise BlockError(f"core device {instance} has an unknown gate net {gate}")
+        elif "rppd" in tokens:
+            ends = {net.lower() for net in tokens[1:3]}
+            parameters = _parameters(tokens[4:])
+            unit = (instance, _value(parameters["w"]), _value(parameters["l"]))
+            if ends == {"vss"}:
+                continue
+            if ends & {"s1", "s2"}:
+                resistors["rin"].append(unit)
+            elif ends & {"s3", "s4"}:
+                resistors["rfb"].append(unit)
+            elif ends == {"tap", "ref"}:
+                resistors["bottom"].append(unit)
+            else:
+                resistors["top"].append(unit)
+    for name, units in groups.items():
+        if not units:
+            raise BlockError(f"the core netlist has no device of {name}")
+    return groups, resistors
+
+
+def device_lets(path, groups, model):
+    """Return ngspice lines that sum each quantity over the units of each group and print it."""
+    lines = []
+    for name, units in groups.items():
+        for quantity in QUANTITIES:
+            terms = " + ".join(f"@n.{path}.{unit[0]}.n{model}[{quantity}]" for unit in units)
+            lines.append(f"    let {quantity}_{name} = {terms}")
+        lines.append("    print " + " ".join(f"{quantity}_{name}" for quantity in QUANTITIES))
+    return "\n".join(lines)
+
+
+def top_level():
+    """Return the top-level subcircuit without its leaf includes, which signoff supplies."""
+    text = (ROOT / "ip" / "pufica.spice").read_text()
+    return "\n".join(line for line in text.splitlines()
+                     if not line.strip().lower().startswith(".include"))
+
+
+# RUNS
+
+def fill(template, values):
+    def value(match):
+        key = match.group(1)
+        if key not in values:
+            raise BlockError(f"no value for @{key}@")
+        return str(values[key])
+    return PLACEHOLDER.sub(value, template)
+
+
+def spiceinit(directory):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in KIT_OSDI:
+        if not (kit / name).is_file():
+            raise BlockError(f"the kit's {kit / name} is missing")
+        lines.append(f"osdi {kit / name}")
+    (Path(directory) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(name, values, directory):
+    """Fill deck name, run it in directory and return its printed figures by name, in order."""
+    directory = Path(directory)
+    deck = directory / f"{name}.sp"
+    deck.write_text(fill((DECKS / f"{name}.sp").read_text(), values))
+    for stale in directory.glob(f"{name}.raw"):
+        stale.unlink()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True,
+                                text=True, timeout=RUN_MINUTES * 60)
+    except subprocess.TimeoutExpired as error:
+        raise BlockError(f"{name}: ngspice ran past {RUN_MINUTES} minutes") from error
+    log = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BlockError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
+    for line in log.splitlines():
+        lower = line.lower()
+        if lower.startswith("error") or "simulation interrupted" in lower or "no such vector" in lower:
+            raise BlockError(f"{name}: {line.strip()}")
+    return printed(log)
+
+
+def printed(log):
+    figures = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def take(figures, name, count):
+    """Return the count values printed under name as an array, finite, or fail."""
+    values = np.asarray(figures.get(name, []), dtype=float)
+    if values.size != count:
+        raise BlockError(f"'{name}' was printed {values.size} times, {count} expected")
+    if not np.all(np.isfinite(values)):
+        raise BlockError(f"'{name}' is not finite")
+    return values
+
+
+def plots(directory, name, count):
+    path = Path(directory) / f"{name}.raw"
+    result = raw.read(path)
+    if len(result) != count:
+        raise BlockError(f"{path} holds {len(result)} plots, {count} expected")
+    return result
+
+
+def steps(low, high, count):
+    return [float(value) for value in np.linspace(low, high, count)]
+
+
+def spice_list(values):
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+def finite(value, name):
+    if not math.isfinite(value):
+        raise BlockError(f"{name} is not finite")
+    return value

@@ -1,0 +1,143 @@
+import os
+from pathlib import Path
+
+import numpy as np
+
+from model import blocks
+from model.blocks import BlockError, take
+from pufica import measure
+from pufica.post import vector
+
+NOMINAL_GAIN = 10.0
+SENSE = 0.05  # V, the closed-loop AC bench's operating point
+FULL_SCALE = 0.1  # V
+CM_LOW = 1.8  # V, bottom of the input common-mode range
+CM_STEP_COUNT = 9
+NOISE_FREQUENCY = 100e3  # Hz
+FIT_FREQUENCY = 20e6  # Hz, a few times the crossover, where the poles are read
+LOW_FREQUENCY = 100e3  # Hz, where conductances and capacitances are read
+DESIGN_REFERENCE_CURRENT = 20e-6  # A, Mref in the bias
+FOLD_GROUPS = {"mp1": "pmos", "mp2": "pmos", "mc1": "pmos", "mc2": "pmos",
+               "mn1": "nmos", "mn2": "nmos", "mnc1": "nmos", "mnc2": "nmos"}
+OUT_GROUPS = {"md": "nmos", "ml": "pmos"}
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VREF",
+             "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def schematic_lets(path, groups):
+    lines = []
+    for name, kind in groups.items():
+        for quantity in blocks.QUANTITIES:
+            lines.append(f"let {quantity}_{name} = @n.{path}.x{name}.nsg13_hv_{kind}[{quantity}]")
+        lines.append("print " + " ".join(f"{quantity}_{name}" for quantity in blocks.QUANTITIES))
+    return "\n".join(lines)
+
+
+def devices(figures, groups, count):
+    return {name: {quantity: take(figures, f"{quantity}_{name}", count)
+                   for quantity in blocks.QUANTITIES} for name in groups}
+
+
+def at(freq, values, frequency):
+    """Return values interpolated at frequency on a log axis."""
+    freq = np.real(freq)
+    if not freq[0] <= frequency <= freq[-1]:
+        raise BlockError(f"{frequency:g} Hz lies outside the sweep")
+    position = np.interp(np.log(frequency), np.log(freq), np.arange(freq.size))
+    below = int(np.floor(position))
+    above = min(below + 1, freq.size - 1)
+    share = position - below
+    return values[below] * (1 - share) + values[above] * share
+
+
+def characterise():
+    """Run every block at the corner that signoff set and return the model's parameters."""
+    env = environment()
+    directory = Path(env["SIGNOFF_DIR"])
+    vdd, vref = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"])
+    blocks.spiceinit(directory)
+    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    groups, resistors = blocks.core_devices(netlist)
+    common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+              "ROOT": blocks.ROOT, "VREF": vref, "SENSE": SENSE, "FULL_SCALE": FULL_SCALE,
+              "CM_TOP": vdd, "CM_LOW": CM_LOW, "GAIN": NOMINAL_GAIN,
+              "NOISE_FREQUENCY": NOISE_FREQUENCY}
+
+    # WHOLE AMPLIFIER
+    amp = blocks.run("amp", {**common, "TOP": blocks.top_level()}, directory)
+    iref = take(amp, "iref_ua", 2) * 1e-6
+    if np.any(iref < DESIGN_REFERENCE_CURRENT / 2):
+        raise BlockError(f"bias reference at {iref.min() * 1e6:.2f} uA, below half of its design value")
+    points = {name: take(amp, f"op_{name}", 2) for name in ("suma", "sumb", "o1", "out", "ref")}
+    closed = [vector(plot, "vo") for plot in blocks.plots(directory, "amp", 2)]
+    freq = np.real(vector(blocks.plots(directory, "amp", 2)[0], "frequency"))
+    dc = take(amp, "vo", 4).reshape(2, 2)
+    transistors = {
+        "f3db": [measure.f3db(freq, response) for response in closed],
+        "gain": (dc[:, 1] - dc[:, 0]) / FULL_SCALE,
+        "noise": take(amp, "en", 1)[0],
+        "closed": closed, "freq": freq,
+    }
+
+    # LOOP GAIN OF THE TRANSISTORS
+    blocks.run("loop", common, directory)
+    first, second = blocks.plots(directory, "loop", 2)
+    loop_freq = np.real(vector(first, "frequency"))
+    loop = measure.loop_gain_tian(vector(first, "vx"), vector(first, "ix"),
+                                  vector(second, "vx"), vector(second, "ix"))
+    transistors["pm"], transistors["fc"] = measure.phase_margin(loop_freq, loop)
+
+    # CORE OVER COMMON MODE AND SENSE
+    cm_steps = blocks.steps(CM_LOW, vdd, CM_STEP_COUNT)
+    sense_steps = [0.0, FULL_SCALE / 2, FULL_SCALE]
+    count = len(cm_steps) * len(sense_steps)
+    core = blocks.run("core", {**common, "SUMA": points["suma"][0], "SUMB": points["sumb"][0],
+                               "CM_STEPS": blocks.spice_list(cm_steps),
+                               "SENSE_STEPS": blocks.spice_list(sense_steps),
+                               "DEVICES": blocks.device_lets("xcore", groups, "sg13_hv_nmos")},
+                      directory)
+    shape = (len(cm_steps), len(sense_steps))
+    core_devices = {name: {quantity: values.reshape(shape) for quantity, values in group.items()}
+                    for name, group in devices(core, groups, count).items()}
+    nodes = {name: take(core, name, count).reshape(shape)
+             for name in ("v_s1", "v_s2", "v_s3", "v_s4", "v_tap", "v_out", "i_divider")}
+    small_signal = blocks.plots(directory, "core", 4)
+    core_ac = [{"freq": np.real(vector(sense, "frequency")),
+                "sense_current": vector(sense, "id"),
+                "out_current": vector(out, "id"), "tap": vector(out, "tap")}
+               for sense, out in (small_signal[0:2], small_signal[2:4])]
+
+    # FOLD AND OUTPUT STAGE AT EACH AC OPERATING POINT
+    fold, output = [], []
+    for index, cm in enumerate((vdd, CM_LOW)):
+        point = {**common, "CM": cm, "CM_INN": cm - SENSE, "O1": points["o1"][index],
+                 "OUT": points["out"][index], "SUMA": points["suma"][index],
+                 "SUMB": points["sumb"][index]}
+        figures = blocks.run("fold", {**point, "DEVICES": schematic_lets("xfold", FOLD_GROUPS)},
+                             directory)
+        injected_a, injected_b, admittance = blocks.plots(directory, "fold", 3)
+        fold_freq = np.real(vector(injected_a, "frequency"))
+        fold.append({"devices": devices(figures, FOLD_GROUPS, 1),
+                     "nodes": {name: take(figures, name, 1)[0]
+                               for name in ("v_sp1", "v_sp2", "v_r1", "v_r2")},
+                     "freq": fold_freq, "from_a": vector(injected_a, "io1"),
+                     "from_b": vector(injected_b, "io1"), "admittance": -vector(admittance, "io1")})
+        figures = blocks.run("out", {**point, "DEVICES": schematic_lets("xout", OUT_GROUPS)},
+                             directory)
+        drive_o1, drive_out = blocks.plots(directory, "out", 2)
+        output.append({"devices": devices(figures, OUT_GROUPS, 1),
+                       "freq": np.real(vector(drive_o1, "frequency")),
+                       "y11": -vector(drive_o1, "i1"), "y21": -vector(drive_o1, "i2"),
+                       "y12": -vector(drive_out, "i1"), "y22": -vector(drive_out, "i2")})
+
+    return {"vdd": vdd, "vref": vref, "cm_steps": np.array(cm_steps),
+            "sense_steps": np.array(sense_steps), "core": core_devices, "nodes": nodes,
+            "groups": groups, "resistors": resistors, "core_ac": core_ac,
+            "fold": fold, "output": output, "points": points, "transistors": transistors}

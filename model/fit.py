@@ -1,0 +1,132 @@
+import numpy as np
+from scipy.optimize import least_squares
+
+FIT_BAND = (100e3, 50e6)  # Hz, about five times the closed-loop bandwidth
+FIT_TOLERANCE = 0.05  # largest relative misfit of a block's response over the band
+
+
+class FitError(Exception):
+    """A block response that its small-signal form does not describe."""
+
+
+def _band(freq, values, band):
+    freq = np.real(np.asarray(freq))
+    values = np.asarray(values, dtype=complex)
+    if freq.ndim != 1 or freq.shape != values.shape:
+        raise FitError("frequency and response differ in shape")
+    if not np.all(np.isfinite(values)):
+        raise FitError("response is not finite")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(inside) < 8:
+        raise FitError(f"fewer than 8 points between {band[0]:g} and {band[1]:g} Hz")
+    return 2j * np.pi * freq[inside], values[inside]
+
+
+def _fit(form, guess, freq, values, band, name):
+    """Fit form(s, *parameters) to values over band, in log parameters, by relative error."""
+    s, values = _band(freq, values, band)
+    scale = np.abs(values)
+    if np.any(scale == 0):
+        raise FitError(f"{name}: the response is zero in the band")
+
+    def misfit(logs):
+        error = (form(s, *np.exp(logs)) - values) / scale
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(misfit, np.log(guess), x_scale=1.0, max_nfev=2000)
+    worst = np.max(np.abs(form(s, *np.exp(result.x)) - values) / scale)
+    if not result.success or worst > FIT_TOLERANCE:
+        raise FitError(f"{name}: misfit {worst:.3g} over the band")
+    return tuple(float(value) for value in np.exp(result.x)), float(worst)
+
+
+def single_pole(freq, h, band=FIT_BAND, name="single pole"):
+    """Return (h0, pole in Hz, misfit) of h = h0 / (1 + s / 2 pi p); h0 keeps its sign."""
+    h = np.asarray(h, dtype=complex)
+    sign = np.sign(h[0].real) or 1.0
+    (h0, pole), worst = _fit(lambda s, h0, p: h0 / (1 + s / (2 * np.pi * p)),
+                             (abs(h[0]), _corner(freq, h)), freq, sign * h, band, name)
+    return sign * h0, pole, worst
+
+
+def pole_zero(freq, h, band=FIT_BAND, name="pole and zero"):
+    """Return (h0, zero in Hz, pole in Hz, misfit) of h = h0 (1 + s / 2 pi z) / (1 + s / 2 pi p).
+
+    The zero keeps its sign, negative in the right half plane, as a gate-drain feedforward
+    gives.
+    """
+    s, values = _band(freq, h, band)
+    h0 = complex(np.asarray(h)[0]).real
+    if h0 == 0:
+        raise FitError(f"{name}: the response is zero at the lowest frequency")
+    values = values / h0
+
+    def form(logs):
+        lead, lag = logs[0] * 1e-9, np.exp(logs[1]) * 1e-9
+        return (1 + s * lead) / (1 + s * lag)
+
+    def misfit(logs):
+        error = (form(logs) - values) / np.abs(values)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(misfit, [0.0, 0.0], max_nfev=2000)
+    worst = float(np.max(np.abs(form(result.x) - values) / np.abs(values)))
+    if not result.success or worst > FIT_TOLERANCE:
+        raise FitError(f"{name}: misfit {worst:.3g} over the band")
+    lead, lag = result.x[0] * 1e-9, np.exp(result.x[1]) * 1e-9
+    zero = np.inf if lead == 0 else 1 / (2 * np.pi * lead)
+    return h0, float(zero), float(1 / (2 * np.pi * lag)), worst
+
+
+def two_poles(freq, h, band=FIT_BAND, name="two poles"):
+    """Return (h0, lower pole in Hz, higher pole in Hz, misfit) of h0 / ((1 + s/2 pi p1)(1 + s/2 pi p2))."""
+    h = np.asarray(h, dtype=complex)
+    sign = np.sign(h[0].real) or 1.0
+    corner = _corner(freq, h)
+    (h0, first, second), worst = _fit(
+        lambda s, h0, p1, p2: h0 / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2))),
+        (abs(h[0]), corner, 10 * corner), freq, sign * h, band, name)
+    return sign * h0, min(first, second), max(first, second), worst
+
+
+def series_rc(freq, y, band=FIT_BAND, name="series RC"):
+    """Return (capacitance, resistance, misfit) of y = s C / (1 + s C R)."""
+    (capacitance, resistance), worst = _fit(
+        lambda s, c, r: s * c / (1 + s * c * r),
+        (_capacitance(freq, y), 1e3), freq, y, band, name)
+    return capacitance, resistance, worst
+
+
+def shunt_rc(freq, y, band=FIT_BAND, name="shunt RC"):
+    """Return (conductance, capacitance, misfit) of y = G + s C."""
+    conductance = max(np.real(y[0]), 1e-12)
+    (conductance, capacitance), worst = _fit(
+        lambda s, g, c: g + s * c, (conductance, _capacitance(freq, y)), freq, y, band, name)
+    return conductance, capacitance, worst
+
+
+def line_load(freq, y, band=FIT_BAND, name="load with a resistive line"):
+    """Return (G, C, R_line, C_line, misfit) of y = G + s C + 1 / (R_line + 1 / (s C_line))."""
+    total = _capacitance(freq, y)
+    conductance = max(np.real(y[0]), 1e-9)
+    (g, c, r_line, c_line), worst = _fit(
+        lambda s, g, c, r, cl: g + s * c + 1 / (r + 1 / (s * cl)),
+        (conductance, total / 2, 1 / conductance / 4, total / 2), freq, y, band, name)
+    return g, c, r_line, c_line, worst
+
+
+def _corner(freq, h):
+    """Return a starting pole: where |h| first falls to 0.7 of its first value, or the top."""
+    freq = np.real(np.asarray(freq))
+    magnitude = np.abs(h)
+    below = np.nonzero(magnitude < 0.7 * magnitude[0])[0]
+    return float(freq[below[0]] if below.size else freq[-1])
+
+
+def _capacitance(freq, y):
+    freq = np.real(np.asarray(freq))
+    first = int(np.argmax(freq > 0))
+    capacitance = np.imag(y[first]) / (2 * np.pi * freq[first])
+    if not capacitance > 0:
+        raise FitError("no capacitive part at the lowest frequency")
+    return float(capacitance)
