@@ -57,6 +57,21 @@ def at(freq, values, frequency):
     return values[below] * (1 - share) + values[above] * share
 
 
+def dc_gain(outputs):
+    """Return gain and input offset at each common-mode step from out - ref at zero and full scale.
+
+    outputs holds, step after step, the zero-sense value and then the full-scale one.
+    """
+    outputs = np.asarray(outputs, dtype=float)
+    if outputs.ndim != 1 or outputs.size < 2 or outputs.size % 2:
+        raise BlockError(f"{outputs.size} DC outputs given, pairs needed")
+    zero, full = outputs.reshape(-1, 2).T
+    gains = (full - zero) / FULL_SCALE
+    if np.any(gains <= 0):
+        raise BlockError("the DC gain is not positive")
+    return gains, zero / gains
+
+
 def characterise():
     """Run every block at the corner that signoff set and return the model's parameters."""
     env = environment()
@@ -78,10 +93,10 @@ def characterise():
     points = {name: take(amp, f"op_{name}", 2) for name in ("suma", "sumb", "o1", "out", "ref")}
     closed = [vector(plot, "vo") for plot in blocks.plots(directory, "amp", 2)]
     freq = np.real(vector(blocks.plots(directory, "amp", 2)[0], "frequency"))
-    dc = take(amp, "vo", 4).reshape(2, 2)
+    gains, offsets = dc_gain(take(amp, "vo", 4))
     transistors = {
         "f3db": [measure.f3db(freq, response) for response in closed],
-        "gain": (dc[:, 1] - dc[:, 0]) / FULL_SCALE,
+        "gain": gains, "offset": offsets,
         "noise": take(amp, "en", 1)[0],
         "closed": closed, "freq": freq,
     }

@@ -1,0 +1,235 @@
+import numpy as np
+import pytest
+
+from model import amplifier, blocks, fit, mismatch
+from model.blocks import BlockError
+from model.characterise import dc_gain
+from model.fit import FitError
+from pufica.raw import RawError, read
+from tests.conftest import CASES
+
+FAST_POLE = 1 / (2 * np.pi * 1e3 * 1e-9)  # Hz, r1 c1 of rc_ac.cir
+SLOW_POLE = 1 / (2 * np.pi * 2e3 * 1e-9)  # Hz, r2 c2
+RC_BAND = (1e3, 10e6)  # Hz
+SEED = 7
+FREQ = np.logspace(4, 9, 201)
+
+
+def s_of(freq=FREQ):
+    return 2j * np.pi * freq
+
+
+# FITS ON KNOWN RESPONSES
+
+def test_single_pole_of_rc_in_both_orders(spice):
+    folder = spice("rc_ac.cir")
+    fast, slow = read(folder / "ac.raw")
+    slow_first, fast_second = read(folder / "ac_swapped.raw")
+    for plot, pole in ((fast, FAST_POLE), (slow, SLOW_POLE), (slow_first, SLOW_POLE),
+                       (fast_second, FAST_POLE)):
+        h0, found, worst = fit.single_pole(plot.vectors["frequency"], plot.vectors["v(vo)"], RC_BAND)
+        assert found == pytest.approx(pole, rel=0.01)
+        assert h0 == pytest.approx(1, rel=0.01)
+        assert worst < 0.01
+
+
+def test_single_pole_keeps_the_sign():
+    h = -0.99 / (1 + s_of() / (2 * np.pi * 130e6))
+    h0, pole, _ = fit.single_pole(FREQ, h)
+    assert h0 == pytest.approx(-0.99, rel=1e-3)
+    assert pole == pytest.approx(130e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(36e6, 170e6), (170e6, 36e6)])
+def test_two_poles_in_both_orders(first, second):
+    h = 1 / ((1 + s_of() / (2 * np.pi * first)) * (1 + s_of() / (2 * np.pi * second)))
+    _, low, high, _ = fit.two_poles(FREQ, h, band=(1e5, 1e9))
+    assert (low, high) == pytest.approx((36e6, 170e6), rel=1e-3)
+
+
+@pytest.mark.parametrize("zero", [-250e6, 250e6])
+def test_pole_and_zero_keeps_the_half_plane(zero):
+    h = 2e-4 * (1 + s_of() / (2 * np.pi * zero)) / (1 + s_of() / (2 * np.pi * 500e6))
+    h0, found_zero, pole, _ = fit.pole_zero(FREQ, h, band=(1e5, 1e9))
+    assert found_zero == pytest.approx(zero, rel=1e-3)
+    assert pole == pytest.approx(500e6, rel=1e-3)
+    assert h0 == pytest.approx(2e-4, rel=1e-3)
+
+
+def test_admittance_forms():
+    s = s_of()
+    assert fit.series_rc(FREQ, s * 0.7e-12 / (1 + s * 0.7e-12 * 1050))[:2] == pytest.approx(
+        (0.7e-12, 1050), rel=1e-3)
+    assert fit.shunt_rc(FREQ, 30e-9 + s * 0.14e-12)[:2] == pytest.approx((30e-9, 0.14e-12), rel=1e-3)
+    load = 51e-6 + s * 2.17e-12 + 1 / (10.3e3 + 1 / (s * 1.36e-12))
+    assert fit.line_load(FREQ, load)[:4] == pytest.approx((51e-6, 2.17e-12, 10.3e3, 1.36e-12),
+                                                          rel=1e-3)
+
+
+def test_misfit_fails():
+    two = 1 / ((1 + s_of() / (2 * np.pi * 1e6)) * (1 + s_of() / (2 * np.pi * 3e6)))
+    with pytest.raises(FitError, match="misfit"):
+        fit.single_pole(FREQ, two)
+
+
+@pytest.mark.parametrize("broken", ["nan", "short", "zero"])
+def test_broken_response_fails(broken):
+    h = 1 / (1 + s_of() / (2 * np.pi * 10e6))
+    freq = FREQ
+    if broken == "nan":
+        h[50] = np.nan
+    elif broken == "short":
+        freq, h = FREQ[:5], h[:5]
+    else:
+        h = np.zeros_like(h)
+    with pytest.raises(FitError):
+        fit.pole_zero(freq, h)
+
+
+# PRINTED FIGURES AND RAW FILES
+
+def test_printed_figures_in_order():
+    log = "Doing analysis\nvo = -2.8e-05\nOSDI(debug) warning\nvo = 1.0136e+00\ngm_m1 = 5.8e-04\n"
+    figures = blocks.printed(log)
+    assert blocks.take(figures, "vo", 2) == pytest.approx([-2.8e-5, 1.0136])
+    assert blocks.take(figures, "gm_m1", 1) == pytest.approx([5.8e-4])
+
+
+@pytest.mark.parametrize("log", ["vo = 1.0\n", "vo = 1.0\nvo = 2.0.1\n", "vo = nan\nvo = 1\n",
+                                 "v o = 1.0\nv o = 2.0\n"])
+def test_missing_or_garbled_figure_fails(log):
+    with pytest.raises(BlockError):
+        blocks.take(blocks.printed(log), "vo", 2)
+
+
+def test_known_gain_and_offset_at_both_common_modes():
+    gain, offset = 10.136, 1.2e-3
+    outputs = [gain * offset, gain * (0.1 + offset), 9.866 * -0.5e-3, 9.866 * (0.1 - 0.5e-3)]
+    gains, offsets = dc_gain(outputs)
+    assert gains == pytest.approx([10.136, 9.866], rel=1e-9)
+    assert offsets == pytest.approx([1.2e-3, -0.5e-3], rel=1e-9)
+    with pytest.raises(BlockError):
+        dc_gain(outputs[:3])
+
+
+def test_broken_block_raw_fails(broken_raw):
+    with pytest.raises((RawError, OSError)):
+        blocks.plots(broken_raw.parent, "ac", 2)
+
+
+def test_block_raw_plot_count_fails(spice):
+    folder = spice("rc_ac.cir")
+    with pytest.raises(BlockError, match="holds 2 plots"):
+        blocks.plots(folder, "ac", 4)
+
+
+# CORE NETLIST
+
+def test_core_units_by_role():
+    groups, resistors = blocks.core_devices((CASES / "core_units.spice").read_text())
+    assert [unit[0] for unit in groups["m1"]] == ["x0", "x1"]
+    assert [unit[0] for unit in groups["m4"]] == ["x5"]
+    assert [unit[0] for unit in groups["mt2"]] == ["x7"]
+    assert groups["mt3"][0][1:] == pytest.approx((15e-6, 4e-6))
+    assert [unit[0] for unit in resistors["rin"]] == ["x11", "x12"]
+    assert [unit[0] for unit in resistors["rfb"]] == ["x13", "x14"]
+    assert [unit[0] for unit in resistors["top"]] == ["x15", "x16"]
+    assert [unit[0] for unit in resistors["bottom"]] == ["x17"]
+
+
+def test_core_netlist_faults():
+    text = (CASES / "core_units.spice").read_text()
+    with pytest.raises(BlockError, match="no device of m3"):
+        blocks.core_devices(text.replace("X4 sumb tap s3", "X4 sumb vss s3"))
+    with pytest.raises(BlockError, match="unknown gate"):
+        blocks.core_devices(text.replace("X0 suma inp s1", "X0 suma o1 s1"))
+    with pytest.raises(BlockError, match="no complete"):
+        blocks.core_devices(text.replace(".ends", ""))
+
+
+def test_placeholder_without_value_fails():
+    with pytest.raises(BlockError, match="@SUMA@"):
+        blocks.fill("vsa suma 0 @SUMA@", {})
+
+
+# EQUATIONS
+
+def test_pair_transconductance():
+    assert amplifier.pair_transconductance(1e9, 1.0, 1e9, 1.0, 2e3) == pytest.approx(1 / 2e3)
+    assert amplifier.pair_transconductance(0.58e-3, 1.2, 0.58e-3, 1.2, 2e3) == pytest.approx(
+        1 / (1.2 * 2e3 + 2 / 0.58e-3))
+    assert amplifier.tail_shunted(2e3, 0.0, 0.0) == 2e3
+
+
+def test_mean_over_sense_of_a_parabola():
+    assert amplifier.mean_over_sense([1.0, 1.25, 2.0]) == pytest.approx((1 + 5 + 2) / 6)
+
+
+def ideal_loop(**changes):
+    values = dict(gm_in=1.7e-4, gm_fb=1.7e-4, beta=0.1, pair_zero=np.inf, pair_pole=1e15,
+                  fb_pair_zero=np.inf, fb_pair_pole=1e15, tap_pole=1e15, tap_pole_second=1e15,
+                  fold_gain=1.0, mirror_gain=-1.0, fold_pole=1e15, mirror_pole=1e15,
+                  mirror_pole_second=1e15, g1=1e-9, c1=1e-18, cc=0.7e-12, rz=0.0, gm_out=1.0,
+                  g2=1e-6, c2=1e-18, line_resistance=1e12, line_capacitance=1e-21)
+    values.update(changes)
+    return amplifier.Loop(**values)
+
+
+def test_integrator_crossover_and_gain():
+    loop = ideal_loop()
+    f3db, crossover, margin = amplifier.response(loop, FREQ)
+    assert crossover == pytest.approx(amplifier.first_order_crossover(loop), rel=0.01)
+    assert margin == pytest.approx(90, abs=1)
+    assert abs(amplifier.closed_loop(s_of(FREQ[:1]), loop)[0]) == pytest.approx(10, rel=1e-3)
+    assert f3db == pytest.approx(crossover, rel=0.02)
+
+
+def test_halving_cc_doubles_the_crossover():
+    full = amplifier.response(ideal_loop(), FREQ)[1]
+    half = amplifier.response(ideal_loop(cc=0.35e-12), FREQ)[1]
+    assert half / full == pytest.approx(2, rel=0.02)
+
+
+def test_degenerated_source_against_square_law():
+    beta, gate, threshold, resistance = 2e-3, 1.5, 0.5, 1.25e3
+
+    def current(vt, r):
+        # I = beta/2 (gate - I r - vt)^2, smaller root
+        a = beta / 2 * r * r
+        b = -(beta * r * (gate - vt) + 1)
+        c = beta / 2 * (gate - vt) ** 2
+        return (-b - np.sqrt(b * b - 4 * a * c)) / (2 * a)
+
+    nominal = current(threshold, resistance)
+    gm = beta * (gate - nominal * resistance - threshold)
+    d_threshold, _, d_resistor = mismatch.degenerated_current(gm, 1.0, nominal, resistance)
+    step = 1e-6
+    assert (current(threshold + step, resistance) - nominal) / step == pytest.approx(d_threshold, rel=1e-3)
+    assert (current(threshold, resistance * (1 + step)) - nominal) / step == pytest.approx(
+        d_resistor, rel=1e-3)
+
+
+# MISMATCH
+
+def test_known_offset_sigma_and_fixed_seed():
+    model = mismatch.Mismatch(np.array([1.8, 3.3]))
+    model.gain = np.array([9.9, 10.1])
+    model.add("m1 threshold", 0.37e-3, -1.0)
+    model.add("mp1 threshold", 0.17e-3, [2.0, 2.2], gain=[0.0, 0.0])
+    expected = np.sqrt(0.37e-3**2 + (0.17e-3 * np.array([2.0, 2.2])) ** 2)
+    assert model.offset_sigma() == pytest.approx(expected)
+    offsets, gains = model.sample(200, SEED)
+    again, _ = model.sample(200, SEED)
+    assert np.array_equal(offsets, again)
+    assert offsets.std(axis=0) == pytest.approx(expected, rel=0.15)
+    assert gains == pytest.approx(np.broadcast_to(model.gain, gains.shape))
+
+
+def test_kit_coefficients_and_a_wrong_kit(tmp_path):
+    kit = mismatch.kit_coefficients()
+    assert kit["nmos_delvto"] == 0.007
+    assert kit["pmos_delvto"] == 0.0045
+    assert kit["rppd_smm_rsh"] == 1.5
+    assert mismatch.threshold_sigma(kit, "nmos", 120e-6, 3e-6) == pytest.approx(0.007 / np.sqrt(360))
+    with pytest.raises(OSError):
+        mismatch.kit_coefficients(tmp_path / "nokit")
