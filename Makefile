@@ -12,7 +12,8 @@ PYTHON_EXE ?= python3
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: all netlist layout rules picture plots sim spread crossings test signoff check clean
+.PHONY: all netlist layout rules picture plots sim spread crossings distributions test signoff check \
+    clean
 
 all: netlist layout
 
@@ -44,10 +45,16 @@ rules: $(LAYOUT)
 picture: $(LAYOUT)
 	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/layout.png
 
-# The datasheet curves are committed too, and are redrawn by hand from a finished sign-off run
+# The datasheet's curves and tables are committed too, and are redrawn by hand from a
+# finished sign-off run and a schematic run
 RUN ?= build/signoff/pufica/spec
+RUN_NAME ?= the sign-off run
+SCHEMATIC_RUN ?= build/schematic/spec
+SCHEMATIC_NAME ?= the schematic run
 plots:
 	$(PYTHON) doc/plots.py $(RUN) doc/plots
+	$(PYTHON) doc/datasheet_tables.py $(RUN) $(SCHEMATIC_RUN) doc/datasheet_tables.rst \
+	    --run-name "$(RUN_NAME)" --schematic-name "$(SCHEMATIC_NAME)"
 
 sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -68,6 +75,24 @@ crossings: netlist layout
 	    signoff sim $(CROSSINGS) mismatch --corner $(CROSSING_CORNERS) --samples 30 \
 	        -j 4 --out build/crossings/mismatch || status=1; \
 	    exit $$status; } 2>&1 | tee build/crossings/crossings.log'
+
+# The model's 200 samples a corner beside the transistors' 30. Each step runs even when
+# an earlier one fails, the record lists every failure, and any failure fails the target.
+DISTRIBUTIONS := build/distributions
+DISTRIBUTION_CORNERS := tt,ss_hot,ss_cold,ff_cold
+DISTRIBUTION_MODEL := signoff sim $(CONFIG) model --corner $(DISTRIBUTION_CORNERS) -j 4 \
+    --out $(DISTRIBUTIONS)/model
+DISTRIBUTION_MISMATCH := signoff sim $(CONFIG) mismatch --corner $(DISTRIBUTION_CORNERS) \
+    --samples 30 -j 8 --out $(DISTRIBUTIONS)/mismatch
+distributions: netlist layout
+	@mkdir -p $(DISTRIBUTIONS)
+	bash -o pipefail -c '{ status=0; \
+	    $(DISTRIBUTION_MODEL) || status=1; \
+	    $(DISTRIBUTION_MISMATCH) || status=1; \
+	    $(PYTHON) -m model.distributions $(DISTRIBUTIONS)/model/spec $(DISTRIBUTIONS)/mismatch/spec \
+	        doc/distributions.rst doc/plots/distributions.png \
+	        --command "$(DISTRIBUTION_MODEL)" --command "$(DISTRIBUTION_MISMATCH)" || status=1; \
+	    exit $$status; } 2>&1 | tee $(DISTRIBUTIONS)/distributions.log'
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -233,3 +233,18 @@ def test_kit_coefficients_and_a_wrong_kit(tmp_path):
     assert mismatch.threshold_sigma(kit, "nmos", 120e-6, 3e-6) == pytest.approx(0.007 / np.sqrt(360))
     with pytest.raises(OSError):
         mismatch.kit_coefficients(tmp_path / "nokit")
+
+
+# DISTRIBUTIONS
+
+def test_distributions_record_their_failures(tmp_path):
+    from model import distributions
+
+    record, picture = tmp_path / "record.rst", tmp_path / "picture.png"
+    status = distributions.main([str(tmp_path / "model"), str(tmp_path / "mismatch"), str(record),
+                                 str(picture), "--command", "make distributions"])
+    text = record.read_text()
+    assert status == 1
+    assert "make distributions" in text
+    assert all(f"- {corner}: " in text for corner in distributions.CORNERS)
+    assert not picture.exists()
