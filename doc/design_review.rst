@@ -36,8 +36,9 @@ single-block ngspice runs or arithmetic.
        until the core was drawn, see AR8 onwards). The tap pole
        is in the phase-margin list, and fold and mirror terms are referred
        through 2 Gm.
-     - ``loop`` bench (row pm) and ``ac`` bench (row bw) at every corner. The
-       model and its row model_bw are not built yet (pending).
+     - ``loop`` bench (row pm) and ``ac`` bench (row bw) at every corner; the
+       model bench (row model_bw) and the model's test of the integrator
+       crossover.
    * - DR2
      - high
      - The constant-gm bias raises currents 1.34 times at ss_hot and 1.85 times
@@ -182,8 +183,9 @@ single-block ngspice runs or arithmetic.
      - The plan now gives the measured crossover (fc_mhz of the loop bench) and
        says that the formula reads about 17 % high and must be reconciled in
        the model.
-     - ``loop`` bench (fc_mhz at every corner and crossing); the model_bw row,
-       still pending with the model.
+     - ``loop`` bench (fc_mhz at every corner and crossing); the model bench,
+       which prints the formula's crossover (model_fc_first_mhz) beside the
+       model's and the transistors' (row model_bw).
    * - AR9
      - low
      - The core's schematic lost its wire loads, and the plan still said that

@@ -154,3 +154,32 @@ Typed vector names in raw files
 xschem netlists with commented subcircuit lines
    With two ``--tcl`` options only the last one takes effect, so
    ``top_is_subckt`` was lost. The Makefile passes both settings in one option.
+
+Model
+-----
+
+Noise spectrum missing in the model's amplifier deck
+   The first amplifier deck ran its noise analysis after a ``save`` line that
+   listed the operating-point nodes, and ngspice then wrote no
+   ``inoise_spectrum``. The noise analysis now runs before the save list.
+
+First loop model 13 % low on bandwidth
+   The first model read each block at one frequency, with the out node as
+   ``G2 + s C2`` and single poles for the tap and the fold mirror. At tt it gave
+   10.0 MHz of closed-loop bandwidth against 11.5 MHz on the transistors. The
+   out node's conductance rises from 51 uS at 100 kHz to 124 uS at 20 MHz,
+   because the divider is a resistive line with its own capacitance, and the
+   fold mirror's path does not follow one pole (0.76 of its low-frequency gain
+   with 49 deg of lag at 30 MHz). Each block is now fitted over 100 kHz to
+   50 MHz to its own form: the out node as a load plus one RC section for the
+   line, two poles for the tap and for the mirror, and a pole with a
+   right-half-plane zero for each pair, which the gate-drain feedforward
+   gives. The model then agrees with the transistors within 0.5 % at every
+   corner (``signoff sim signoff/pufica.toml model``).
+
+Pair response fitted with a left-half-plane zero
+   The pole-zero fit of the pairs first took the zero in log form, so it could
+   only lie in the left half plane, and it missed the input pair's response by
+   16 %. The pair's Gm keeps its magnitude to 100 MHz while its phase lags
+   32 deg, which needs the zero in the right half plane. The fit now takes the
+   zero's time constant with its sign.
