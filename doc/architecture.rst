@@ -243,11 +243,13 @@ Loop
 To first order the loop's unity-gain frequency is ``2 Gm_fb / (2 pi 9.8 Cc)``.
 With Cc = 0.69 pF the loop bench of the sign-off run measures 6.7 MHz at tt
 (fc_mhz) and 8.2 MHz at ff_cold. With the feedback pair's Gm from a single-block run at
-tt the formula gives about 17 % more (Design review, AR8), and the behavioural
-model must account for that difference before it is compared with the
-transistors. The output pole
-(driver gm of about 1.2 mS into 2 pF plus the divider), the fold and mirror
-poles and the tap pole (2 kOhm into M3's gate) lie well above it. Rz moves the
+tt the formula gives about 17 % more (Design review, AR8). The output stage's own
+gain at the crossover is only about 7, so the Miller stage passes about 0.85 of
+``1 / (s Cc)``, and the behavioural model, which solves o1 and out as two
+nodes, puts the crossover at 6.84 MHz (Behavioural model note). At tt the model's
+fits put the split output pole at 39 MHz (driver gm of 1.08 mS), the fold
+mirror's first pole at 36 MHz, the fold's cascode pole at 130 MHz and the tap
+(the divider line into M3's gate) at 113 MHz, all above the crossover. Rz moves the
 Miller zero out. Phase margin is taken at zero and full-scale sense, because
 the divider takes 40 uA from the class-A load at full scale. The loop bench
 breaks the loop between the output stage's drain node, which keeps Cc and Rz,

@@ -31,6 +31,10 @@ The picture is made by `make picture` (`layout/picture.py`) from the GDS that
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, gives every figure from minimum to maximum
+over the corners with the run that made it, the pins and the main curves. The
+table below keeps the worst figure of each row.
+
 The extracted column is the sign-off run `signoff run signoff/pufica.toml`
 that `make check` makes in CI, in which the core is its extracted layout and
 the fold, output stage and bias are schematics. The schematic column is
@@ -39,7 +43,8 @@ supply --schematic -j 8 --out build/schematic`, with the core's schematic
 (which carries no wire loads now that its wiring comes from extraction). Both
 use 30 mismatch samples a corner for the mismatch rows, and both were run on
 2026-12-25 with the 0.69 pF Miller capacitor. The worst is over tt, ss_hot,
-ss_cold and ff_cold, and it falls at the same corner on both sides.
+ss_cold and ff_cold, and it falls at the same corner on both sides. The
+schematic run does not include the model's bench.
 
 | Row | Limit | tt, extracted | Worst, schematic | Worst, extracted | At | Status |
 |---|---|---|---|---|---|---|
@@ -56,7 +61,7 @@ ss_cold and ff_cold, and it falls at the same corner on both sides.
 | cmrr_1mhz, every sample | at least 40 dB | 71.8 | 71.6 | 68.8 | ss_hot | met (stretch) |
 | noise at 100 kHz | at most 40 nV/rtHz | 22.8 | 28.5 | 28.4 | ss_hot | met |
 | idd, idle and full scale | at most 1.2 mA | 0.613 | 0.613 | 0.613 | tt | met |
-| model_bw | at most 15 % | | | | | pending: no model yet |
+| model_bw, model against transistors | at most 15 % | 0.07 | not run | 0.40 | ff_cold | met |
 
 The drawn core passes its own configuration, `signoff run signoff/core.toml`:
 zero DRC errors in the kit's deck, an LVS match, and the row core_gain (the core
@@ -78,6 +83,11 @@ configuration in `signoff/`, then print the open items:
 
     make check
 
+`make distributions` runs the behavioural model's 200 mismatch samples a
+corner beside the transistors' 30 and rewrites `doc/distributions.rst` and
+its histogram. `make plots` redraws the datasheet's curves and tables from a
+finished sign-off run (`RUN=...`).
+
 `make sim` takes any bench of `benches/` and any corner of
 `signoff/pufica.limits.toml`. `make spread` runs the core bench, which prints
 the gain spread over common mode, at every corner. `make crossings` runs the
@@ -89,7 +99,7 @@ function, ac, loop, settle, startup, op and mismatch benches at the crossings
 
 The project needs ngspice 45, xschem, Magic and netgen, the IHP SG13G2 PDK
 under `$PDK_ROOT`, a Python with the KLayout module as `$PYTHON_EXE`, Python 3
-with numpy and pytest (`requirements.txt`), and the sign-off command `signoff`.
+with numpy, scipy, matplotlib and pytest (`requirements.txt`), and the sign-off command `signoff`.
 `signoff run signoff/pufica.toml` holds every figure to the specification at
 every corner, and `signoff run signoff/core.toml` signs off the drawn core.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -97,6 +107,9 @@ means that everything that failed is listed in `signoff/pending`.
 
 ## Records
 
+- `doc/datasheet.rst`: the datasheet, with pins, every figure from minimum to maximum over the corners, and the main curves.
+- `doc/model.rst`: the behavioural model, its block runs and its equations.
+- `doc/distributions.rst`: the model's mismatch distributions beside the transistors'.
 - `doc/design_review.rst`: faults found in the plan, with the bench that covers each.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: the crossing corners, with every figure and the run that made it.
