@@ -49,7 +49,8 @@ def resistor_sigma(kit, width, length):
     """Return the relative sigma of one rppd unit from its sheet, width and length terms.
 
     The r3_cmc model scales its sheet term with the area and its width and length terms with
-    the root of the other dimension (um).
+    the root of the other dimension (um). A test holds this against 200 of the kit's own
+    draws of each of the design's units.
     """
     w, l = width * 1e6, length * 1e6
     return np.sqrt((kit["rppd_smm_rsh"] / 100) ** 2 / (w * l)

@@ -248,3 +248,42 @@ def test_distributions_record_their_failures(tmp_path):
     assert "make distributions" in text
     assert all(f"- {corner}: " in text for corner in distributions.CORNERS)
     assert not picture.exists()
+
+
+RPPD_UNITS = [(2e-6, 7.5e-6), (2e-6, 19.2e-6), (4e-6, 19.2e-6), (4e-6, 38e-6)]  # the design's units
+RPPD_INSTANCES = 200
+
+
+def test_resistor_sigma_against_the_kits_draws(tmp_path):
+    """Each of 200 instances of a unit draws its own mismatch, so their spread is the unit's sigma."""
+    import os
+    import shutil
+    import subprocess
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    models = mismatch.KIT_MODELS
+    lines = ["rppd units under the kit's mismatch model",
+             f".lib {models}/cornerRES.lib res_typ_mismatch", "vt t 0 1"]
+    for group, (width, length) in enumerate(RPPD_UNITS):
+        for index in range(RPPD_INSTANCES):
+            lines += [f"v{group}_{index} t a{group}_{index} 0",
+                      f"xr{group}_{index} a{group}_{index} 0 0 rppd w={width} l={length} b=0"]
+    lines += [".control", "op"]
+    for group in range(len(RPPD_UNITS)):
+        lines += [f"print i(v{group}_{index})" for index in range(RPPD_INSTANCES)]
+    lines += [".endc", ".end"]
+    (tmp_path / "units.sp").write_text("\n".join(lines) + "\n")
+    osdi = mismatch.KIT_MODELS.parent / "osdi" / "r3_cmc.osdi"
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nset numdgt=10\nosdi {osdi}\n")
+    result = subprocess.run(["ngspice", "-b", "units.sp"], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120, env=os.environ)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    currents = [float(line.split("=")[1]) for line in result.stdout.splitlines()
+                if line.strip().startswith("i(v")]
+    assert len(currents) == len(RPPD_UNITS) * RPPD_INSTANCES
+    kit = mismatch.kit_coefficients()
+    for group, (width, length) in enumerate(RPPD_UNITS):
+        draws = np.array(currents[group * RPPD_INSTANCES:(group + 1) * RPPD_INSTANCES])
+        measured = np.std(draws, ddof=1) / np.mean(draws)
+        assert measured == pytest.approx(mismatch.resistor_sigma(kit, width, length), rel=0.15)
