@@ -153,12 +153,17 @@ def responses(plots):
     return curves
 
 
-def read_closed_loop(run, limits, files):
+def read_loaded(run, limits, files, row, bench, reader):
+    """Return the curves of a bench that runs at the row's load, one per corner of the row."""
     curves = {}
-    for corner in limits.corners_of("bw"):
-        path = run / "ac" / run_folder(corner, **limits.spec("bw", "at")) / "ac.raw"
-        curves[corner] = extract(path, responses, load(path, "ac", files))
-    return limits, limits.spec("bw", "at", "cload"), curves
+    for corner in limits.corners_of(row):
+        path = run / bench / run_folder(corner, **limits.spec(row, "at")) / f"{bench}.raw"
+        curves[corner] = extract(path, reader, load(path, bench, files))
+    return limits, limits.spec(row, "at", "cload"), curves
+
+
+def read_closed_loop(run, limits, files):
+    return read_loaded(run, limits, files, "bw", "ac", responses)
 
 
 def draw_closed_loop(data):
@@ -203,11 +208,7 @@ def step(plots):
 
 
 def read_step(run, limits, files):
-    curves = {}
-    for corner in limits.corners_of("settle"):
-        path = run / "settle" / run_folder(corner, **limits.spec("settle", "at")) / "settle.raw"
-        curves[corner] = extract(path, step, load(path, "settle", files))
-    return limits, limits.spec("settle", "at", "cload"), curves
+    return read_loaded(run, limits, files, "settle", "settle", step)
 
 
 def draw_step(data):

@@ -8,6 +8,7 @@ import numpy as np
 from model import amplifier, fit, mismatch
 from model.amplifier import Loop
 from model.characterise import characterise
+from pufica import post
 
 SOURCE_RESISTANCE = 100.0  # Ohm, 50 Ohm in each input lead of the benches
 PARAMETERS = "model.json"
@@ -149,25 +150,18 @@ def figures_of(data):
     return printed, figures, loops, model
 
 
-def main():
-    try:
-        data = characterise()
-        data["temperature"] = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-        printed, figures, loops, model = figures_of(data)
-        for name, value in printed:
-            if not np.isfinite(value):
-                raise ValueError(f"{name} is not finite")
-        record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "figures": dict(printed),
-                  "loops": [vars(loop) for loop in loops], "mismatch": model.to_json()}
-        Path(os.environ["SIGNOFF_DIR"], PARAMETERS).write_text(json.dumps(record, indent=1))
-    except Exception as error:  # every failure becomes one line for the sign-off tool
-        message = " ".join(str(error).split()) or type(error).__name__
-        print(f"error: {type(error).__name__}: {message}", file=sys.stderr)
-        return 1
+def run():
+    data = characterise()
+    data["temperature"] = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    printed, _, loops, model = figures_of(data)
     for name, value in printed:
-        print(f"{name} = {value:.6g}")
-    return 0
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "figures": dict(printed),
+              "loops": [vars(loop) for loop in loops], "mismatch": model.to_json()}
+    Path(os.environ["SIGNOFF_DIR"], PARAMETERS).write_text(json.dumps(record, indent=1))
+    return printed
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.report(run))

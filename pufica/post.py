@@ -106,9 +106,10 @@ def figures(argv):
     return result
 
 
-def main(argv):
+def report(compute):
+    """Print the (name, value) pairs that compute returns, or one error line, and return the status."""
     try:
-        result = figures(argv)
+        result = compute()
     except Exception as error:  # every failure becomes one line for the sign-off tool
         message = " ".join(str(error).split()) or type(error).__name__
         print(f"error: {message}", file=sys.stderr)
@@ -116,6 +117,10 @@ def main(argv):
     for name, value in result:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return report(lambda: figures(argv))
 
 
 if __name__ == "__main__":

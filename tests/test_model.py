@@ -287,3 +287,18 @@ def test_resistor_sigma_against_the_kits_draws(tmp_path):
         draws = np.array(currents[group * RPPD_INSTANCES:(group + 1) * RPPD_INSTANCES])
         measured = np.std(draws, ddof=1) / np.mean(draws)
         assert measured == pytest.approx(mismatch.resistor_sigma(kit, width, length), rel=0.15)
+
+
+def test_bench_outside_signoff_fails():
+    import os
+    import subprocess
+    import sys
+
+    from tests.conftest import ROOT
+
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60, env=env)
+    assert result.returncode == 1
+    assert "not run by signoff" in result.stderr
+    assert " = " not in result.stdout
