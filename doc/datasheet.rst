@@ -75,9 +75,9 @@ noise row, which the specification takes on the schematic. Min and max are
 over the corners tt, ss_hot, ss_cold and ff_cold (and over the 30 mismatch
 samples of each where the row has samples). Typ is the median of the samples
 at tt for a row with samples, and otherwise the worst value at tt (of both
-sense levels for supply current, of the three supply ramps for start-up). The row model_bw compares the behavioural model
-with the transistors of the same corner, each run by the model's own bench in
-the sign-off run.
+sense levels for supply current, of the three supply ramps for start-up). The
+row model_bw compares the behavioural model with the transistors of the same
+corner, both run by the model's own bench in the sign-off run.
 
 .. include:: datasheet_tables.rst
 

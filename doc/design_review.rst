@@ -47,8 +47,8 @@ single-block ngspice runs or arithmetic.
      - Headroom is judged hot. The fold drop (0.2 V across rppd plus the source's
        Vds) is 0.53 V at tt, and M1 keeps 0.5 V of Vds margin at inp = vdd, tt
        (``op`` bench).
-     - ``function`` and ``mismatch`` benches at ss_hot. The fast-hot 3.0 V
-       crossing is not run yet (pending).
+     - ``function`` and ``mismatch`` benches at ss_hot; the fast-hot 3.0 V
+       crossing ff_hot_low of ``make crossings`` (Corner crossings note).
    * - DR3
      - high
      - The output load shared the fold's degenerated line, so out stopped near
@@ -145,7 +145,7 @@ single-block ngspice runs or arithmetic.
      - The table gives vdd, and a fast-hot row at 3.0 V from the ``op`` bench
        (M1 margin 0.17 V, o1-side cascode 0.09 V).
      - ``op`` bench at ff_cold with ``--at vdd=3.0 --at temp=125``, run once
-       outside CI; the crossings stay on the pending list.
+       outside CI; ``make crossings`` (Corner crossings note).
    * - AR5
      - low
      - The ref pin takes 41 uA at full scale with typical rppd and 46 uA at

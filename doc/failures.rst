@@ -132,6 +132,12 @@ Supply never crossing 3.0 V
    it, so the start-up measurement found no crossing. A crossing now counts
    1 mV below the threshold.
 
+Noise spectrum written from the wrong plot
+   The noise bench's spectrum sweep for the datasheet first wrote from plot
+   ``noise3`` and ngspice found no vector to write. The single-point analysis
+   that gives en_nv makes no integrated-noise plot, so the sweep's spectrum is
+   ``noise2``.
+
 Noise bench with no data
    A ``.noise`` card followed by ``.meas noise`` stopped with "no data saved",
    and a ``save`` line before the analysis dropped the noise vectors. The bench
