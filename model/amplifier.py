@@ -4,7 +4,6 @@ import numpy as np
 
 from pufica import measure
 
-NOMINAL_GAIN = 10.0
 BOLTZMANN = 1.380649e-23  # J/K
 CHANNEL_NOISE = 2 / 3  # delta of Z_eqs = delta / gm
 
@@ -40,7 +39,7 @@ def gain(gm_in, gm_fb, beta):
 
 
 def gain_error_pct(value):
-    return 100 * (value / NOMINAL_GAIN - 1)
+    return 100 * (value / measure.NOMINAL_GAIN - 1)
 
 
 # LOOP

@@ -57,8 +57,8 @@ def loop_parameters(data, figures, index, step):
         core_ac["freq"], core_ac["out_current"] / tap, name="feedback pair")
 
     fold_gain, fold_pole, _ = fit.single_pole(fold["freq"], fold["from_a"], name="fold, suma")
-    mirror_gain, mirror_pole, mirror_pole_second, _ = fit.two_poles(fold["freq"], fold["from_b"] / fold["from_a"],
-                                                  name="fold mirror")
+    mirror_gain, mirror_pole, mirror_pole_second, _ = fit.two_poles(
+        fold["freq"], fold["from_b"] / fold["from_a"], name="fold mirror")
 
     freq = output["freq"]
     y11, y12, y21, y22 = (output[name] for name in ("y11", "y12", "y21", "y22"))
@@ -68,8 +68,8 @@ def loop_parameters(data, figures, index, step):
     gm_out = float(output["devices"]["md"]["gm"][0])
     return Loop(gm_in=gm_in, gm_fb=gm_fb, beta=figures["beta"], pair_zero=pair_zero,
                 pair_pole=pair_pole, fb_pair_zero=fb_pair_zero, fb_pair_pole=fb_pair_pole,
-                tap_pole=tap_pole, tap_pole_second=tap_pole_second, fold_gain=fold_gain, mirror_gain=mirror_gain,
-                fold_pole=fold_pole, mirror_pole=mirror_pole,
+                tap_pole=tap_pole, tap_pole_second=tap_pole_second, fold_gain=fold_gain,
+                mirror_gain=mirror_gain, fold_pole=fold_pole, mirror_pole=mirror_pole,
                 mirror_pole_second=mirror_pole_second, g1=g1, c1=c1, cc=cc, rz=rz,
                 gm_out=gm_out, g2=g2, c2=c2, line_resistance=line_resistance,
                 line_capacitance=line_capacitance)

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -200,9 +199,3 @@ def steps(low, high, count):
 
 def spice_list(values):
     return " ".join(f"{value:.6g}" for value in values)
-
-
-def finite(value, name):
-    if not math.isfinite(value):
-        raise BlockError(f"{name} is not finite")
-    return value

@@ -8,18 +8,14 @@ from model.blocks import BlockError, take
 from pufica import measure
 from pufica.post import vector
 
-NOMINAL_GAIN = 10.0
 SENSE = 0.05  # V, the closed-loop AC bench's operating point
 FULL_SCALE = 0.1  # V
 CM_LOW = 1.8  # V, bottom of the input common-mode range
 CM_STEP_COUNT = 9
 NOISE_FREQUENCY = 100e3  # Hz
-FIT_FREQUENCY = 20e6  # Hz, a few times the crossover, where the poles are read
-LOW_FREQUENCY = 100e3  # Hz, where conductances and capacitances are read
 DESIGN_REFERENCE_CURRENT = 20e-6  # A, Mref in the bias
-FOLD_GROUPS = {"mp1": "pmos", "mp2": "pmos", "mc1": "pmos", "mc2": "pmos",
-               "mn1": "nmos", "mn2": "nmos", "mnc1": "nmos", "mnc2": "nmos"}
-OUT_GROUPS = {"md": "nmos", "ml": "pmos"}
+FOLD_GROUPS = {"mp1": "pmos", "mp2": "pmos", "mn1": "nmos", "mn2": "nmos"}
+OUT_GROUPS = {"md": "nmos"}
 
 
 def environment():
@@ -45,20 +41,8 @@ def devices(figures, groups, count):
                    for quantity in blocks.QUANTITIES} for name in groups}
 
 
-def at(freq, values, frequency):
-    """Return values interpolated at frequency on a log axis."""
-    freq = np.real(freq)
-    if not freq[0] <= frequency <= freq[-1]:
-        raise BlockError(f"{frequency:g} Hz lies outside the sweep")
-    position = np.interp(np.log(frequency), np.log(freq), np.arange(freq.size))
-    below = int(np.floor(position))
-    above = min(below + 1, freq.size - 1)
-    share = position - below
-    return values[below] * (1 - share) + values[above] * share
-
-
 def dc_gain(outputs):
-    """Return gain and input offset at each common-mode step from out - ref at zero and full scale.
+    """Return the gain at each common-mode step from out - ref at zero and full scale.
 
     outputs holds, step after step, the zero-sense value and then the full-scale one.
     """
@@ -69,7 +53,7 @@ def dc_gain(outputs):
     gains = (full - zero) / FULL_SCALE
     if np.any(gains <= 0):
         raise BlockError("the DC gain is not positive")
-    return gains, zero / gains
+    return gains
 
 
 def characterise():
@@ -82,7 +66,7 @@ def characterise():
     groups, resistors = blocks.core_devices(netlist)
     common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
               "ROOT": blocks.ROOT, "VREF": vref, "SENSE": SENSE, "FULL_SCALE": FULL_SCALE,
-              "CM_TOP": vdd, "CM_LOW": CM_LOW, "GAIN": NOMINAL_GAIN,
+              "CM_TOP": vdd, "CM_LOW": CM_LOW, "GAIN": measure.NOMINAL_GAIN,
               "NOISE_FREQUENCY": NOISE_FREQUENCY}
 
     # WHOLE AMPLIFIER
@@ -90,15 +74,15 @@ def characterise():
     iref = take(amp, "iref_ua", 2) * 1e-6
     if np.any(iref < DESIGN_REFERENCE_CURRENT / 2):
         raise BlockError(f"bias reference at {iref.min() * 1e6:.2f} uA, below half of its design value")
-    points = {name: take(amp, f"op_{name}", 2) for name in ("suma", "sumb", "o1", "out", "ref")}
+    points = {name: take(amp, f"op_{name}", 2) for name in ("suma", "sumb", "o1", "out")}
     closed = [vector(plot, "vo") for plot in blocks.plots(directory, "amp", 2)]
     freq = np.real(vector(blocks.plots(directory, "amp", 2)[0], "frequency"))
-    gains, offsets = dc_gain(take(amp, "vo", 4))
+    gains = dc_gain(take(amp, "vo", 4))
     transistors = {
         "f3db": [measure.f3db(freq, response) for response in closed],
-        "gain": gains, "offset": offsets,
+        "gain": gains,
         "noise": take(amp, "en", 1)[0],
-        "closed": closed, "freq": freq,
+        "freq": freq,
     }
 
     # LOOP GAIN OF THE TRANSISTORS

@@ -102,12 +102,10 @@ def test_missing_or_garbled_figure_fails(log):
         blocks.take(blocks.printed(log), "vo", 2)
 
 
-def test_known_gain_and_offset_at_both_common_modes():
+def test_gain_between_plateaus_ignores_a_known_offset():
     gain, offset = 10.136, 1.2e-3
     outputs = [gain * offset, gain * (0.1 + offset), 9.866 * -0.5e-3, 9.866 * (0.1 - 0.5e-3)]
-    gains, offsets = dc_gain(outputs)
-    assert gains == pytest.approx([10.136, 9.866], rel=1e-9)
-    assert offsets == pytest.approx([1.2e-3, -0.5e-3], rel=1e-9)
+    assert dc_gain(outputs) == pytest.approx([10.136, 9.866], rel=1e-9)
     with pytest.raises(BlockError):
         dc_gain(outputs[:3])
 

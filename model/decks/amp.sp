@@ -34,8 +34,6 @@ foreach cm @CM_TOP@ @CM_LOW@
   print op_o1
   let op_out = v(out)
   print op_out
-  let op_ref = v(ref)
-  print op_ref
   ac dec 40 10k 1g
   let vo = v(out) - v(ref)
   settype notype vo
