@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TYPICAL = "tt"
 MODEL_PAIRS = [  # (label, model figure, transistor figure, unit)
     ("Closed-loop -3 dB, inp at vdd", "model_f3db_top_mhz", "tr_f3db_top_mhz", "MHz"),
@@ -21,14 +20,16 @@ MODEL_PAIRS = [  # (label, model figure, transistor figure, unit)
 
 
 def values(run):
-    """Return {row: [(where, value)]} from a run's values.csv, failing on an unreadable value."""
+    """Return {row: [(where, value)]} from a run's values.csv, failing on an unreadable value.
+
+    A row that signoff did not measure has an empty value, which comes back as None.
+    """
     path = Path(run) / "values.csv"
     rows = {}
     with open(path, newline="") as file:
         for entry in csv.DictReader(file):
-            if entry["value"] == "":
-                continue
-            rows.setdefault(entry["row"], []).append((entry["where"], float(entry["value"])))
+            value = None if entry["value"] == "" else float(entry["value"])
+            rows.setdefault(entry["row"], []).append((entry["where"], value))
     if not rows:
         raise ValueError(f"{path} holds no value")
     return rows
@@ -63,13 +64,20 @@ def spec_table(limits, signoff, schematic, run_name, schematic_name):
             if name not in table:
                 raise ValueError(f"row {name} has no value in the {source} run")
             entries = table[name]
+            label = name + (" (stretch)" if spec.get("stretch") else "")
+            if all(value is None for _, value in entries):
+                lines += [f"   * - {label}", f"     - {limit_text(spec)}"] + [
+                    "     - not measured"] * 3 + [f"     - {spec.get('unit', '')}",
+                                                  f"     - {source}, {run}"]
+                continue
+            if any(value is None for _, value in entries):
+                raise ValueError(f"row {name} is measured at some places and not at others")
             numbers = np.array([value for _, value in entries])
             at_typical = [(where, value) for where, value in entries
                           if where.split()[0].rstrip(",") == TYPICAL]
             if not at_typical:
                 raise ValueError(f"row {name} has no value at {TYPICAL}")
             typical = typical_value(spec, at_typical)
-            label = name + (" (stretch)" if spec.get("stretch") else "")
             lines += [f"   * - {label}", f"     - {limit_text(spec)}",
                       f"     - {numbers.min():.4g}", f"     - {typical:.4g}",
                       f"     - {numbers.max():.4g}", f"     - {spec.get('unit', '')}",
@@ -77,19 +85,19 @@ def spec_table(limits, signoff, schematic, run_name, schematic_name):
     return lines
 
 
-def model_table(run):
+def model_table(run, corners):
     figures = {}
-    for corner in CORNERS:
+    for corner in corners:
         path = Path(run) / "model" / corner / "model.json"
         figures[corner] = json.loads(path.read_text())["figures"]
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Figure, model / transistors"] + [f"     - {corner}" for corner in CORNERS]
+             "   * - Figure, model / transistors"] + [f"     - {corner}" for corner in corners]
     for label, model, transistors, unit in MODEL_PAIRS:
         lines.append(f"   * - {label} ({unit})")
-        for corner in CORNERS:
+        for corner in corners:
             lines.append(f"     - {figures[corner][model]:.3g} / {figures[corner][transistors]:.3g}")
     lines.append("   * - Difference of the -3 dB bandwidths, worst of both (%)")
-    lines += [f"     - {figures[corner]['bw_err_pct']:.2f}" for corner in CORNERS]
+    lines += [f"     - {figures[corner]['bw_err_pct']:.2f}" for corner in corners]
     return lines
 
 
@@ -109,7 +117,9 @@ def main(argv):
         lines += spec_table(limits, values(arguments.run), values(arguments.schematic),
                             arguments.run_name, arguments.schematic_name)
         lines += ["", "Model against transistors", "-------------------------", ""]
-        lines += model_table(arguments.run) + [""]
+        model_row = next(spec for spec in limits["spec"] if spec["name"] == "model_bw")
+        corners = model_row.get("corners", [corner["name"] for corner in limits["corner"]])
+        lines += model_table(arguments.run, corners) + [""]
     except Exception as error:  # one line for make
         print(f"error: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

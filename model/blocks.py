@@ -104,15 +104,33 @@ def core_devices(text):
     return groups, resistors
 
 
-def device_lets(path, groups, model):
-    """Return ngspice lines that sum each quantity over the units of each group and print it."""
+def device_lets(path, groups, kinds):
+    """Return ngspice lines that sum each quantity over the units of each group and print it.
+
+    kinds gives the MOS model of each group, for example sg13_hv_nmos.
+    """
     lines = []
     for name, units in groups.items():
         for quantity in QUANTITIES:
-            terms = " + ".join(f"@n.{path}.{unit[0]}.n{model}[{quantity}]" for unit in units)
+            terms = " + ".join(f"@n.{path}.{unit[0]}.n{kinds[name]}[{quantity}]" for unit in units)
             lines.append(f"    let {quantity}_{name} = {terms}")
         lines.append("    print " + " ".join(f"{quantity}_{name}" for quantity in QUANTITIES))
     return "\n".join(lines)
+
+
+def schematic_geometry(text, cell, instances):
+    """Return (width, length) of each named instance of a schematic cell, by name without x."""
+    geometry = {}
+    for line in subckt_lines(text, cell):
+        tokens = line.split()
+        instance = tokens[0].lower().removeprefix("x")
+        if instance in instances:
+            parameters = _parameters(tokens)
+            geometry[instance] = (_value(parameters["w"]), _value(parameters["l"]))
+    missing = [name for name in instances if name not in geometry]
+    if missing:
+        raise BlockError(f"{cell} lacks " + ", ".join(missing))
+    return geometry
 
 
 def top_level():

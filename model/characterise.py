@@ -6,16 +6,17 @@ import numpy as np
 from model import blocks
 from model.blocks import BlockError, take
 from pufica import measure
-from pufica.post import vector
+from pufica.post import DESIGN_REFERENCE_CURRENT, vector
 
 SENSE = 0.05  # V, the closed-loop AC bench's operating point
 FULL_SCALE = 0.1  # V
 CM_LOW = 1.8  # V, bottom of the input common-mode range
 CM_STEP_COUNT = 9
 NOISE_FREQUENCY = 100e3  # Hz
-DESIGN_REFERENCE_CURRENT = 20e-6  # A, Mref in the bias
-FOLD_GROUPS = {"mp1": "pmos", "mp2": "pmos", "mn1": "nmos", "mn2": "nmos"}
-OUT_GROUPS = {"md": "nmos"}
+FOLD_KINDS = {"mp1": "sg13_hv_pmos", "mp2": "sg13_hv_pmos", "mn1": "sg13_hv_nmos",
+              "mn2": "sg13_hv_nmos"}
+FOLD_RESISTORS = ("rp1", "rp2", "rn1", "rn2")
+OUT_KINDS = {"md": "sg13_hv_nmos"}
 
 
 def environment():
@@ -27,13 +28,9 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def schematic_lets(path, groups):
-    lines = []
-    for name, kind in groups.items():
-        for quantity in blocks.QUANTITIES:
-            lines.append(f"let {quantity}_{name} = @n.{path}.x{name}.nsg13_hv_{kind}[{quantity}]")
-        lines.append("print " + " ".join(f"{quantity}_{name}" for quantity in blocks.QUANTITIES))
-    return "\n".join(lines)
+def schematic_lets(path, kinds):
+    """Return the device lines of schematic instances, each a group of one unit."""
+    return blocks.device_lets(path, {name: [(f"x{name}",)] for name in kinds}, kinds)
 
 
 def devices(figures, groups, count):
@@ -64,6 +61,8 @@ def characterise():
     blocks.spiceinit(directory)
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     groups, resistors = blocks.core_devices(netlist)
+    fold_geometry = blocks.schematic_geometry(netlist, "pufica_fold",
+                                              (*FOLD_KINDS, *FOLD_RESISTORS))
     common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
               "ROOT": blocks.ROOT, "VREF": vref, "SENSE": SENSE, "FULL_SCALE": FULL_SCALE,
               "CM_TOP": vdd, "CM_LOW": CM_LOW, "GAIN": measure.NOMINAL_GAIN,
@@ -75,8 +74,9 @@ def characterise():
     if np.any(iref < DESIGN_REFERENCE_CURRENT / 2):
         raise BlockError(f"bias reference at {iref.min() * 1e6:.2f} uA, below half of its design value")
     points = {name: take(amp, f"op_{name}", 2) for name in ("suma", "sumb", "o1", "out")}
-    closed = [vector(plot, "vo") for plot in blocks.plots(directory, "amp", 2)]
-    freq = np.real(vector(blocks.plots(directory, "amp", 2)[0], "frequency"))
+    closed_plots = blocks.plots(directory, "amp", 2)
+    closed = [vector(plot, "vo") for plot in closed_plots]
+    freq = np.real(vector(closed_plots[0], "frequency"))
     gains = dc_gain(take(amp, "vo", 4))
     transistors = {
         "f3db": [measure.f3db(freq, response) for response in closed],
@@ -100,7 +100,8 @@ def characterise():
     core = blocks.run("core", {**common, "SUMA": points["suma"][0], "SUMB": points["sumb"][0],
                                "CM_STEPS": blocks.spice_list(cm_steps),
                                "SENSE_STEPS": blocks.spice_list(sense_steps),
-                               "DEVICES": blocks.device_lets("xcore", groups, "sg13_hv_nmos")},
+                               "DEVICES": blocks.device_lets("xcore", groups,
+                                                             dict.fromkeys(groups, "sg13_hv_nmos"))},
                       directory)
     shape = (len(cm_steps), len(sense_steps))
     core_devices = {name: {quantity: values.reshape(shape) for quantity, values in group.items()}
@@ -119,24 +120,25 @@ def characterise():
         point = {**common, "CM": cm, "CM_INN": cm - SENSE, "O1": points["o1"][index],
                  "OUT": points["out"][index], "SUMA": points["suma"][index],
                  "SUMB": points["sumb"][index]}
-        figures = blocks.run("fold", {**point, "DEVICES": schematic_lets("xfold", FOLD_GROUPS)},
+        figures = blocks.run("fold", {**point, "DEVICES": schematic_lets("xfold", FOLD_KINDS)},
                              directory)
         injected_a, injected_b, admittance = blocks.plots(directory, "fold", 3)
         fold_freq = np.real(vector(injected_a, "frequency"))
-        fold.append({"devices": devices(figures, FOLD_GROUPS, 1),
+        fold.append({"devices": devices(figures, FOLD_KINDS, 1),
                      "nodes": {name: take(figures, name, 1)[0]
                                for name in ("v_sp1", "v_sp2", "v_r1", "v_r2")},
                      "freq": fold_freq, "from_a": vector(injected_a, "io1"),
                      "from_b": vector(injected_b, "io1"), "admittance": -vector(admittance, "io1")})
-        figures = blocks.run("out", {**point, "DEVICES": schematic_lets("xout", OUT_GROUPS)},
+        figures = blocks.run("out", {**point, "DEVICES": schematic_lets("xout", OUT_KINDS)},
                              directory)
         drive_o1, drive_out = blocks.plots(directory, "out", 2)
-        output.append({"devices": devices(figures, OUT_GROUPS, 1),
+        output.append({"devices": devices(figures, OUT_KINDS, 1),
                        "freq": np.real(vector(drive_o1, "frequency")),
                        "y11": -vector(drive_o1, "i1"), "y21": -vector(drive_o1, "i2"),
                        "y12": -vector(drive_out, "i1"), "y22": -vector(drive_out, "i2")})
 
     return {"vdd": vdd, "vref": vref, "cm_steps": np.array(cm_steps),
             "sense_steps": np.array(sense_steps), "core": core_devices, "nodes": nodes,
-            "groups": groups, "resistors": resistors, "core_ac": core_ac,
+            "groups": groups, "resistors": resistors, "fold_geometry": fold_geometry,
+            "core_ac": core_ac,
             "fold": fold, "output": output, "points": points, "transistors": transistors}

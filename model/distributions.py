@@ -2,20 +2,31 @@ import argparse
 import datetime
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from model import amplifier
 from model.bench import PARAMETERS
+from model.characterise import CM_LOW
 from model.mismatch import Mismatch
 from pufica import post, raw
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "pufica.limits.toml"
 SAMPLES = 200
 SEEDS = {"tt": 1101, "ss_hot": 1102, "ss_cold": 1103, "ff_cold": 1104}  # one per corner
-TRANSISTOR_SAMPLES = 30
-LOW_CM = 1.8  # V
+
+
+def offset_row(path=LIMITS):
+    """Return the corners and the transistor sample count of the specification's offset row."""
+    table = tomllib.loads(Path(path).read_text())
+    row = next(spec for spec in table["spec"] if spec["name"] == "offset")
+    corners = row.get("corners", [corner["name"] for corner in table["corner"]])
+    missing = [corner for corner in corners if corner not in SEEDS]
+    if missing:
+        raise ValueError("no model seed for " + ", ".join(missing))
+    return corners, row["samples"]
 
 
 def model_figures(record):
@@ -28,10 +39,10 @@ def model_figures(record):
             "cmrr_db": 20 * np.log10(span / np.ptp(offsets, axis=1))}
 
 
-def transistor_figures(folder, corner):
+def transistor_figures(folder, corner, samples):
     """Return the same figures from the transistor run's samples of the mismatch bench."""
     offsets, errors, cmrr = [], [], []
-    for sample in range(1, TRANSISTOR_SAMPLES + 1):
+    for sample in range(1, samples + 1):
         path = Path(folder) / f"{corner}_sample_{sample}" / "mismatch.raw"
         figures = {}
         values = post.mismatch(raw.read(path))
@@ -52,7 +63,7 @@ def summary(figures):
             "cmrr_min_db": float(np.min(figures["cmrr_db"]))}
 
 
-def histogram(results, path):
+def histogram(results, samples, path):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -73,28 +84,28 @@ def histogram(results, path):
     for axis in (offset_axis, error_axis):
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=8)
-    figure.suptitle(f"Model ({SAMPLES} samples, histograms) and transistors ({TRANSISTOR_SAMPLES}, ticks below)",
+    figure.suptitle(f"Model ({SAMPLES} samples, histograms) and transistors ({samples}, ticks below)",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)
 
 
-def record_text(commands, results, failures):
+def record_text(commands, results, samples, failures):
     lines = ["Mismatch distributions of the model",
              "===================================", "",
              f"This record is written by ``python3 -m model.distributions`` from the runs of "
              f"``make distributions``. The model draws {SAMPLES} samples at each corner from the "
              f"parameters that its command bench took from the block runs of that corner, with "
              f"the seeds {', '.join(f'{corner} {seed}' for corner, seed in SEEDS.items())}. "
-             f"The transistor columns are the mismatch bench's {TRANSISTOR_SAMPLES} samples of the "
+             f"The transistor columns are the mismatch bench's {samples} samples of the "
              f"same corner, with the core extracted. The commands were run on "
              f"{datetime.date.today().isoformat()}::", ""]
     lines += [f"   {command}" for command in commands] + [""]
     if results:
         lines += [".. list-table::", "   :header-rows: 1", "",
                   "   * - Corner", "     - Offset sigma (mV), model / transistors",
-                  f"     - Gain error at {LOW_CM} V (%), model / transistors",
+                  f"     - Gain error at {CM_LOW} V (%), model / transistors",
                   "     - Gain error at vdd (%), model / transistors",
                   "     - Spread over common mode, mean (%), model / transistors",
                   "     - Least CMRR (dB), model / transistors"]
@@ -126,20 +137,25 @@ def main(argv):
     arguments = parser.parse_args(argv)
 
     results, failures = {}, []
-    for corner in CORNERS:
+    try:
+        corners, samples = offset_row()
+    except Exception as error:  # recorded like a corner that failed
+        corners, samples = [], 0
+        failures.append(f"limits: {type(error).__name__}: {' '.join(str(error).split())}")
+    for corner in corners:
         try:
             record = json.loads((Path(arguments.model_run) / "model" / corner / PARAMETERS).read_text())
             if record.get("corner") != corner:
                 raise ValueError(f"{PARAMETERS} of {corner} names the corner '{record.get('corner')}'")
             model = model_figures(record)
-            transistors = transistor_figures(Path(arguments.mismatch_run) / "mismatch", corner)
+            transistors = transistor_figures(Path(arguments.mismatch_run) / "mismatch", corner, samples)
             results[corner] = (model, transistors)
         except Exception as error:  # each corner is recorded, failed or not
             failures.append(f"{corner}: {type(error).__name__}: {' '.join(str(error).split())}")
 
-    Path(arguments.record).write_text(record_text(arguments.command, results, failures))
+    Path(arguments.record).write_text(record_text(arguments.command, results, samples, failures))
     if results:
-        histogram(results, arguments.picture)
+        histogram(results, samples, arguments.picture)
     else:
         failures.append("no corner was read, so no histogram was drawn")
     for failure in failures:

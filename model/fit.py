@@ -22,22 +22,31 @@ def _band(freq, values, band):
     return 2j * np.pi * freq[inside], values[inside]
 
 
-def _fit(form, guess, freq, values, band, name):
-    """Fit form(s, *parameters) to values over band, in log parameters, by relative error."""
+def _fit(form, guess, freq, values, band, name, signed=()):
+    """Fit form(s, *parameters) to values over band by relative error.
+
+    Parameters are fitted in log form, so they stay positive, except those whose index is in
+    signed, which are fitted as they are.
+    """
     s, values = _band(freq, values, band)
     scale = np.abs(values)
     if np.any(scale == 0):
         raise FitError(f"{name}: the response is zero in the band")
+    free = np.array([index in signed for index in range(len(guess))])
 
-    def misfit(logs):
-        error = (form(s, *np.exp(logs)) - values) / scale
+    def parameters(x):
+        return np.where(free, x, np.exp(np.where(free, 0, x)))
+
+    def misfit(x):
+        error = (form(s, *parameters(x)) - values) / scale
         return np.concatenate([error.real, error.imag])
 
-    result = least_squares(misfit, np.log(guess), x_scale=1.0, max_nfev=2000)
-    worst = np.max(np.abs(form(s, *np.exp(result.x)) - values) / scale)
+    start = np.where(free, guess, np.log(np.where(free, 1, guess)))
+    result = least_squares(misfit, start, max_nfev=2000)
+    worst = np.max(np.abs(form(s, *parameters(result.x)) - values) / scale)
     if not result.success or worst > FIT_TOLERANCE:
         raise FitError(f"{name}: misfit {worst:.3g} over the band")
-    return tuple(float(value) for value in np.exp(result.x)), float(worst)
+    return tuple(float(value) for value in parameters(result.x)), float(worst)
 
 
 def single_pole(freq, h, band=FIT_BAND, name="single pole"):
@@ -53,29 +62,16 @@ def pole_zero(freq, h, band=FIT_BAND, name="pole and zero"):
     """Return (h0, zero in Hz, pole in Hz, misfit) of h = h0 (1 + s / 2 pi z) / (1 + s / 2 pi p).
 
     The zero keeps its sign, negative in the right half plane, as a gate-drain feedforward
-    gives.
+    gives. It is fitted as its time constant in ns, which may cross zero.
     """
-    s, values = _band(freq, h, band)
-    h0 = complex(np.asarray(h)[0]).real
+    h = np.asarray(h, dtype=complex)
+    h0 = float(h[0].real) if h.size else 0.0
     if h0 == 0:
         raise FitError(f"{name}: the response is zero at the lowest frequency")
-    values = values / h0
-
-    def form(logs):
-        lead, lag = logs[0] * 1e-9, np.exp(logs[1]) * 1e-9
-        return (1 + s * lead) / (1 + s * lag)
-
-    def misfit(logs):
-        error = (form(logs) - values) / np.abs(values)
-        return np.concatenate([error.real, error.imag])
-
-    result = least_squares(misfit, [0.0, 0.0], max_nfev=2000)
-    worst = float(np.max(np.abs(form(result.x) - values) / np.abs(values)))
-    if not result.success or worst > FIT_TOLERANCE:
-        raise FitError(f"{name}: misfit {worst:.3g} over the band")
-    lead, lag = result.x[0] * 1e-9, np.exp(result.x[1]) * 1e-9
-    zero = np.inf if lead == 0 else 1 / (2 * np.pi * lead)
-    return h0, float(zero), float(1 / (2 * np.pi * lag)), worst
+    (lead, lag), worst = _fit(lambda s, a, b: (1 + s * a * 1e-9) / (1 + s * b * 1e-9),
+                              (0.0, 1.0), freq, h / h0, band, name, signed=(0,))
+    zero = np.inf if lead == 0 else 1 / (2 * np.pi * lead * 1e-9)
+    return h0, float(zero), float(1 / (2 * np.pi * lag * 1e-9)), worst
 
 
 def two_poles(freq, h, band=FIT_BAND, name="two poles"):

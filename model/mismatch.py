@@ -8,7 +8,6 @@ import numpy as np
 from model import amplifier, blocks
 
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-FOLD_DEVICES = ("mp1", "mp2", "mn1", "mn2")
 FOLD_RESISTORS = {"mp1": "rp1", "mp2": "rp2", "mn1": "rn1", "mn2": "rn2"}
 
 
@@ -178,9 +177,9 @@ class Mismatch:
 
         # FOLD SOURCES AND MIRROR
         fold = data["fold"][0]
-        geometry = fold_geometry(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        geometry = data["fold_geometry"]
         fold_sign = {"mp1": -1, "mp2": 1, "mn1": 1, "mn2": -1}
-        for name in FOLD_DEVICES:
+        for name in FOLD_RESISTORS:
             device = fold["devices"][name]
             kind = "pmos" if name.startswith("mp") else "nmos"
             gm, current = device["gm"][0], device["ids"][0]
@@ -204,19 +203,3 @@ def _pair_gain(name, figures, core, share):
     # dGm / Gm = (Gm / gm) dgm / gm, and the feedback pair's Gm divides the gain
     weight = pair_gm / gm * share
     return weight if name in ("m1", "m2") else -weight
-
-
-def fold_geometry(text):
-    """Return total width and length of the fold's sources, mirror and their resistors."""
-    geometry = {}
-    for line in blocks.subckt_lines(text, "pufica_fold"):
-        tokens = line.split()
-        instance = tokens[0].lower().lstrip("x")
-        if instance in FOLD_DEVICES or instance in FOLD_RESISTORS.values():
-            parameters = {key.lower(): value for key, value in
-                          (token.split("=", 1) for token in tokens if "=" in token)}
-            geometry[instance] = (blocks._value(parameters["w"]), blocks._value(parameters["l"]))
-    missing = [name for name in (*FOLD_DEVICES, *FOLD_RESISTORS.values()) if name not in geometry]
-    if missing:
-        raise ValueError("the fold netlist lacks " + ", ".join(missing))
-    return geometry

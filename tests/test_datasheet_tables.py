@@ -28,3 +28,15 @@ def test_row_without_a_value_fails(tmp_path):
                  "--run-name", "run", "--schematic-name", "schematic")
     assert result.returncode == 1
     assert "has no value" in result.stderr
+
+
+def test_unmeasured_row_is_printed_so(tmp_path):
+    import sys as system
+    system.path.insert(0, str(ROOT / "doc"))
+    import datasheet_tables
+
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nmodel_bw,tt,,%,\n")
+    rows = datasheet_tables.values(tmp_path)
+    spec = {"name": "model_bw", "max": 15, "unit": "%"}
+    lines = datasheet_tables.spec_table({"spec": [spec]}, rows, rows, "run", "schematic")
+    assert lines.count("     - not measured") == 3

@@ -244,7 +244,7 @@ def test_distributions_record_their_failures(tmp_path):
     text = record.read_text()
     assert status == 1
     assert "make distributions" in text
-    assert all(f"- {corner}: " in text for corner in distributions.CORNERS)
+    assert all(f"- {corner}: " in text for corner in distributions.offset_row()[0])
     assert not picture.exists()
 
 
