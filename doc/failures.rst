@@ -167,7 +167,10 @@ Model
 Noise spectrum missing in the model's amplifier deck
    The first amplifier deck ran its noise analysis after a ``save`` line that
    listed the operating-point nodes, and ngspice then wrote no
-   ``inoise_spectrum``. The noise analysis now runs before the save list.
+   ``inoise_spectrum``. It also selected the plot ``noise1``, which did not
+   exist, because ngspice numbers the plots of every analysis in one count. The
+   noise analysis now runs first, before the save list, and its figure is read
+   from the plot that the analysis leaves current.
 
 First loop model 13 % low on bandwidth
    The first model read each block at one frequency, with the out node as
