@@ -1,4 +1,4 @@
-CELLS   := pufica_bias pufica_core pufica_fold pufica_out
+CELLS   := pufica_bias pufica_core pufica_fold pufica_out pufica_sel
 NETLIST := build/netlist
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG  := signoff/pufica.toml
@@ -70,20 +70,26 @@ spread: netlist layout
 crossings: netlist layout
 	@mkdir -p build/crossings
 	bash -o pipefail -c '{ status=0; \
-	    signoff sim $(CROSSINGS) function ac loop settle startup op --corner $(CROSSING_CORNERS) \
+	    signoff sim $(CROSSINGS) function ac loop settle startup op powerdown wakeup mode \
+	        --corner $(CROSSING_CORNERS) \
 	        -j 4 --out build/crossings/nominal || status=1; \
 	    signoff sim $(CROSSINGS) mismatch --corner $(CROSSING_CORNERS) --samples 30 \
 	        -j 4 --out build/crossings/mismatch || status=1; \
 	    exit $$status; } 2>&1 | tee build/crossings/crossings.log'
 
-# The model's 200 samples a corner beside the transistors' 30. Each step runs even when
-# an earlier one fails, the record lists every failure, and any failure fails the target.
+# The model's 200 samples a corner beside the transistors' 30, in both modes. The rows run
+# at g20 = 1 (model_bw_g20 and the locked mismatch rows of that mode) bring the 20 V/V runs
+# into the same two calls. Each step runs even when an earlier one fails, the record lists
+# every failure, and any failure fails the target. DISTRIBUTION_FLAGS=--schematic runs the
+# core as its schematic, and the record says so.
 DISTRIBUTIONS := build/distributions
 DISTRIBUTION_CORNERS := tt,ss_hot,ss_cold,ff_cold
-DISTRIBUTION_MODEL := signoff sim $(CONFIG) model --corner $(DISTRIBUTION_CORNERS) -j 4 \
-    --out $(DISTRIBUTIONS)/model
+DISTRIBUTION_JOBS ?= 8
+DISTRIBUTION_FLAGS ?=
+DISTRIBUTION_MODEL := signoff sim $(CONFIG) model --corner $(DISTRIBUTION_CORNERS) \
+    -j $(DISTRIBUTION_JOBS) $(DISTRIBUTION_FLAGS) --out $(DISTRIBUTIONS)/model
 DISTRIBUTION_MISMATCH := signoff sim $(CONFIG) mismatch --corner $(DISTRIBUTION_CORNERS) \
-    --samples 30 -j 8 --out $(DISTRIBUTIONS)/mismatch
+    --samples 30 -j $(DISTRIBUTION_JOBS) $(DISTRIBUTION_FLAGS) --out $(DISTRIBUTIONS)/mismatch
 distributions: netlist layout
 	@mkdir -p $(DISTRIBUTIONS)
 	bash -o pipefail -c '{ status=0; \

@@ -1,15 +1,20 @@
 PUFICA closed-loop response into the load
 .include ../ip/pufica.spice
 .include drive.spice
-.param vdd=3.3 vref=1.5 cload=2p
+.param vdd=3.3 vref=1.5 cload=2p g20=0
+.param fs={0.1/(1+g20)}
 .csparam vddc={vdd}
 
 vsup vdd 0 {vdd}
-x1 vdd 0 inp inn ref out pufica
+x1 vdd 0 inp inn ref out g20 en pufica
+
+* MODE AND ENABLE PINS, TIED TO THE SUPPLY OR TO 0
+vg gsrc 0 {g20*vdd}
+ve esrc 0 {vdd}
 
 * 1 V DIFFERENTIAL, SPLIT ABOUT THE COMMON MODE
 vp psrc 0 dc {vdd} ac 0.5
-vd psrc nsrc dc 0.05 ac 1
+vd psrc nsrc dc {fs/2} ac 1
 
 .control
 set appendwrite

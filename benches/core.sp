@@ -1,12 +1,14 @@
 PUFICA core alone, gain spread over input common mode
 .include ../ip/pufica.spice
 .include drive.spice
-.param vdd=3.3 vref=1.5 cload=2p
+.param vdd=3.3 vref=1.5 cload=2p g20=0
 .csparam vddc={vdd}
+.csparam fsc={0.1/(1+g20)}
 
 vsup vdd 0 {vdd}
-xbias vdd 0 vbt vbp vbpc vbnc vbpo pufica_bias
-xcore inp inn ref out suma sumb vbt 0 pufica_core
+xbias vdd 0 vbt vbp vbpc vbnc vbpo ena enb ldy pufica_bias
+xcore inp inn ref out suma sumb vbt 0 tap10 tap20 fbg pufica_core
+xsel vdd 0 g20 en tap10 tap20 fbg g20b g20d enb ena pufica_sel
 
 * FOLD NODES HELD WHERE THE FOLD PUTS THEM AT TT
 vsa suma 0 {vdd-0.52}
@@ -19,15 +21,18 @@ rout outsrc out 50
 
 vp psrc 0 {vdd}
 vd psrc nsrc dc 0
+vg gsrc 0 {g20*vdd}
+ve esrc 0 {vdd}
 
 .control
 save v(out) v(ref) v(inp) v(inn) i(vsa) i(vsb)
 let cmstep = (vddc - 1.8) / 8
 let cmstop = vddc + cmstep / 10
 
-* SENSE 0 AND 100 MV, OUT AT REF AND REF + 1 V
-foreach sense 0 0.1
-  alter vd dc=$sense
+* ZERO AND FULL-SCALE SENSE, OUT AT REF AND REF + 1 V
+foreach level 0 1
+  let sense = $level * fsc
+  alter vd dc=$&sense
   foreach lift 0 1
     alter vout dc=1.5+$lift
     dc vp 1.8 $&cmstop $&cmstep

@@ -1,14 +1,19 @@
 PUFICA gain from sense plateaus, inp at vdd
 .include ../ip/pufica.spice
 .include drive.spice
-.param vdd=3.3 vref=1.5 cload=2p
+.param vdd=3.3 vref=1.5 cload=2p g20=0
+.param fs={0.1/(1+g20)}
 
 vsup vdd 0 {vdd}
-x1 vdd 0 inp inn ref out pufica
+x1 vdd 0 inp inn ref out g20 en pufica
 
-* SENSE PLATEAUS 0, 20 AND 100 MV
+* MODE AND ENABLE PINS, TIED TO THE SUPPLY OR TO 0
+vg gsrc 0 {g20*vdd}
+ve esrc 0 {vdd}
+
+* SENSE PLATEAUS 0, A FIFTH OF FULL SCALE AND FULL SCALE
 vp psrc 0 {vdd}
-vd psrc nsrc pwl(0 0 2u 0 2.001u 0.02 4u 0.02 4.001u 0.1)
+vd psrc nsrc pwl(0 0 2u 0 2.001u {fs/5} 4u {fs/5} 4.001u {fs})
 
 .tran 2n 6u
 .meas tran vo0 avg par('v(out)-v(ref)') from=1.5u to=2u

@@ -1,23 +1,34 @@
 PUFICA loop gain by a Tian probe at out, zero and full-scale sense
 .include ../ip/pufica.spice
 .include drive.spice
-.param vdd=3.3 vref=1.5 cload=2p
+.param vdd=3.3 vref=1.5 cload=2p g20=0
+.csparam fsc={0.1/(1+g20)}
 
 vsup vdd 0 {vdd}
 
 * LEAVES WIRED AS THE TOP LEVEL, LOOP BROKEN AT OUT
-xbias vdd 0 vbt vbp vbpc vbnc vbpo pufica_bias
-xcore inp inn ref out suma sumb vbt 0 pufica_core
+xbias vdd 0 vbt vbp vbpc vbnc vbpo ena enb ldy pufica_bias
+xcore inp inn ref out suma sumb vbt 0 tap10 tap20 fbg pufica_core
+xsel vdd 0 g20 en tap10 tap20 fbg g20b g20d enb ena pufica_sel
 xfold vdd 0 suma sumb o1 vbp vbpc vbnc pufica_fold
-xout vdd 0 o1 x vbpo pufica_out
+xout vdd 0 o1 x vbpo g20b g20d enb ldy pufica_out
 vi x out dc 0 ac 0
 ii 0 x dc 0 ac 0
 xwa suma 0 cparasitic C=10f
 xwb sumb 0 cparasitic C=10f
 xwt vbt 0 cparasitic C=10f
+xw10 tap10 0 cparasitic C=5f
+xw20 tap20 0 cparasitic C=5f
+xwfb fbg 0 cparasitic C=5f
+xwg g20b 0 cparasitic C=10f
+xwd g20d 0 cparasitic C=10f
+xwe ena 0 cparasitic C=10f
+xwf enb 0 cparasitic C=10f
 
 vp psrc 0 {vdd}
 vd psrc nsrc dc 0
+vg gsrc 0 {g20*vdd}
+ve esrc 0 {vdd}
 
 .control
 set appendwrite
@@ -29,8 +40,9 @@ let iref_ua = @n.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
 print iref_ua
 
 * ZERO SENSE, THEN FULL SCALE
-foreach sense 0 0.1
-  alter vd dc=$sense
+foreach level 0 1
+  let sense = $level * fsc
+  alter vd dc=$&sense
   alter @vi[acmag]=1
   alter @ii[acmag]=0
   ac dec 40 10k 2g

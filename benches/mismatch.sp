@@ -1,11 +1,18 @@
 PUFICA gain error, offset and CMRR over input common mode
 .include ../ip/pufica.spice
 .include drive.spice
-.param vdd=3.3 vref=1.5 cload=2p
+.param vdd=3.3 vref=1.5 cload=2p g20=0
+.param fs={0.1/(1+g20)}
 .csparam vddc={vdd}
+.csparam fsc={fs}
+.csparam gainc={10*(1+g20)}
 
 vsup vdd 0 {vdd}
-x1 vdd 0 inp inn ref out pufica
+x1 vdd 0 inp inn ref out g20 en pufica
+
+* MODE AND ENABLE PINS, TIED TO THE SUPPLY OR TO 0
+vg gsrc 0 {g20*vdd}
+ve esrc 0 {vdd}
 
 vp psrc 0 dc {vdd} ac 0
 vd psrc nsrc dc 0 ac 0
@@ -23,15 +30,17 @@ op
 let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
 print iref_ua
 
-* INP FROM 1.8 V TO VDD IN EIGHT EQUAL STEPS, AT 0 AND 100 MV
-foreach sense 0 0.1
-  alter vd dc=$sense
+* INP FROM 1.8 V TO VDD IN EIGHT EQUAL STEPS, AT ZERO AND FULL-SCALE SENSE
+foreach level 0 1
+  let sense = $level * fsc
+  alter vd dc=$&sense
   dc vp 1.8 $&cmstop $&cmstep
   let vcm = v(inp)
   let vid = v(inp) - v(inn)
   let vo = v(out) - v(ref)
-  settype notype vcm vid vo
-  write mismatch.raw vcm vid vo
+  let nominal = gainc + 0 * vo
+  settype notype vcm vid vo nominal
+  write mismatch.raw vcm vid vo nominal
 end
 
 * 1 MHZ, DIFFERENTIAL THEN COMMON MODE, INP AT VDD

@@ -1,10 +1,15 @@
 PUFICA operating point at inp = vdd, zero sense, with saturation margins
 .include ../ip/pufica.spice
 .include drive.spice
-.param vdd=3.3 vref=1.5 cload=2p
+.param vdd=3.3 vref=1.5 cload=2p g20=0
+.param fs={0.1/(1+g20)}
 
 vsup vdd 0 {vdd}
-x1 vdd 0 inp inn ref out pufica
+x1 vdd 0 inp inn ref out g20 en pufica
+
+* MODE AND ENABLE PINS, TIED TO THE SUPPLY OR TO 0
+vg gsrc 0 {g20*vdd}
+ve esrc 0 {vdd}
 vp psrc 0 {vdd}
 vd psrc nsrc dc 0
 
@@ -12,9 +17,9 @@ vd psrc nsrc dc 0
 op
 let fold_drop = v(vdd) - v(x1.suma)
 let o1 = v(x1.o1)
-let tap = v(x1.xcore.tap)
+let fbg = v(x1.fbg)
 let idd_ua = -i(vsup) * 1e6
-print fold_drop o1 tap idd_ua
+print fold_drop o1 fbg idd_ua
 
 * CORE DEVICES FROM THE NETS LABELLED IN ITS LAYOUT
 * The extracted core renames its devices, so M1 and MT3 give their Vds alone.

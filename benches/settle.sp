@@ -1,14 +1,19 @@
 PUFICA settling after a full-scale sense step
 .include ../ip/pufica.spice
 .include drive.spice
-.param vdd=3.3 vref=1.5 cload=2p
+.param vdd=3.3 vref=1.5 cload=2p g20=0
+.param fs={0.1/(1+g20)}
 
 vsup vdd 0 {vdd}
-x1 vdd 0 inp inn ref out pufica
+x1 vdd 0 inp inn ref out g20 en pufica
 
-* 0 TO 100 MV AND BACK, 1 NS EDGES
+* MODE AND ENABLE PINS, TIED TO THE SUPPLY OR TO 0
+vg gsrc 0 {g20*vdd}
+ve esrc 0 {vdd}
+
+* 0 TO FULL SCALE AND BACK, 1 NS EDGES
 vp psrc 0 {vdd}
-vd psrc nsrc pwl(0 0 1u 0 1.001u 0.1 2u 0.1 2.001u 0)
+vd psrc nsrc pwl(0 0 1u 0 1.001u {fs} 2u {fs} 2.001u 0)
 
 .control
 set appendwrite

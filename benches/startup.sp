@@ -1,19 +1,21 @@
 PUFICA bias start-up on a supply ramp, judged on the tail reference Mref
 .include ../ip/pufica.spice
 .include drive.spice
-.param vdd=3.3 vref=1.5 cload=2p tramp=10u
+.param vdd=3.3 vref=1.5 cload=2p tramp=10u g20=0
 .csparam tramp={tramp}
 .csparam vddc={vdd}
 
-* SUPPLY RAMP, INP FOLLOWS VDD
+* SUPPLY RAMP, INP AND EN FOLLOW VDD
 vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-x1 vdd 0 inp inn ref out pufica
+x1 vdd 0 inp inn ref out g20 en pufica
 bp psrc 0 v = v(vdd)
+bg gsrc 0 v={g20}*v(vdd)
+be esrc 0 v=v(vdd)
 vd psrc nsrc dc 0
 
 .control
 set appendwrite
-save v(vdd) @n.x1.xbias.xmstart.nsg13_hv_nmos[ids] @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+save v(vdd) i(vr) @n.x1.xbias.xmstart.nsg13_hv_nmos[ids] @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
 
 * REFERENCE: DC OPERATING POINT AT THE FULL SUPPLY
 * The ramp is held flat for this op, because a failed op falls back to a transient
@@ -31,7 +33,8 @@ tran $&tmax $&tstop 0 $&tmax
 let vdd = v(vdd)
 let iref = @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
 let istart = @n.x1.xbias.xmstart.nsg13_hv_nmos[ids]
-settype notype vdd iref istart
-write startup.raw vdd iref istart
+let ipin = i(vr)
+settype notype vdd iref istart ipin
+write startup.raw vdd iref istart ipin
 .endc
 .end

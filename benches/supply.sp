@@ -1,19 +1,29 @@
 PUFICA supply current, idle and full scale
 .include ../ip/pufica.spice
 .include drive.spice
-.param vdd=3.3 vref=1.5 cload=2p
+.param vdd=3.3 vref=1.5 cload=2p g20=0
+.param fs={0.1/(1+g20)}
 
 vsup vdd 0 {vdd}
-x1 vdd 0 inp inn ref out pufica
+x1 vdd 0 inp inn ref out g20 en pufica
+
+* MODE AND ENABLE PINS, TIED TO THE SUPPLY OR TO 0
+vg gsrc 0 {g20*vdd}
+ve esrc 0 {vdd}
 
 vp psrc 0 {vdd}
-vd psrc nsrc pwl(0 0 2u 0 2.001u 0.1)
+vd psrc nsrc pwl(0 0 2u 0 2.001u {fs})
 
 .control
-save i(vsup)
+save i(vsup) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
 tran 2n 4u
 meas tran idle avg i(vsup) from=1u to=2u
 meas tran full avg i(vsup) from=3u to=4u
+meas tran iref avg @n.x1.xbias.xmref.nsg13_hv_nmos[ids] from=1u to=2u
+
+* BIAS CHECK, ON THE TRANSIENT
+let iref_ua = iref * 1e6
+print iref_ua
 
 * BOTH ARE JUDGED
 let idd_ma = -idle * 1e3

@@ -3,8 +3,10 @@ Architecture
 
 PUFICA is a current-feedback instrumentation amplifier that senses the drop
 across a shunt in the 3.0 to 3.6 V input rail of a buck converter. It gives
-``out = ref + 10 (inp - inn)`` for 0 to 100 mV of sense, with at least 4 MHz of
-closed-loop bandwidth into 2 pF, from -40 to 125 C. It is built on IHP SG13G2
+``out = ref + 10 (inp - inn)`` for 0 to 100 mV of sense, or
+``out = ref + 20 (inp - inn)`` for 0 to 50 mV with g20 high, with at least
+4 MHz of closed-loop bandwidth into 2 pF, from -40 to 125 C. A power-down pin
+turns every current off. It is built on IHP SG13G2
 with sg13_hv MOS, rppd resistors and cap_cmim only.
 
 Pins
@@ -41,7 +43,15 @@ Pins
    * - out
      - output
      - 1.5 to 2.5 V
-     - drives 2 pF; the divider is inside
+     - drives 2 pF; the divider is inside; rests at ref in power-down
+   * - g20
+     - input
+     - 0 or vdd
+     - gate only; low selects 10 V/V, high 20 V/V; may change while the IP runs
+   * - en
+     - input
+     - 0 or vdd
+     - gate only; high runs the IP, low powers it down
 
 Signal path
 -----------
@@ -51,17 +61,20 @@ Signal path
    inp ─┐                                      ┌─────────── out ──┬── 2 pF
    inn ─┤ Gm_in (M1 M2, R_in, two tails) ──┐   │                  │
         │                                  ├── fold ── o1 ── output stage (Cc, Rz out to o1)
-   tap ─┤ Gm_fb (M3 M4, R_fb, two tails) ──┘                      │
-   ref ─┘                   tap = ref + (out - ref) / 9.8 ── divider ── out
-                            bias (constant gm, start-up) feeds every block
+   fbg ─┤ Gm_fb (M3 M4, R_fb, two tails) ──┘                      │
+   ref ─┘                                                         │
+   fbg ── sel ── tap10 = ref + (out - ref) / 9.8 ─┬─ divider ──── out
+              └─ tap20 = ref + (out - ref) / 19.6 ┘
+                            bias (constant gm, start-up, power-down) feeds every block
 
 The input pair (M1 at inp, M2 at inn) and an identical feedback pair (M3 at the
-divider tap, M4 at ref) are NMOS transconductors with one tail per transistor
+feedback gate fbg, M4 at ref) are NMOS transconductors with one tail per transistor
 and a degeneration resistor between the two sources. M1 and M4 share the
 summing node suma of the folded cascode, M2 and M3 share sumb. The fold's NMOS
 mirror has its diode on the sumb side and drives o1 from the suma side, which
 makes the loop negative, and it delivers ``2 (Gm_in (inp - inn) - Gm_fb (tap - ref))``
-into o1. The loop settles where the two currents cancel, so
+into o1, where tap is the divider tap that pufica_sel joins to fbg. The loop
+settles where the two currents cancel, so
 
 ``out - ref = (Gm_in / Gm_fb) (1 + R_top / R_bot) (inp - inn)``
 
@@ -77,7 +90,7 @@ Blocks
 
 Leaf cells are xschem schematics under ``xschem/``, netlisted by ``make`` into
 ``build/netlist/``. The top level ``ip/pufica.spice`` is hand-written SPICE with
-port order ``vdd vss inp inn ref out``. The core is also drawn (see Layout), and
+port order ``vdd vss inp inn ref out g20 en``. The core is also drawn (see Layout), and
 every sign-off row simulates its extracted netlist in place of its schematic.
 
 .. list-table::
@@ -88,11 +101,12 @@ every sign-off row simulates its extracted netlist in place of its schematic.
      - Content
      - Current at tt
    * - pufica_core
-     - inp inn ref out suma sumb vbt vss
+     - inp inn ref out suma sumb vbt vss tap10 tap20 fbg
      - M1 to M4 (120/3 um, 8 fingers), four 120/4 um tails (8 fingers of
        15 um, as the pairs), R_in and R_fb (two 7.5 um rppd units each, about
-       2 kOhm) with two end dummies, divider of eight 2.5 kOhm units and a
-       0.8-unit centring segment over one unit, two end dummies
+       2 kOhm) with two end dummies, divider of equal 1.26 kOhm units (4 by
+       19.2 um): a 0.61-unit centring segment at out, seventeen units to
+       tap10, one to tap20 and one to ref, two end dummies
      - 240 uA
    * - pufica_fold
      - vdd vss suma sumb o1 vbp vbpc vbnc
@@ -101,16 +115,24 @@ every sign-off row simulates its extracted netlist in place of its schematic.
        rppd, 4 by 38 um, with 20/1 um cascodes)
      - 80 uA beyond the tails
    * - pufica_out
-     - vdd vss o1 out vbpo
+     - vdd vss o1 out vbpo g20b g20d enb ldy
      - 32/1 um NMOS driver, 400/1 um PMOS load on its own line vbpo (200 uA),
-       Cc of 0.69 pF (cap_cmim, 20 by 23 um) in series with Rz (about
-       1 kOhm) from o1 to out
-     - 200 uA, which also feeds the divider
+       Cc of 0.40 pF (CC1) plus 0.29 pF (CC2, switched out at 20 V/V) in
+       series with Rz (about 1 kOhm) from o1 to out, the mode switch, the
+       plate hold and its o1 replica (10 uA), the driver's power-down and
+       wake-up switches
+     - 210 uA, which also feeds the divider
    * - pufica_bias
-     - vdd vss vbt vbp vbpc vbnc vbpo
+     - vdd vss vbt vbp vbpc vbnc vbpo ena enb ldy
      - beta multiplier on rppd (20 uA) with cascoded mirrors, replica branches
-       for each line, a DC start-up path that switches off
-     - 90 uA
+       for each line, a DC start-up path that switches off, power-down
+       switches, and the two detectors rdy and ldy that order the wake-up
+     - 110 uA
+   * - pufica_sel
+     - vdd vss g20 en tap10 tap20 fbg g20b g20d enb ena
+     - two 16/0.45 um NMOS pass switches from tap10 and tap20 to fbg, and
+       minimum inverters for g20 and en
+     - none
 
 Every signal net of the fold, output and bias schematics carries a
 ``cap_cpara`` wire load of 5 to 20 fF. The core's schematic has none, because
@@ -119,9 +141,64 @@ its wiring comes from the extraction of its layout, and the top level carries
 fold and bias (the loop bench, which wires the leaves itself, carries the same
 three). The MOS wrapper computes junction areas from ``w`` and ``ng``.
 
+The top level also carries 5 fF on each tap and 10 fF on each of the four
+control lines from pufica_sel.
+
 The plan's fold and bias had a line ``vbn`` between them. The fold's NMOS
 mirror takes its gate from its own diode node and its cascodes from vbnc, so
 vbn had no load and was dropped from both cells.
+
+Gain select and power-down
+--------------------------
+
+The divider is one string of equal rppd units, so ``ratio20 = 2 ratio10`` by
+unit count, and the body-effect centring holds in both modes because both
+pairs carry the same differential voltage in each. Two NMOS pass switches in
+pufica_sel join tap10 or tap20 to fbg. No PMOS sits on a tap, because its p+
+diffusion would forward-bias into the vdd well while vdd is below ref and pass
+about 0.5 mA from ref through the one unit under tap20. The one p+ diffusion
+left on a net tied resistively to ref is the output load's drain at out,
+which reaches ref through the whole divider, so ref passes at most about
+48 uA into the vdd well when the supply is gone. The taps stay below 1.65 V, so a 16/0.45 um NMOS with its
+gate at vdd is at most 590 Ohm at ss_hot with vdd = 3.0 V and fbg at 1.6 V (an
+operating point of the switch alone). g20 drives S10 through one inverter and
+S20 through two, so the switches break before they make on g20 rising and
+make before they break on g20 falling, for less than 1 ns either way.
+
+At 20 V/V the feedback factor halves, and so would the crossover. CC2
+(0.29 pF) is switched out by an NMOS switch on the Rz side, where the plates
+sit near 1 V and the switch has 2 V of gate drive, and its open plate is held
+by a second switch at ``rep``, a diode-connected NMOS at the driver's current
+density fed from vbpo. The plate therefore comes back at o1's level, and the
+mode change moves out by at most 27 mV beyond its two settled values (mode
+bench, sign-off run of 2026-12-25, ff_cold).
+
+en low turns every current off. The multiplier's gates (vpg), vbp and vbpo go
+to vdd, vbt, vbnc and the two wake-up detectors to vss, and the driver's gate
+o1 to vss, so out rests at ref through the divider. The start-up pull-up is
+opened by enb while sx is held low, so Mstart cannot fire and no path from
+vdd to vss remains. The power-down current is at most 6 nA at the
+four sign-off corners (powerdown bench, sign-off run of 2026-12-25). Leakage
+of the wide PMOS (the output load and the fold sources) sets it, and it is
+highest fast and hot, at about 10 nA.
+
+On en rising the start-up fires as on a supply ramp, and vbt comes up before
+the 7.6 pF of vbp. The tails then pull suma and sumb to ground until the fold
+sources carry three quarters of their current, and a load turned on before
+that drives out to its ceiling. Two detectors order the wake-up:
+
+- rdy compares a 1/16 copy of a fold source (MPX, with its degeneration) with
+  a copy of the tails it feeds plus a tenth (MNXS, 8.5 uA). It rises once the
+  fold can hold the summing nodes, and only then does MPD3 release vbpo.
+- ldy compares a 1/20 copy of the load (MPL on vbpo) with the same 8.5 uA.
+  Until it rises, two series PMOS in pufica_out hold o1 at vdd, so the driver
+  holds out low while the load comes on. The loop then brings out up from
+  below under its own control, and the overshoot is at most 1.7 % of the span
+  (wakeup bench, sign-off run of 2026-12-25).
+
+The same order applies on a supply ramp. While the driver is held on, out sits
+near 0 V and ref sources the divider current, about 61 uA at tt, which the
+ref_ramp row bounds at 100 uA.
 
 Layout
 ------
@@ -142,19 +219,25 @@ centroid in three parts.
 - The tails are a second two-row array with the same pattern (T1 to T4), below
   the pairs.
 - R_in and R_fb are one row ``RD3 RI1 RF1 RF2 RI2 RD4``, so each resistor's two
-  units share a centroid. The divider is one row ``RD1 RT1 RT2 RT3 RT4 RB1 RT5
-  RT6 RT7 RT8 RTC RD2``, with RB1 among the top units and a dummy at each end.
-  The eight top units share RB1's centroid, and the 0.8-unit centring segment
-  RTC moves the top string's centroid 0.45 pitch (1.4 um) off RB1's. A gradient
-  of 1 % a millimetre then moves the gain by about 0.001 %, so RTC is not split.
+  units share a centroid. The divider is one row of 4 um units, ``RD1 RT8 RT7
+  RT6 RT5 RT4 RT3 RT2 RT1 RTC RB2 RB1 RT9 ... RT17 RD2``, with a dummy at each
+  end. RB1 and RB2, the units that set the gain in each mode, sit either side of
+  the row's centre with the centring segment beside them, so the whole string's
+  centroid falls within 0.03 pitch of theirs. d9, which crosses from RT8 to
+  RT9, takes a local track below the row.
+- The pair's gate buses run ``inn ref fbg ref inp`` from the bottom up, so fbg
+  lies between two ref buses and inp and inn couple to it alike (0.79 and
+  0.60 fF extracted) and not at all to the taps or out. The tail rows' source
+  and drain buses start at their first unit and their source stripes widen over
+  the gates, so that a common-mode input does not couple into vbt.
 
 Sources and drains are joined by Metal2 buses that run over each row's fingers,
 and gates by Metal2 buses in the channel between the two rows of an array.
 Every bus ends on a Metal3 trunk to the right of the arrays, and the resistor
 heads reach the same trunks on Metal4 tracks. A substrate-tie ring round both
 MOS arrays, with a bar between them, keeps every N+ area within about 17 um of
-a tie. Every port (``inp inn ref out suma sumb vbt vss``) is labelled on its
-trunk, and the internal nets s1 to s4, tap, d1 to d8, mi and mf are labelled
+a tie. Every port (``inp inn ref out suma sumb vbt vss tap10 tap20 fbg``) is
+labelled on its trunk, and the internal nets s1 to s4, d1 to d17, mi and mf are labelled
 too, so that benches can probe them in the extracted netlist. The GDS that
 Magic writes for rppd has no EXTBlock (111/0) shape, so ``layout/extblock.py``
 adds it over each resistor's own pSD, which it finds by its overlap with the
@@ -273,8 +356,8 @@ the README gives both figures.
    * - Gain error over common mode
      - +-4 %
      - body-effect spread of the core 2.6 % at tt and 3.2 % at ff_cold
-       (``make spread``, 0 to 100 mV), centred at tt by the divider's 0.8-unit
-       segment; mismatch of R_in against R_fb, tails and divider units
+       (``make spread``, 0 to 100 mV), centred at tt by the divider's 0.61-unit
+       segment (the same centring in both modes); mismatch of R_in against R_fb, tails and divider units
    * - Offset sigma
      - 3 mV
      - fold sources dominate (each over 4 by 19.2 um of rppd), then the two
@@ -289,7 +372,8 @@ the README gives both figures.
        tails and the fold mirror
    * - Supply current at tt
      - 1.2 mA
-     - bias 0.09, core 0.24, fold 0.08 beyond the tails, output stage 0.20
+     - bias 0.11, core 0.24, fold 0.08 beyond the tails, output stage 0.21
+       (0.64 mA in all at tt, both modes)
 
 The body-effect spread is taken large-signal, as the gain between 0 and
 100 mV of sense at each step, which is what the gain-error row measures. A
@@ -306,9 +390,12 @@ because the extracted devices are renumbered. The reference is Mref's current at
 operating point of the same corner, which must be at least half of its 20 uA
 design value.
 
-Benches are plain ngspice decks in ``benches/``. They feed inp, inn and ref
-through 50 Ohm with 1 ns edges (``benches/drive.spice``), load out with
-``{cload}`` and keep inp at vdd unless the bench sweeps common mode. Benches
+Benches are plain ngspice decks in ``benches/``. They feed inp, inn, ref, g20
+and en through 50 Ohm with 1 ns edges (``benches/drive.spice``), load out with
+``{cload}`` and keep inp at vdd unless the bench sweeps common mode. Each takes
+``.param g20=0`` and scales its sense to the mode's full scale,
+``fs = 0.1 / (1 + g20)``, so the output span is the same 1 V in both modes. The
+rows of the 20 V/V mode run the same benches with ``g20 = 1``. Benches
 that need more than a ``.meas`` write a raw file, and ``pufica.post`` turns it
 into figures.
 
@@ -319,7 +406,7 @@ into figures.
      - Analysis
      - Figures
    * - function
-     - tran, sense 0, 20 and 100 mV plateaus at inp = vdd
+     - tran, sense 0, fs / 5 and fs plateaus at inp = vdd
      - gain
    * - ac
      - closed loop at inp = vdd and 1.8 V
@@ -328,13 +415,14 @@ into figures.
      - Tian probe at out, leaves wired as the top level, zero and full-scale sense
      - pm_deg (the smaller)
    * - settle
-     - tran, 0 to 100 mV and back, inp = vdd and 1.8 V, band 1 % of the step
+     - tran, 0 to fs and back, inp = vdd and 1.8 V, band 1 % of the step
      - t_ns (worst edge)
    * - startup
      - vdd ramps in {tramp}, inp follows; reference from a DC op at a flat supply
-     - t_us, on the tail reference Mref in the bias
+     - t_us, on the tail reference Mref in the bias; iref_pin_ua, the largest
+       ref pin current on the ramp
    * - mismatch
-     - DC sweep of inp from 1.8 V to vdd in eight equal steps at 0 and 100 mV;
+     - DC sweep of inp from 1.8 V to vdd in eight equal steps at 0 and fs;
        1 MHz AC, differential and common mode
      - gain_err_pct (each step), gain_spread_pct, offset_mv, cmrr_db, cmrr_1mhz_db
    * - noise
@@ -350,3 +438,18 @@ into figures.
    * - op
      - operating point at inp = vdd
      - fold drop, o1, Vds of M1 and MT3, saturation margins
+   * - powerdown
+     - tran with en low from the start, inp at vdd, full-scale sense, 1 us
+       averages
+     - idd_ua, iref_ua, iinp_ua, iinn_ua, out_ref_mv
+   * - wakeup
+     - tran, en rises at 2 us; reference from a DC op with en high
+     - t_us (the later of the bias and out), t_bias_us, t_out_us (band 1 % of
+       the span), excursion_pct above the final value
+   * - mode
+     - tran at 50 mV of sense, g20 toggled at 2 and 4 us
+     - t_us (band 1 % of the step, worst direction), excursion_mv beyond the two
+       settled values
+   * - psrr
+     - .ac of vdd against the differential input, en tied to vdd
+     - psrr_dc_db, psrr_100k_db, psrr_1mhz_db

@@ -52,15 +52,14 @@ Run
 
 Every figure below comes from one run of ``make crossings`` on 2026-12-25,
 with the core extracted from its drawn layout (``build/layout/pufica_core.gds``)
-and the fold, output stage and bias as schematics, with the 0.69 pF Miller
-capacitor and with the pair and tail patterns of the Architecture note. The target calls ``signoff sim`` twice. The function, ac, loop,
-settle, startup and op benches run once at each crossing, and the mismatch
-bench runs 30 fixed-seed samples (seeds 1 to 30) at each crossing. The noise,
-supply and core benches were not run, and the idd row, which the
-specification bounds at tt alone, is not judged here. The log is kept in
-``build/crossings/crossings.log``. An earlier run of the same target on the
-schematic of every leaf, with the 0.6 pF capacitor, met every row as well, with
-a phase margin of 60.5 deg at ff_hot_low.
+and the fold, output stage, bias and pufica_sel as schematics. The target calls
+``signoff sim`` twice. The function, ac, loop, settle, startup, op, powerdown,
+wakeup and mode benches run once at each crossing, and the mismatch bench runs
+30 fixed-seed samples (seeds 1 to 30) at each crossing. Every row that the
+locked limits take at 20 V/V (``at = {g20 = 1}``) runs in that mode as well.
+The noise, supply, psrr, core and model benches were not run, and the idd rows,
+which the specification bounds at tt alone, are not judged here. The log is
+kept in ``build/crossings/crossings.log``.
 
 Results
 -------
@@ -78,55 +77,123 @@ as its least and greatest value over 30 samples and nine common-mode steps.
      - ff_cold_wcs
    * - function, gain (V/V)
      - 9.6 to 10.4
-     - 10.056
-     - 10.060
-     - 10.225
+     - 10.06
+     - 10.06
+     - 10.22
+   * - function_g20, gain (V/V)
+     - 19.2 to 20.8
+     - 20.12
+     - 20.14
+     - 20.45
    * - bw, f3db_mhz (MHz)
      - at least 4
-     - 14.19
-     - 13.85
-     - 9.52
+     - 14.88
+     - 14.59
+     - 9.94
+   * - bw_g20, f3db_mhz (MHz)
+     - at least 4
+     - 11.81
+     - 11.58
+     - 7.96
    * - pm, pm_deg (deg)
      - at least 55
-     - 63.11
-     - 63.88
-     - 67.60
+     - 60.66
+     - 61.23
+     - 65.84
+   * - pm_g20, pm_deg (deg)
+     - at least 55
+     - 64.13
+     - 64.66
+     - 68.24
    * - settle, t_ns (ns)
      - at most 250
-     - 82.7
      - 82.5
-     - 109.3
+     - 82.5
+     - 114.9
+   * - settle_g20, t_ns (ns)
+     - at most 250
+     - 96.7
+     - 96.0
+     - 123.0
    * - startup, t_us over the 1, 10 and 100 us ramps (us)
      - at most 2
-     - 0.54
-     - 0.59
-     - 0.85
+     - 0.64
+     - 0.67
+     - 0.48
    * - gain_error, gain_err_pct (%)
      - -4 to 4
-     - -1.85 to 1.36
-     - -1.83 to 1.37
-     - -1.94 to 3.01
+     - -1.80 to 1.09
+     - -1.78 to 1.10
+     - -1.89 to 2.83
+   * - gain_error_g20, gain_err_pct (%)
+     - -4 to 4
+     - -1.73 to 1.12
+     - -1.70 to 1.11
+     - -1.82 to 2.78
    * - offset, sigma of offset_mv (mV)
      - at most 3
-     - 1.23
-     - 1.29
-     - 0.94
+     - 1.56
+     - 1.64
+     - 1.15
+   * - offset_g20, sigma of offset_mv (mV)
+     - at most 3
+     - 1.56
+     - 1.64
+     - 1.15
    * - cmrr, cmrr_db (dB)
      - at least 60
-     - 86.8
+     - 86.6
+     - 86.1
+     - 86.0
+   * - cmrr_g20, cmrr_db (dB)
+     - at least 60
+     - 86.9
+     - 86.5
      - 86.3
-     - 87.9
    * - cmrr_1mhz, cmrr_1mhz_db (dB, stretch)
      - at least 40
-     - 68.9
-     - 70.8
-     - 70.2
+     - 72.4
+     - 74.1
+     - 72.5
+   * - pd_idd, idd_ua (nA here)
+     - at most 1000 nA
+     - 20.1
+     - 6.0
+     - 0.8
+   * - ref_ramp, iref_pin_ua over the 1 and 100 us ramps (uA)
+     - at most 100
+     - 67.3
+     - 82.1
+     - 61.6
+   * - wakeup, t_us (us)
+     - at most 2
+     - 0.88
+     - 0.96
+     - 1.15
+   * - wakeup, excursion_pct above the final value (% of span)
+     - printed
+     - 0.60
+     - 4.72
+     - 0.70
+   * - mode_change, t_us (us)
+     - at most 1
+     - 0.096
+     - 0.096
+     - 0.120
+   * - mode change, excursion_mv (mV)
+     - printed
+     - 28.9
+     - 26.4
+     - 10.7
 
-Every row is met at every crossing, and so is the bw_stretch row (at least
-8 MHz). The smallest margin is the gain error at ff_cold_wcs, where sample 10
-reaches 3.01 % against the limit of 4 %. The worst start-up is always on the
-1 us ramp. On the 10 and 100 us ramps the bias is already within 5 % of its
-final current when the supply passes 3.0 V, so those ramps read 0.
+Every row is met at every crossing, in both modes, and so is the bw_stretch row
+(at least 8 MHz at 10 V/V). The tightest case is still ff_cold_wcs, where sample
+11 reaches 2.83 % of gain error at 10 V/V and 2.78 % at 20 V/V against the limit
+of 4 %, and the 20 V/V bandwidth is lowest (7.96 MHz). The phase margin is
+lowest at ff_hot_low (60.7 deg). The wake-up overshoot of ss_hot_bcs, 4.7 % of
+the span, is the largest of any corner or crossing and stays under the 5 %
+target of the plan. On the 10 and 100 us ramps the bias is already within 5 %
+of its final current when the supply passes 3.0 V, so those ramps read 0.
 
 Operating point
 ---------------
@@ -149,15 +216,15 @@ about 0.2 V.
      - 30.44
      - 14.77
    * - idd_ua (uA)
-     - 884
-     - 931
-     - 449
+     - 921
+     - 972
+     - 470
    * - fold_drop (V)
      - 0.706
      - 0.741
      - 0.410
    * - o1 (V)
-     - 0.970
+     - 0.968
      - 1.099
      - 0.875
    * - m1_vds, input device (V)
@@ -173,7 +240,7 @@ about 0.2 V.
      - 0.168
      - 0.096
    * - margin of xfold.xmnc1, mirror cascode (V)
-     - 0.092
+     - 0.090
      - 0.162
      - 0.374
    * - margin of xfold.xmn1, mirror bottom (V)
@@ -191,13 +258,15 @@ Note the following points:
 - At ff_cold_wcs the bias runs 0.74 times its design current. The fold source
   and the mirror bottom keep 96 mV and 74 mV of margin, close to the 0.12 V and
   0.10 V that they keep at tt (Design failures, Circuit).
-- The supply current reaches 0.93 mA at ss_hot_bcs. The idd row is not judged
+- The supply current reaches 0.97 mA at ss_hot_bcs. The idd row is not judged
   at the crossings, and this is still below its limit of 1.2 mA.
 - The output driver, the fold cascode and the output load keep more than
   0.85 V of margin at every crossing.
 
-No run fell back to a transient operating point, and no run was void. At
-ss_hot_bcs, 25 of the 38 runs found their first operating point only by source
-stepping, after dynamic and true gmin stepping failed. Every other run converged
-with dynamic gmin stepping. A converged point from source stepping is a true DC
-solution, and the bias current and gain of those runs agree with the others.
+In that run five runs at ss_hot_bcs (function and settle in both modes, and
+mode) found their first operating point only by ngspice's transient fallback,
+while the benches drove g20 and en from behavioural sources (Design failures,
+operating point by the transient fallback). With the pins on plain voltage
+sources, as the benches are now, a rerun of the function, settle, mode and
+supply benches at the three crossings (``signoff sim crossings/crossings.toml``
+of the same day) converged without the fallback and gave the same figures.

@@ -3,14 +3,75 @@ PUFICA datasheet
 
 PUFICA is a current-feedback instrumentation amplifier for high-side current
 sensing on IHP SG13G2. It amplifies the drop across a shunt in the input rail
-of a buck converter, 0 to 100 mV, by 10 and adds it to a reference
-(``out = ref + 10 (inp - inn)``), with at least 4 MHz of closed-loop bandwidth
-into 2 pF, from 3.0 to 3.6 V and -40 to 125 C. Two identical degenerated NMOS
-pairs, one at the inputs and one at the tap of an internal divider, feed a
-folded cascode and a Miller-compensated class-A output stage. Offset and gain
-are untrimmed. The IP uses sg13_hv MOS, rppd and cap_cmim only, and its core
-(both pairs, their tails and degeneration, and the divider) is drawn as one
-common centroid.
+of a buck converter and adds it to a reference, with at least 4 MHz of
+closed-loop bandwidth into 2 pF, from 3.0 to 3.6 V and -40 to 125 C. The gain
+is selected by the g20 pin:
+
+- g20 low: ``out = ref + 10 (inp - inn)``, 0 to 100 mV of sense.
+- g20 high: ``out = ref + 20 (inp - inn)``, 0 to 50 mV of sense.
+
+Full scale is 1 V above ref in both modes, and g20 may change while the
+amplifier runs. Two identical degenerated NMOS pairs, one at the inputs and one
+at a tap of an internal divider, feed a folded cascode and a Miller-compensated
+class-A output stage. NMOS pass switches choose the tap, and part of the Miller
+capacitor is switched out at 20 V/V. The en pin powers the IP down. Offset and
+gain are untrimmed. The IP uses sg13_hv MOS, rppd and cap_cmim only, and its
+core (both pairs, their tails and degeneration, and the divider) is drawn as
+one common centroid.
+
+The symbol ``xschem/pufica.sym`` places the IP in an xschem schematic. Its
+netlist line instances the subcircuit ``pufica`` of ``ip/pufica.spice``, which
+the testbench includes.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Notes
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - the converter's input rail
+   * - vss
+     - ground
+     - 0 V
+     - substrate, every NMOS bulk
+   * - inp
+     - input
+     - 1.8 V to vdd
+     - shunt high side, a gate only
+   * - inn
+     - input
+     - up to full scale below inp
+     - shunt low side, a gate only
+   * - ref
+     - input
+     - 1.5 V
+     - sinks the divider current ``(out - ref) / 24.7 kOhm``, about 41 uA at
+       full scale, and up to about 80 uA on a supply ramp while the bias
+       starts (row ref_ramp). Only leakage flows in power-down.
+   * - out
+     - output
+     - ref to ref + 1 V
+     - drives 2 pF, with the gain divider inside. In power-down it rests at
+       ref through the divider.
+   * - g20
+     - input
+     - 0 or vdd
+     - a gate only. Low selects 10 V/V, high selects 20 V/V.
+   * - en
+     - input
+     - 0 or vdd
+     - a gate only. High runs the IP. Low powers it down and turns every
+       current off.
+
+g20 and en must be driven to 0 or vdd, because each drives CMOS inverters
+inside the IP.
 
 Operating conditions
 --------------------
@@ -27,122 +88,133 @@ Operating conditions
    * - Input common mode (inp)
      - 1.8 V to vdd
    * - Sense (inp - inn)
-     - 0 to 100 mV
+     - 0 to 100 mV at 10 V/V, 0 to 50 mV at 20 V/V
    * - Reference (ref)
-     - 1.5 V, from a source that sinks the divider current
+     - 1.5 V from a source that sinks up to 100 uA, held before vdd rises
    * - Load on out
      - 2 pF
-
-Pins
-----
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - Direction
-     - Notes
-   * - vdd
-     - supply
-     - about 0.61 mA at tt, idle and full scale
-   * - vss
-     - ground
-     - substrate, every NMOS bulk
-   * - inp
-     - input
-     - shunt high side, a gate only
-   * - inn
-     - input
-     - shunt low side, a gate only
-   * - ref
-     - input
-     - sinks the divider current, ``(out - ref) / 24.7 kOhm``: 41 uA at full
-       scale with typical rppd and 46 uA with bcs rppd
-   * - out
-     - output
-     - 1.5 to 2.5 V over the sense range; the gain divider is inside
+   * - g20, en
+     - 0 or vdd
 
 Figures
 -------
 
 The tables below are written by ``doc/datasheet_tables.py`` (``make plots``)
-from the sign-off run ``signoff run signoff/pufica.toml`` of 2026-12-25, in
-which the core is its extracted layout (capacitance only) and the fold, output
-stage and bias are schematics, and from the schematic run
-``signoff sim signoff/pufica.toml function ac loop settle startup mismatch
-noise supply --schematic -j 8 --out build/schematic`` of the same day for the
-noise row, which the specification takes on the schematic. Min and max are
-over the corners tt, ss_hot, ss_cold and ff_cold (and over the 30 mismatch
-samples of each where the row has samples). Typ is the median of the samples
-at tt for a row with samples, and otherwise the worst value at tt (of both
-sense levels for supply current, of the three supply ramps for start-up). The
-row model_bw compares the behavioural model with the transistors of the same
-corner, both run by the model's own bench in the sign-off run.
+from a finished sign-off run (``signoff run signoff/pufica.toml``), in which
+the core is its extracted layout (capacitance only) and the fold, output stage,
+bias and pufica_sel are schematics, and from a schematic run (``signoff sim``
+with ``--schematic``), which gives the noise row a second line because the
+specification takes noise on the schematic. The first line of the tables names
+the runs and their dates, and the From column gives the run and the netlist of
+every row.
+
+The 20 V/V columns hold the row of the same name with ``_g20`` appended. Min
+and max are over the corners tt, ss_hot, ss_cold and ff_cold, and over the
+30 mismatch samples of each where the row has samples. Typ is the median of
+the samples at tt for a row with samples, and otherwise the worst value at tt
+(of both sense levels for supply current, of the three supply ramps for
+start-up). The rows model_bw and model_bw_g20 compare the behavioural model
+with the transistors of the same corner, both run by the model's own bench.
+The tables by corner after the first two come from the first run.
 
 .. include:: datasheet_tables.rst
-
-Gain error and bandwidth are met with room at every corner. The tightest rows
-are the gain error at ff_cold (2.65 % against 4 %), the phase margin at
-ff_cold (63.2 deg against 55) and the bandwidth at ss_hot (8.82 MHz, which
-also meets the 8 MHz stretch row). The model is described in the Behavioural
-model note, and its 200-sample distributions of offset and gain error are in
-the Mismatch distributions note.
 
 Curves
 ------
 
 The curves are drawn by ``doc/plots.py`` (``make plots``) from the raw files
-of the same sign-off run, with the core extracted.
-
-.. image:: plots/gain_error_cm.png
-
-Gain error against input common mode, median and range of the 30 mismatch
-samples at each corner. The gain rises with the common mode, because the
-input pair's sources ride up with inp and its body effect falls, while the
-feedback pair's sources stay near 0.6 V. The divider centres this spread at tt.
+of the sign-off run named in the tables.
 
 .. image:: plots/closed_loop.png
 
-Closed-loop response with inp at vdd (solid) and at 1.8 V (dashed).
+Closed-loop response at 10 and 20 V/V, at tt and at the corner with the least
+bandwidth in each mode, with inp at vdd (solid) and at 1.8 V (dashed).
+
+.. image:: plots/gain_error_cm.png
+
+Gain error at 10 V/V against input common mode, median and range of the 30
+mismatch samples at each corner. The gain rises with the common mode, because
+the input pair's sources ride up with inp and its body effect falls, while the
+feedback pair's sources stay near 0.6 V. The divider centres this spread at tt,
+and it is the same at 20 V/V because both pairs carry the same differential
+voltage in either mode.
 
 .. image:: plots/step.png
 
-Output after a 0 to 100 mV step and back, inp at vdd, into 2 pF.
+Output after a 0 to 100 mV step and back at 10 V/V, inp at vdd, into 2 pF.
 
 .. image:: plots/noise.png
 
-Input-referred noise density from ``.noise``, inp at vdd.
+Input-referred noise density from ``.noise`` at 10 V/V, inp at vdd.
+
+.. image:: plots/psrr.png
+
+Supply rejection referred to the input, at 10 V/V (solid) and 20 V/V (dashed),
+with inp at vdd. The psrr rows are judged at 1 kHz, the left end of the sweep.
 
 .. image:: plots/startup.png
 
 Start-up of the bias on supply ramps of 1, 10 and 100 us at ss_cold, on Mref,
-the reference of the core's tails.
+the reference of the core's tails. The dotted lines mark vdd crossing 3.0 V,
+from which the startup row is timed. On the 10 and 100 us ramps Mref has
+settled before that line, which is why the row reads 0 there.
+
+Power-down and wake-up
+----------------------
+
+With en low the bias, fold and output stage carry no current, and the driver
+is held off. out then rests at ref through the divider, and the ref pin
+carries only leakage. The power-down current is the pd_idd row, taken with inp at
+vdd and full-scale sense.
+
+On en rising the bias starts as on a supply ramp. The output stage's load is
+released only once the fold carries the tails, and the driver is held on until
+the load carries its current, so out comes up from below instead of running to
+its ceiling. The wakeup row times both the bias and out from the en edge, and
+the table of wake-up by corner also gives how far out overshoots.
+
+.. image:: plots/wakeup.png
+
+Wake-up from en rising at each corner, at 10 V/V with full-scale sense. out
+drops to vss while the driver is held on, and then settles from below.
+
+Mode change
+-----------
+
+g20 may change while the IP runs. The switched part of the Miller capacitor
+keeps its open plate at a replica of o1's level, so it returns with little
+stored charge. The mode_change row times out to 1 % of the step in both
+directions at 50 mV of sense, and the table above also gives the peak
+excursion beyond the two settled values.
+
+.. image:: plots/mode_change.png
+
+Mode change at tt with 50 mV of sense, from 10 to 20 V/V and back.
+
+Mismatch distributions
+----------------------
 
 .. image:: plots/distributions.png
 
-The model's 200 mismatch samples of offset and of gain error at inp = vdd at
-each corner, with the transistors' 30 samples as ticks below
-(``make distributions``).
+The model's 200 mismatch samples of offset and gain error at each corner,
+beside the transistors' 30 (``make distributions``, Mismatch distributions
+note).
 
 Layout
 ------
 
 .. image:: layout.png
 
-The core's bounding box is 120.4 by 113.0 um (13607 um2, read from the GDS
-that ``make layout`` writes). It holds M1 to M4 as two-row common centroids of
-two-finger units with end dummies, the four tails in the same pattern, R_in
-and R_fb as one interleaved rppd row with dummies, and the divider as one row
-of unit resistors with dummies, all inside a substrate-tie ring. It is clean in
-the kit's DRC deck and matches its schematic in LVS (``signoff run
-signoff/core.toml``). The fold, output stage and bias are not drawn yet.
+The core holds M1 to M4 as two-row common centroids of two-finger units with
+end dummies, the four tails in the same pattern, R_in and R_fb as one
+interleaved rppd row with dummies, and the divider as one row of unit
+resistors with dummies, all inside a substrate-tie ring. ``signoff run
+signoff/core.toml`` checks it with the kit's DRC deck and with LVS against its
+schematic. The fold, output stage, bias and pufica_sel are not drawn yet.
 
 Limitations
 -----------
 
-- The ref pin sinks up to 46 uA (bcs rppd at full scale), so its source must
-  hold 1.5 V at that current.
-- Offset and gain are untrimmed. The offset sigma is about 1.2 mV at the worst
-  corner.
-- The noise row is met on the schematic (28.5 nV/rtHz at ss_hot) and on the
-  extracted core (28.4 nV/rtHz).
+- The ref source must sink up to 100 uA, the ref_ramp row's limit, and must
+  hold 1.5 V from before vdd rises.
+- Offset and gain are untrimmed.

@@ -1,13 +1,26 @@
 import argparse
 import csv
+import datetime
 import json
+import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+# The package lives beside doc/, and the script runs by path from the project root
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from pufica import measure, post  # noqa: E402
+
 TYPICAL = "tt"
+SECOND = "_g20"  # suffix of a row's 20 V/V twin
+MODES = ("10 V/V", "20 V/V")
+# values.csv reads "schematic" even where the core was extracted, so the netlists that
+# signoff wrote beside the spec folder name the core's source
+CORE_NETLISTS = {"pufica_core.spice": "extracted core", "pufica_core.schematic.spice": "schematic"}
 MODEL_PAIRS = [  # (label, model figure, transistor figure, unit)
     ("Closed-loop -3 dB, inp at vdd", "model_f3db_top_mhz", "tr_f3db_top_mhz", "MHz"),
     ("Closed-loop -3 dB, inp at 1.8 V", "model_f3db_low_mhz", "tr_f3db_low_mhz", "MHz"),
@@ -17,22 +30,62 @@ MODEL_PAIRS = [  # (label, model figure, transistor figure, unit)
     ("Gain error, inp at 1.8 V", "model_gain_err_low_pct", "tr_gain_err_low_pct", "%"),
     ("Noise at 100 kHz", "model_en_nv", "tr_en_nv", "nV/rtHz"),
 ]
+DYNAMICS = [  # (label, figure of the wakeup or mode bench)
+    ("Wake-up, bias (us)", "t_bias_us"),
+    ("Wake-up, out (us)", "t_out_us"),
+    ("Wake-up, out above its final value (% of span)", "excursion_pct"),
+    ("Mode change to 20 V/V (us)", "t_up_us"),
+    ("Mode change to 10 V/V (us)", "t_down_us"),
+    ("Mode change, peak excursion (mV)", "excursion_mv"),
+]
+REJECTION = [("1 kHz", "psrr_dc_db"), ("100 kHz", "psrr_100k_db"), ("1 MHz", "psrr_1mhz_db")]
+STARTUP_NOTE = (
+    "The startup row times Mref from the moment vdd rises through 3.0 V. On a slow ramp Mref is "
+    "already within 5 % of its operating point by then, and the row reads 0. The second figure "
+    "of each ramp is timed from the start of the ramp (vdd at 0 V).")
 
 
-def values(run):
-    """Return {row: [(where, value)]} from a run's values.csv, failing on an unreadable value.
+class Run:
+    """One spec folder of signoff: its values.csv, its raw files and the name it is cited by."""
 
-    A row that signoff did not measure has an empty value, which comes back as None.
-    """
-    path = Path(run) / "values.csv"
-    rows = {}
-    with open(path, newline="") as file:
-        for entry in csv.DictReader(file):
-            value = None if entry["value"] == "" else float(entry["value"])
-            rows.setdefault(entry["row"], []).append((entry["where"], value))
-    if not rows:
-        raise ValueError(f"{path} holds no value")
-    return rows
+    def __init__(self, folder, name):
+        self.folder = Path(folder)
+        path = self.folder / "values.csv"
+        self.rows = {}
+        with open(path, newline="") as file:
+            for entry in csv.DictReader(file):
+                value = None if entry["value"] == "" else float(entry["value"])
+                self.rows.setdefault(entry["row"], []).append(
+                    (entry["where"], value, entry.get("netlist", "")))
+        if not self.rows:
+            raise ValueError(f"{path} holds no value")
+        date = datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
+        self.name = name if date in name else f"{name} of {date}"
+        netlists = self.folder.parent / "netlists"
+        found = [label for file, label in CORE_NETLISTS.items() if (netlists / file).is_file()]
+        if len(found) != 1:
+            raise ValueError(f"{netlists} holds no single netlist of pufica_core")
+        self.netlist = found[0]
+
+        # signoff writes no value for a row it could not measure, and gives its status in
+        # table.md, by the row's about text
+        self.statuses = {}
+        table = self.folder / "table.md"
+        for line in table.read_text().splitlines()[2:] if table.exists() else []:
+            cells = [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line)]
+            if len(cells) == 10:
+                self.statuses[cells[1]] = cells[8].removesuffix(" (stretch)")
+
+    def source(self, row):
+        if row not in self.rows:
+            raise ValueError(f"row {row} has no value")
+        return f"model against the {self.netlist}" if row.startswith("model_bw") else self.netlist
+
+    def plots(self, bench, folder):
+        return post.read_plots(self.folder / bench / folder / f"{bench}.raw", bench)
+
+    def figures(self, bench, folder):
+        return dict(post.bench_figures(bench, self.plots(bench, folder)))
 
 
 def typical_value(spec, entries):
@@ -50,54 +103,177 @@ def limit_text(spec):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def spec_table(limits, signoff, schematic, run_name, schematic_name):
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Limit", "     - Min", "     - Typ (tt)", "     - Max",
-             "     - Unit", "     - From"]
-    for spec in limits["spec"]:
-        name = spec["name"]
-        sources = [(signoff, "model against the extracted core" if name == "model_bw"
-                    else "extracted core", run_name)]
-        if name == "noise":
-            sources.append((schematic, "schematic", schematic_name))
-        for table, source, run in sources:
-            if name not in table:
-                raise ValueError(f"row {name} has no value in the {source} run")
-            entries = table[name]
-            label = name + (" (stretch)" if spec.get("stretch") else "")
-            if all(value is None for _, value in entries):
-                lines += [f"   * - {label}", f"     - {limit_text(spec)}"] + [
-                    "     - not measured"] * 3 + [f"     - {spec.get('unit', '')}",
-                                                  f"     - {source}, {run}"]
-                continue
-            if any(value is None for _, value in entries):
-                raise ValueError(f"row {name} is measured at some places and not at others")
-            numbers = np.array([value for _, value in entries])
-            at_typical = [(where, value) for where, value in entries
-                          if where.split()[0].rstrip(",") == TYPICAL]
-            if not at_typical:
-                raise ValueError(f"row {name} has no value at {TYPICAL}")
-            typical = typical_value(spec, at_typical)
-            lines += [f"   * - {label}", f"     - {limit_text(spec)}",
-                      f"     - {numbers.min():.4g}", f"     - {typical:.4g}",
-                      f"     - {numbers.max():.4g}", f"     - {spec.get('unit', '')}",
-                      f"     - {source}, {run}"]
+def statistics(spec, run, partial):
+    """Return the min, typ and max cells of one row in one run."""
+    name = spec["name"]
+    if name not in run.rows:
+        status = run.statuses.get(spec.get("about", name))
+        if status == "not measured" or partial:
+            return [status or "not in this run"] * 3
+        raise ValueError(f"row {name} has no value in {run.folder}")
+    entries = [(where, value) for where, value, _ in run.rows[name]]
+    if all(value is None for _, value in entries):
+        return ["not measured"] * 3
+    if any(value is None for _, value in entries):
+        raise ValueError(f"row {name} is measured at some places and not at others")
+    at_typical = [(where, value) for where, value in entries
+                  if where.split()[0].rstrip(",") == TYPICAL]
+    if not at_typical:
+        raise ValueError(f"row {name} has no value at {TYPICAL}")
+    numbers = np.array([value for _, value in entries])
+    return [f"{numbers.min():.4g}", f"{typical_value(spec, at_typical):.4g}",
+            f"{numbers.max():.4g}"]
+
+
+def list_table(header, rows, header_rows=1):
+    lines = [".. list-table::", f"   :header-rows: {header_rows}", ""]
+    for row in header + rows:
+        lines += [f"{'   * -' if index == 0 else '     -'} {cell}".rstrip()
+                  for index, cell in enumerate(row)]
     return lines
 
 
-def model_table(run, corners):
+def spec_table(specs, names, runs, partial=False):
+    """Return a table of the rows names, each beside its 20 V/V twin.
+
+    specs holds every row by name. runs is [(run, rows taken from it)], where None takes every
+    row. A row taken from two runs gets a line for each.
+    """
+    header = [["", "", "", MODES[0], "", "", MODES[1], "", "", ""],
+              ["Row", "Limit", "Unit", "Min", "Typ (tt)", "Max", "Min", "Typ (tt)", "Max", "From"]]
+    lines = []
+    for name in names:
+        spec, twin = specs[name], specs.get(name + SECOND)
+        limit = limit_text(spec)
+        if twin is not None and limit_text(twin) != limit:
+            limit += f" ({limit_text(twin)} at {MODES[1]})"
+        label = name + (" (stretch)" if spec.get("stretch") else "")
+        for run, taken in runs:
+            if taken is not None and name not in taken:
+                continue
+            cells = statistics(spec, run, partial)
+            cells += statistics(twin, run, partial) if twin is not None else ["no row"] * 3
+            measured = [row for row in (name, name + SECOND) if row in run.rows]
+            sources = dict.fromkeys(run.source(row) for row in measured)
+            where = f"{', '.join(sources)}, {run.name}" if sources else run.name
+            lines.append([label, limit, spec.get("unit", ""), *cells, where])
+    return list_table(header, lines, header_rows=2)
+
+
+def startup_table(specs, corners, run):
+    """Start-up from the 3.0 V crossing, as the row judges it, and from the ramp's start."""
+    spec = specs["startup"]
+    ramps = spec["at"]["tramp"]
+    figures = {where: value for where, value, _ in run.rows.get("startup", [])}
+    rows = []
+    for corner in spec.get("corners", corners):
+        cells = [corner]
+        for tramp in ramps:
+            judged = figures.get(f"{corner} tramp={tramp}")
+            if judged is None:
+                raise ValueError(f"row startup has no value at {corner} tramp={tramp}")
+            plots = run.plots("startup", post.run_folder(corner, tramp=tramp))
+            cells += [f"{judged:.3g}", f"{settled_from_start(plots):.3g}"]
+        rows.append(cells)
+    header = [["", *[f"{seconds(tramp)} ramp" if index == 0 else "" for tramp in ramps
+                     for index in range(2)]],
+              ["Corner", *["from 3.0 V (us)", "from 0 V (us)"] * len(ramps)]]
+    return [textwrap.fill(STARTUP_NOTE, 79), ""] + list_table(header, rows, header_rows=2)
+
+
+def seconds(value):
+    """Return a SPICE time such as 10u as 10 us."""
+    prefixes = {"m": "ms", "u": "us", "n": "ns", "p": "ps"}
+    return f"{value[:-1]} {prefixes[value[-1]]}" if value[-1:] in prefixes else f"{value} s"
+
+
+def settled_from_start(plots):
+    """Return the time from the ramp's start to the last entry of Mref into its 5 % window."""
+    operating_point, transient = plots
+    time = post.vector(transient, "time").real
+    current = post.vector(transient, "iref").real
+    reference = abs(post.single(operating_point, "iref").real)
+    band = measure.STARTUP_WINDOW * reference
+    error = np.abs(current - reference)
+    if error[-1] > band:
+        raise ValueError("Mref never settles within its window")
+    return measure.last_entry(time, error, band, time[0], time[-1]) * 1e6
+
+
+def dynamics_table(specs, corners, run):
+    corners = [corner for corner in corners
+               if all(corner in specs[row].get("corners", corners)
+                      for row in ("wakeup", "mode_change"))]
+    figures = {corner: run.figures("wakeup", corner) | run.figures("mode", corner)
+               for corner in corners}
+    rows = [[label] + [f"{figures[corner][figure]:.3g}" for corner in corners]
+            for label, figure in DYNAMICS]
+    return list_table([["Figure"] + corners], rows)
+
+
+def rejection_table(specs, corners, run):
+    rows = []
+    for corner in specs["psrr"].get("corners", corners):
+        cells = [corner]
+        for name in ("psrr", "psrr" + SECOND):
+            figures = run.figures("psrr", post.run_folder(corner, **specs[name].get("at", {})))
+            cells += [f"{figures[figure]:.3g}" for _, figure in REJECTION]
+        rows.append(cells)
+    header = [["Corner"] + [f"{frequency}, {mode} (dB)" for mode in MODES
+                            for frequency, _ in REJECTION]]
+    return list_table(header, rows)
+
+
+def model_table(run, corners, suffix):
     figures = {}
     for corner in corners:
-        path = Path(run) / "model" / corner / "model.json"
+        path = run.folder / "model" / (corner + suffix) / "model.json"
         figures[corner] = json.loads(path.read_text())["figures"]
-    lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Figure, model / transistors"] + [f"     - {corner}" for corner in corners]
+    rows = []
     for label, model, transistors, unit in MODEL_PAIRS:
-        lines.append(f"   * - {label} ({unit})")
-        for corner in corners:
-            lines.append(f"     - {figures[corner][model]:.3g} / {figures[corner][transistors]:.3g}")
-    lines.append("   * - Difference of the -3 dB bandwidths, worst of both (%)")
-    lines += [f"     - {figures[corner]['bw_err_pct']:.2f}" for corner in corners]
+        rows.append([f"{label} ({unit})"] + [
+            f"{figures[corner][model]:.3g} / {figures[corner][transistors]:.3g}"
+            for corner in corners])
+    rows.append(["Difference of the -3 dB bandwidths, worst of both (%)"] + [
+        f"{figures[corner]['bw_err_pct']:.2f}" for corner in corners])
+    return list_table([["Figure, model / transistors"] + corners], rows)
+
+
+def section(title, lines):
+    return ["", title, "~" * len(title), ""] + lines
+
+
+def tables(limits, config, run, schematic, partial):
+    locked = [spec["name"] for spec in limits["spec"]]
+    own = [spec["name"] for spec in config.get("spec", [])]
+    specs = {spec["name"]: spec for spec in limits["spec"] + config.get("spec", [])}
+    corners = [corner["name"] for corner in limits["corner"]]
+    both = [(run, None)]
+    if schematic.folder.resolve() != run.folder.resolve():
+        both.append((schematic, {"noise"}))
+        origin = (f"The figures below come from {run.name}, and the second line of the noise "
+                  f"row from {schematic.name}.")
+    else:
+        origin = f"Every figure below comes from {run.name}, so the noise row has one line."
+    twins = {name + SECOND for name in specs}
+    shown = [name for name in locked if name not in twins]
+    lines = ["", textwrap.fill(origin, 79)]
+    lines += section("Specification", spec_table(specs, shown, both, partial))
+    extra = [name for name in own if name not in twins and name not in shown]
+    lines += section("Power-down, wake-up, mode change and the ref pin",
+                     spec_table(specs, extra, [(run, None)], partial))
+    lines += section("Start-up on supply ramps", startup_table(specs, corners, run))
+    lines += section("Wake-up and mode change by corner", dynamics_table(specs, corners, run))
+    lines += section("Supply rejection by corner", rejection_table(specs, corners, run))
+    for suffix, mode in (("", MODES[0]), ("_g20_1", MODES[1])):
+        row = "model_bw" + ("" if not suffix else SECOND)
+        title = f"Model against transistors, {mode}"
+
+        # spec_table has already failed on a model row that is missing without reason
+        if row not in run.rows:
+            lines += section(title, [f"The model's bench gave no figures in {run.name}."])
+        else:
+            lines += section(title, model_table(run, specs[row].get("corners", corners), suffix))
     return lines
 
 
@@ -109,17 +285,18 @@ def main(argv):
     parser.add_argument("--run-name", required=True)
     parser.add_argument("--schematic-name", required=True)
     parser.add_argument("--limits", default="signoff/pufica.limits.toml")
+    parser.add_argument("--config", default="signoff/pufica.toml")
+    parser.add_argument("--partial", action="store_true",
+                        help="print a row that the run lacks as not in this run, in place of failing")
     arguments = parser.parse_args(argv)
     try:
         limits = tomllib.loads(Path(arguments.limits).read_text())
+        config = tomllib.loads(Path(arguments.config).read_text())
+        run = Run(arguments.run, arguments.run_name)
+        schematic = Run(arguments.schematic, arguments.schematic_name)
         lines = [f".. Written by doc/datasheet_tables.py from {arguments.run} and "
-                 f"{arguments.schematic}.", "", "Specification", "-------------", ""]
-        lines += spec_table(limits, values(arguments.run), values(arguments.schematic),
-                            arguments.run_name, arguments.schematic_name)
-        lines += ["", "Model against transistors", "-------------------------", ""]
-        model_row = next(spec for spec in limits["spec"] if spec["name"] == "model_bw")
-        corners = model_row.get("corners", [corner["name"] for corner in limits["corner"]])
-        lines += model_table(arguments.run, corners) + [""]
+                 f"{arguments.schematic}."]
+        lines += tables(limits, config, run, schematic, arguments.partial) + [""]
     except Exception as error:  # one line for make
         print(f"error: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
         return 1

@@ -16,6 +16,19 @@ review also found the headroom table, the tails' saturation, the gain spread,
 the LU.b reach, the start-up on Mref and the shunt sound, each by its own
 single-block ngspice runs or arithmetic.
 
+RV1 to RV5 come from the review of the plan for the 20 V/V mode and power-down,
+before they were drawn. AR15 to AR20 come from a review of the Architecture
+note as changed for them (two-tap divider, pufica_sel, split Miller capacitor,
+power-down with the rdy and ldy detectors), read with the specification alone
+and worked by arithmetic and single-device ngspice runs of its own.
+That review found the switch on-resistance (589 Ohm at ss_hot), the tap ceiling,
+one unit's gain mismatch at 20 V/V (3 sigma 0.53 %), the noise of the switch,
+the detectors' thresholds under mismatch (about 1.3 % sigma against a 15 %
+margin), the supply current and the power-down paths sound. Figures in the last
+column come from the sign-off run of 2026-12-25 (``signoff run
+signoff/pufica.toml``, core extracted, 30 samples a corner) unless another run
+is named.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 8 36 30 20
@@ -220,7 +233,7 @@ single-block ngspice runs or arithmetic.
      - ``function`` rows (gain at every corner); the Architecture note, Layout.
    * - AR12
      - low
-     - The reviewer read the kit's Magic output rules as writing EXTBlock over
+     - The review read the kit's Magic output rules as writing EXTBlock over
        rppd, which would make ``layout/extblock.py`` redundant, and warned that
        a script keyed on pSD could also cover the tie ring's pSD.
      - None needed. The GDS that Magic writes for the core holds no 111/0
@@ -243,3 +256,94 @@ single-block ngspice runs or arithmetic.
      - The note now says that net voltages survive through their labels and
        device currents do not.
      - ``op`` and ``startup`` benches in ``make crossings``.
+   * - RV1
+     - high
+     - CMOS transmission gates put a p+ diffusion on tap20, one unit above ref,
+       in a vdd well. On every supply ramp and brown-out it would pass about
+       0.5 mA from ref into vdd, which no row read.
+     - NMOS-only pass switches (16/0.45 um) from the taps to fbg; the taps stay
+       below 1.65 V. The one p+ diffusion left on a net tied to ref is the
+       output load's drain at out, through the whole divider.
+     - Rows ref_ramp (at most 73.5 uA, ff_cold, 1 us ramp) and ref_powerdown
+       (at most 3 nA, ss_hot), every corner.
+   * - RV2
+     - medium
+     - Half-length divider units would give one unit 0.39 % of mismatch, and at
+       20 V/V the gain rests on that unit alone (budget 3.5 % against 3 %).
+     - Units of 4 by 19.2 um (1.26 kOhm), sigma about 0.18 %.
+     - Row gain_error_g20: at most 2.42 % (ff_cold, sample 11), against 2.45 %
+       at 10 V/V.
+   * - RV3
+     - medium
+     - With half of Cc switched out, the held half loads out and lowers the
+       output pole, and a 3 kOhm transmission gate with fbg's 0.44 pF puts the
+       tap pole 12.6 times above the crossover only. About 59 deg was left at
+       ff_cold.
+     - CC2 of 0.29 pF switched out, CC1 of 0.40 pF held; switches at most
+       590 Ohm at ss_hot.
+     - Rows pm and pm_g20: 61.1 and 64.3 deg at ff_cold; bw and bw_g20: 9.28 and
+       7.39 MHz at ss_hot; row model_bw_g20 (at most 0.40 %).
+   * - RV4
+     - medium
+     - Released together with vbp on en rising, vbpo settles first, the load
+       turns on while the fold is dead, and out runs to its ceiling.
+     - vbpo released once rdy reports that the fold can hold the summing
+       nodes, and o1 held at vdd until ldy reports the load on. Holding
+       the load alone was not enough (Design failures, wake-up overshoot).
+     - Row wakeup: at most 1.17 us (ss_cold); out's excursion above its final
+       value at most 1.74 % of the span (ss_hot), printed by the wakeup bench.
+   * - RV5
+     - medium
+     - An open Cc plate held at vss or out stores up to 0.5 pC, which moves out
+       by 0.5 to 0.75 V when CC2 reconnects.
+     - The open plate is held at rep, a diode-connected NMOS at the driver's
+       current density.
+     - Row mode_change: at most 0.119 us (ss_hot); excursion beyond the two
+       settled values at most 27 mV (ff_cold), printed by the mode bench.
+   * - AR15
+     - high
+     - The Architecture note still described the release-1 core layout (eight
+       top units, one tap), which LVS against the new schematic must fail.
+     - The core was redrawn (divider row with RB1 and RB2 at the centre, fbg
+       between ref buses) and the note follows it.
+     - ``signoff/core.toml``: DRC, LVS, core_gain 9.86 to 10.18 V/V and
+       core_gain_g20 19.75 to 20.38 V/V at tt, ss_hot and ff_cold.
+   * - AR16
+     - high
+     - The note named no case with g20 high, power-down or wake-up on the
+       extracted core, and a 100 mV step at 20 V/V would ask for 3.5 V at out.
+     - Every bench takes g20 and scales its sense to fs = 0.1 / (1 + g20), and
+       the nine locked g20 rows and the own rows run on the extracted core.
+     - The sign-off run (every row above at every corner); ``make crossings``
+       runs powerdown, wakeup and mode as well.
+   * - AR17
+     - medium
+     - The loop budget was stale. The tap source is now 2.26 kOhm plus the
+       switch, which the review put at a 46 to 52 MHz pole, and the held CC2
+       lowers the output pole at 20 V/V to about 28 MHz. fbg had no wire load.
+     - fbg carries 5 fF at the top level. The phase margin is measured in both
+       modes rather than budgeted, with the tap and output poles in the model.
+     - Rows pm and pm_g20 (61.1 and 64.3 deg); the model bench's tap pole
+       (95 MHz at tt, 10 V/V).
+   * - AR18
+     - low
+     - The note claimed less than 6 nA of power-down current at every corner,
+       while the 400/1 um load alone leaks 9.5 nA fast and hot at 3.0 V.
+     - The note gives the four corners and names the fast and hot case.
+     - Row pd_idd (at most 6.0 nA, ss_hot); the powerdown bench at the
+       crossing ff_hot_low (Corner crossings note).
+   * - AR19
+     - low
+     - With the supply gone and ref held at 1.5 V, the load's drain at out
+       passes 43 to 48 uA from ref into the vdd well through the divider,
+       which the note's wording excluded.
+     - The note names that diffusion and its current.
+     - Row ref_ramp, whose ramps start from vdd = 0 with ref held (a falling
+       supply is not run).
+   * - AR20
+     - low
+     - The switches' charge injection was estimated at 26 mV at out at tt and
+       45 mV at ff_cold, against 23 mV in the note, and make-before-break may
+       not hold on g20 falling.
+     - None. The measured excursion stays within the 50 mV target.
+     - mode bench: excursion 16 mV at tt and 27 mV at ff_cold.

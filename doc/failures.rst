@@ -60,6 +60,32 @@ Offset led by small fold resistors
    resistors are now 4 by 19.2 um and the mirror's 4 by 38 um, and the sigma is
    1.5 mV there.
 
+Wake-up overshoot with vbpo released after vbp
+   The first power-down drew the output load's sink current from a 1/16 copy
+   of a fold source (gate on vbp), so vbpo could only come up after vbp. On en
+   rising at tt with 50 mV of sense, out still ran from 1.5 V to 2.68 V against
+   a final 2.01 V (a transient of the whole amplifier on the schematic). vbt
+   comes up before vbp, the tails pulled suma and sumb to ground until the
+   fold sources carried three quarters of their current, and the load came on
+   in proportion to the fold long before that.
+
+Wake-up overshoot with the load released by a ready detector
+   The detector rdy (a copy of a fold source against a copy of its tails plus a
+   tenth) then held vbpo at vdd until the fold could hold the summing nodes.
+   out still peaked at 2.57 V, because the loop had driven o1 to its floor
+   while out sat below its target, and the load, once on, carried out up at
+   about 75 mV/ns before o1 caught up.
+
+Wake-up overshoot with o1 held only until rdy
+   Holding o1 at vdd until rdy turned the driver on while the load was off, but
+   rdy released o1 before vbpo had fallen, so o1 was back at its floor when the
+   load came on, and out peaked at 2.54 V. The fix is a second detector, ldy (a
+   1/20 copy of the load against the same 8.5 uA), which holds o1 at vdd until
+   the load carries its current. out now peaks 1.2 % of the span above its
+   final value at tt, and at most 1.35 % at the corners (wakeup bench,
+   schematic run of 2026-12-25). The cost is the ref current on a supply ramp,
+   about 61 uA at tt while the driver holds out low.
+
 Layout and extraction
 ---------------------
 
@@ -111,8 +137,108 @@ Core bench gain as a table
    only ``gain = number`` lines. The bench now echoes one line per common-mode
    step.
 
+Common-mode input into the tails' bias
+   In the first release's core the gate bus of inn ran beside that of tap, and
+   the extraction gave 8.6 fF from inn to tap against 0.8 fF from inp. The
+   sign-off run read 68.8 dB of cmrr_1mhz with the core extracted. The redrawn
+   core runs fbg between two ref buses with inn and inp outside them, and keeps
+   tap10, tap20 and out below the ring. That left 0.60 fF from inn and 0.79 fF
+   from inp to fbg and nothing to the taps or out, yet at ss_hot without
+   mismatch the extracted core still gave 70.2 dB against 72.5 dB on the
+   schematic. We then took groups of capacitors out of copies of the extracted
+   netlist. Without any coupling of inp or inn it gave 70.0 dB, and without
+   the capacitance of s1 to s4 to vss and vbt it gave 74.4 dB. The drain buses
+   of the tail rows crossed every tail gate, so s1 and s2 each had 12 fF to vbt,
+   and a common-mode input drove that charge into the bias that all four tails
+   share. The buses now start at their first unit and are 0.6 um wide, and a
+   tail's source stripes widen over its gates under the buses, 0.3 um from the
+   drain stripe. s1 and s2 keep 3 fF each to vbt, about what the generator's
+   own drain stripes beside the gates give, and vbt gains 0.09 pF to vss
+   beside about 6 pF of tail gates. The extracted core now gives 72.5 dB at
+   ss_hot without mismatch, as the schematic does. Over 30 samples (``signoff sim
+   signoff/pufica.toml mismatch --corner ss_hot --samples 30``) the lowest is
+   71.1 dB, against 71.2 dB on the schematic, and 72.2 dB at 20 V/V.
+
+rppd bodies left floating in the extraction
+   Magic extracts each rppd body as a node of its own, 28 of them in the
+   redrawn core, and puts 7.9 fF between the body of a 4 by 19.2 um divider
+   unit and the substrate (87 aF/um2 of area and 45 aF/um of edge in the kit's
+   Magic rules). We leave the bodies floating rather than join them to vss,
+   because the kit's rppd model already carries that capacitance between each
+   end and its body terminal (ca of 90 aF/um2 and cp of 25 aF/um, 8.4 fF for
+   the same unit in an AC run). Joined bodies would count it twice. What a
+   floating body does drop is the coupling of the heads and tracks into it,
+   which reaches the substrate only in series with the body's own 7.9 fF. That
+   coupling is at most 1.3 fF on out, 1.2 fF on d9, 1.0 fF on tap20 and
+   0.6 fF on tap10 and on each node between two units. Against the 8.4 fF that
+   the model puts on every such node and the wire loads of 15 fF on out and
+   20 fF on tap10 it is negligible. The 1 TOhm shunt stays for the DC matrix.
+
+Tail dummies left floating
+   The first redraw for the two-tap divider left the right-hand dummy of each
+   tail row on a net of its own, which the model bench refused ("core device
+   x54 has an unknown gate net"). The tail shield's ``lassign`` reused the name
+   ``right``, the ring's edge that the dummy's strap runs to, so the strap
+   stopped at the last stripe. The shield now names its stripes ``first middle
+   last``, and every gate of the extracted core is on vss, vbt or a pair input.
+
+Operating point by ngspice's transient fallback
+   With the redrawn core extracted, the DC operating point of some transient
+   benches (function, settle, supply, mode and one mismatch sample, at tt,
+   ss_cold or ff_cold, a different set on each change) no longer converged by
+   Newton, gmin or source stepping, and ngspice fell back to a transient
+   operating point. The same benches converged with the core's schematic and
+   with the release-1 design. Changing itl1, itl2, gmin, gminsteps, srcsteps,
+   pivtol, pivrel or rshunt only moved the failure between benches. The benches
+   then drove g20 and en from behavioural sources that followed v(vdd). With
+   plain voltage sources in their place source stepping succeeds, although we
+   have not traced why. Voltage sources at ``{g20*vdd}`` and ``{vdd}`` now
+   drive the two pins wherever the supply is constant
+   (every bench but startup and psrr, where en must follow vdd), and the
+   function, settle, supply, mode, ac, loop, noise, op, wakeup and powerdown
+   benches converge at the four corners in both modes. Dynamic and true gmin
+   stepping still fail there, and source stepping finds the point. One mismatch
+   sample (tt, sample 18) still falls back on one of its operating points. With
+   the rdy detector taken out of the loop the function bench converged by gmin
+   stepping alone, so the detectors' high-gain nodes are the likely cause; we
+   have not changed them. The supply bench now also reads the tail reference
+   Mref on its transient, as every other bench reads it on its own analysis.
+
 Benches and measurement
 -----------------------
+
+Wake-up bench reference taken in power-down
+   The first wake-up bench gave its en source ``dc 0`` beside its PWL, so the
+   DC operating point meant as the reference with en high was taken in
+   power-down (Mref 3e-20 A) and every run read the whole 7 us. The source now
+   has the PWL alone, which the reference op holds flat at vdd.
+
+Power-down currents read as the wrong unit
+   ref_powerdown printed 0.003 uA against a 100 uA limit, and signoff took the
+   figure for one printed without its prefix and did not judge it. The
+   powerdown bench lists idd_ua and iref_ua in ``as_printed``, since nanoamps
+   in uA are the right figures.
+
+Model bench without pufica_sel
+   The model bench's ``cell`` list did not name pufica_sel, so signoff left it
+   out of the netlist that the bench reads, and the model stopped with no
+   complete subcircuit pufica_sel. The list now names all five leaves.
+
+Records that called the extracted core a schematic
+   values.csv gives "schematic" as the netlist of every row, also where the
+   core's layout was extracted, and the distributions record and the datasheet
+   tables took it from there ("every cell as its schematic"). Both now name the
+   core's netlist from the netlists folder that signoff writes beside the run.
+
+divider_short nearly lost with half-size units
+   With the divider's units halved, one unit short moves the gain only from
+   10.13 to about 9.62 V/V, 0.02 inside the function_tt row's limit. The fault
+   now leaves out two units, one unit of the first release (9.10 V/V).
+
+swapped_select after a comment change
+   The patch carries a comment line of pufica_sel as context, and a change to
+   that comment stopped it applying. It was regenerated, and every fault patch
+   was checked with ``patch --dry-run`` on a copy.
 
 Core bench on a false null
    The first core bench closed an ideal loop around the core with a gain of
@@ -160,6 +286,15 @@ Typed vector names in raw files
 xschem netlists with commented subcircuit lines
    With two ``--tcl`` options only the last one takes effect, so
    ``top_is_subckt`` was lost. The Makefile passes both settings in one option.
+
+Tap switch noise
+   A pass switch that is fully on can read negative thermal noise in some
+   kits. We ran the noise bench with MS10 as it is, with an rppd of its
+   on-resistance (2 by 2.5 um, about 360 Ohm) in its place, and with a noiseless
+   1 mOhm resistor, at tt and ss_hot (a patched copy, schematic). The switch
+   adds 1.8 nV/rtHz in RSS at tt against 2.3 for the rppd, and more at ss_hot
+   where its on-resistance is higher, so its noise is positive and the row
+   needs no correction.
 
 Model
 -----

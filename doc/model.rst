@@ -2,19 +2,56 @@ Behavioural model
 =================
 
 The model in ``model/`` describes PUFICA by its small-signal equations, with
-every parameter taken from block runs at the corner being judged. It is the
-command bench ``model`` of ``signoff/pufica.toml``, so signoff runs it at every
-corner with the header and netlists of that corner, the core as its extracted
-layout. The bench prints the model's figures beside those of the whole
-amplifier on transistors, run in the same bench, and the row model_bw holds the
-difference of the two closed-loop bandwidths to 15 %.
+every parameter taken from block runs at the corner and gain mode being
+judged. It is the command bench ``model`` of ``signoff/pufica.toml``, so
+signoff runs it at every corner with the header and netlists of that corner,
+the core as its extracted layout. The bench prints the model's figures beside
+those of the whole amplifier on transistors, run in the same bench. Two rows
+hold the difference of the two closed-loop bandwidths to 15 %, model_bw at
+10 V/V and model_bw_g20 at 20 V/V.
+
+Gain mode
+---------
+
+The bench reads the mode from ``SIGNOFF_G20``, which signoff sets from a row's
+``at = {g20 = 1}`` or from ``--at g20=1``. A run with no such value is taken
+at 10 V/V, and any value other than 0 or 1 fails the bench. Every block deck
+drives g20 to 0 or vdd and en to vdd, and the mode sets the following:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - g20 low
+     - g20 high
+   * - Nominal gain
+     - 10 V/V
+     - 20 V/V
+   * - Full scale (1 V at out above ref)
+     - 100 mV
+     - 50 mV
+   * - Tap at fbg, through pufica_sel
+     - tap10, two units above ref
+     - tap20, one unit above ref
+   * - Miller branch in the loop
+     - CC1 and CC2
+     - CC1
+   * - CC2
+     - in the Miller branch through MSW
+     - on out, its other plate held at the replica through MHOLD
+
+Gain error is taken against the mode's nominal gain, and the bench's
+``model.json`` records the mode beside the corner.
 
 Block runs
 ----------
 
 The decks are in ``model/decks/``. Each is a plain ngspice deck with
 placeholders that ``model/blocks.py`` fills with the paths that signoff gives
-and with operating-point values from the first run.
+and with operating-point values from the first run. Every deck carries
+pufica_sel and the top level's wire loads, so that the switches are in the
+state of the mode. The netlist must hold all five leaves, or the bench fails
+before any run.
 
 .. list-table::
    :header-rows: 1
@@ -24,32 +61,36 @@ and with operating-point values from the first run.
      - Taken from it
    * - amp
      - whole amplifier, inputs through 50 Ohm, 2 pF load
-     - operating point at 50 mV of sense, inp at vdd and 1.8 V (summing nodes,
-       o1, out); closed-loop AC; DC gain at 0 and 100 mV at both ends of the
-       common mode; noise at 100 kHz
+     - operating point at half of full scale, inp at vdd and 1.8 V (summing
+       nodes, o1, out); closed-loop AC; DC gain at zero and full scale at both
+       ends of the common mode; noise at 100 kHz
    * - loop
      - the leaves wired as the top level, Tian probe at out
      - transistors' crossover and phase margin
    * - core
-     - bias and core, suma and sumb held at their operating values, out forced
-       to ref + 10 (inp - inn)
+     - bias, core and pufica_sel, suma and sumb held at their operating values,
+       out forced to ref plus the nominal gain times (inp - inn)
      - gm, gmb, gds and current of each pair device and tail at nine
-       common-mode steps and 0, 50 and 100 mV of sense; R_in, R_fb and the
-       divider from node voltages and currents; the pairs' transconductance and
-       the tap over frequency
+       common-mode steps and zero, half and full scale; R_in, R_fb, the
+       divider and beta at fbg from node voltages and currents; the selected
+       tap switch's on-resistance; the pairs' transconductance and fbg over
+       frequency
    * - fold
-     - bias, core and fold, o1 held
+     - bias, core, pufica_sel and fold, o1 held
      - o1 current per current injected at suma and at sumb; the admittance at
        o1; the fold devices' operating points
    * - out
-     - bias, output stage and the core as its divider load, 2 pF, o1 and out
-       held
+     - bias, pufica_sel, output stage and the core as its divider load, 2 pF,
+       o1 and out held
      - the stage's admittance parameters; the driver's gm
 
 The core's units are found in the extracted netlist by their nets (gate at
-inp, inn, tap or ref, tails by their source net), because extraction names
-every finger as a device of its own and may swap drain and source. The same
-code reads the schematic netlist, where each device is one instance.
+inp, inn, fbg or ref, tails by their source net), because extraction names
+every finger as a device of its own and may swap drain and source. The
+divider's units fall in three groups: the string above tap10, the unit between
+tap10 and tap20, and the unit under tap20. A unit that ends at tap20 or ref
+without lying between two of the taps fails the bench. The same code reads the
+schematic netlist, where each device is one instance.
 
 Equations
 ---------
@@ -63,43 +104,56 @@ transistor and R between the sources, the pair's transconductance is
 which is ``1 / (n R + 2 / gm)`` for equal halves. R' is R in parallel with the
 two tails' output conductance. The gain is ``Gm_in / (Gm_fb beta)`` with
 ``beta = R_bot / (R_top + R_bot)`` (Huijsing, Operational Amplifiers, sections
-9.3, 10.4 and 10.11). Because n of the input pair falls as its sources rise
-with the common mode while the feedback pair's stays put, the gain rises with
-the common mode. Gain error is taken large-signal, from the mean of Gm over 0,
-50 and 100 mV of sense (Simpson's rule), which is what the gain-error row
-measures.
+9.3, 10.4 and 10.11), where R_bot is the part of the string under the selected
+tap. Because n of the input pair falls as its sources rise with the common
+mode while the feedback pair's stays put, the gain rises with the common mode.
+In both modes the two pairs carry the same differential voltage, so the spread
+over common mode is nearly the same at 20 V/V. Gain error is taken
+large-signal, from the mean of Gm over zero, half and full scale (Simpson's
+rule), which is what the gain-error rows measure.
 
 The loop is the fold's current gain, the two-stage Miller stage and the
 feedback path in series (Huijsing, sections 6.2 and 7.1):
 
 - each pair's Gm with a pole and a right-half-plane zero, fitted on its own
   AC run, which the gate-drain feedforward gives
-- the tap with two poles, fitted on the divider line into M3's gate
+- the tap with two poles, fitted on the divider line into fbg, the switch's
+  on-resistance and fbg's capacitance included
 - the fold as ``(a - b) / 2``, where ``a`` (from suma) has one pole and the
   mirror path ``b`` has two more
 - o1 and out solved as two nodes, with ``Y1 = G1 + s C1``, the Miller branch
   ``s Cc / (1 + s Cc Rz)``, the driver's gm, and the out node as
   ``G2 + s C2`` plus one RC section ``1 / (R_line + 1 / s C_line)`` for the
   divider line
+- at 20 V/V a second RC section on out for CC2, ``1 / (R_hold + 1 / s C_hold)``,
+  where R_hold is MHOLD's on-resistance and the replica's diode
 
 Each form is fitted by least squares over 100 kHz to 50 MHz (``model/fit.py``),
 and a fit that misses its block's response by more than 5 % anywhere in that
-band fails the bench. The loop gain is
-``T = -2 H_fold Z Gm_fb beta H_tap``, and the closed loop is
-``-2 H_fold Z Gm_in / (1 + T)``.
+band fails the bench. The Miller capacitance is the fitted one, so it follows
+the mode switch: 703 fF at 10 V/V and 410 fF at 20 V/V at tt. The out load at
+20 V/V is fitted with both sections, and the one with the smaller capacitor is
+taken as CC2 (267 fF behind 17 kOhm at tt), since the two enter the form alike.
+With the line alone the fit spreads CC2 over C2 and the line and misses by
+1.9 %. The loop gain is ``T = -2 H_fold Z Gm_fb beta H_tap``, and the closed
+loop is ``-2 H_fold Z Gm_in / (1 + T)``.
 
-The first-order crossover ``2 Gm_fb beta / (2 pi Cc)`` reads 7.7 MHz at tt,
-13 % above the transistors' 6.83 MHz. The output stage's own gain at the
-crossover is only about 7 (the driver's 1.08 mS over the out node's 156 uS),
-so the Miller stage passes about 0.85 of ``1 / (s Cc)``. The two-node solution
-accounts for it, and the model's crossover is 6.84 MHz.
+In the sign-off run of 2026-12-25 (core extracted), the first-order crossover
+``2 Gm_fb beta / (2 pi Cc)`` reads 7.69 MHz at tt and 10 V/V, 13 % above the
+transistors' 6.78 MHz. At 20 V/V beta halves and Cc
+falls to 0.58 of its value, so the first-order crossover is 6.63 MHz against
+the transistors' 5.84 MHz. The output stage's own gain at the crossover is only
+about 7 (the driver's 1.08 mS over the out node's admittance), so the Miller
+stage passes about 0.88 of ``1 / (s Cc)``. The two-node solution accounts for
+it, and the model's crossover is 6.79 MHz at 10 V/V and 5.86 MHz at 20 V/V.
 
 Noise at 100 kHz is the sum of thermal sources, each referred to the input
 through its own transfer (Huijsing, section 4.2): the pairs' channels
 (``4 k T (2/3) / gm``), R_in and R_fb (times n), the tails (times ``n R / 2``),
-the divider's tap resistance, the 100 Ohm of the benches' input leads, and the
-fold's degenerated sources and mirror referred through ``2 Gm_in``. Flicker
-noise is left out, and the model reads 13 % below ngspice's ``.noise``.
+the Thevenin resistance of the selected tap with the switch's on-resistance in
+series, the 100 Ohm of the benches' input leads, and the fold's degenerated
+sources and mirror referred through ``2 Gm_in``. Flicker noise is left out,
+and the model reads about 13 % below ngspice's ``.noise`` in both modes.
 
 Offset and gain under mismatch
 ------------------------------
@@ -116,22 +170,30 @@ step is the sum of each draw times its sensitivity (Huijsing, section 4.1):
   ``dI = (-gm dVt + x I - n gm I R dR/R) / (1 + n gm R)``, referred through
   ``2 Gm_in``
 
-The gain changes with the degeneration and divider units and with each pair
-device's gm, which follows its tail's current with the exponent that the core
-run gives between zero and full sense. ``make distributions`` draws 200 samples
-a corner and compares them with the transistors' 30 in the Mismatch
-distributions note. There the model's offset sigma reads 8 to 21 % above the
-transistors' (1.20 against 1.04 mV at tt). A sigma from 30 samples is itself
-uncertain by about 13 %, so at three of the four corners the model reads high
-by more than that. The model takes no mismatch of the cascodes, of the
-transistors' output conductance or of the bias lines.
+The offset does not depend on the mode. The gain changes with the
+degeneration and divider units and with each pair device's gm, which follows
+its tail's current with the exponent that the core run gives between zero and
+full sense. A divider unit moves the gain by ``(1 - beta)`` times its share of
+the resistance above or below the selected tap, with opposite signs. At
+20 V/V the gain rests on the one unit under tap20, at 10 V/V on the two under
+tap10.
+
+``make distributions`` draws 200 samples a corner in each mode and compares
+them with the transistors' 30 in the Mismatch distributions note. In its run of
+2026-12-25 (core extracted) the model's offset sigma reads 11 % below to 2 %
+above the transistors', within the 13 % by which a sigma from 30 samples is
+itself uncertain. The model takes no mismatch of the cascodes, of the
+transistors' output conductance, of the tap switches or of the bias lines.
 
 Agreement
 ---------
 
 The sign-off run's figures of the model beside the transistors are in the
-datasheet. The bandwidths agree within 0.5 % at every corner, the crossover
-within 0.3 %, the phase margin within 0.2 deg, and the gain error within 0.21
-points, the model reading high at both ends of the common mode.
-With the planted fault half_miller (Cc at half) the model follows the
-transistors to 23.5 MHz of bandwidth at tt, within 1.5 % at every corner.
+datasheet. In that run (2026-12-25, core extracted, four corners) the
+bandwidths agree within 0.40 % in both modes, the crossover within 0.32 %, the
+phase margin within 0.1 deg, and the gain error within 0.21 points at 10 V/V and
+0.13 points at 20 V/V, the model reading high at both ends of the common mode. With the
+planted fault half_miller (both Cc parts at half width) the model follows the
+transistors' 23.9 MHz of bandwidth at tt and 10 V/V (20.0 MHz at 20 V/V)
+within 1.2 % at every corner in both modes (a patched copy with the core's
+schematic).

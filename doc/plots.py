@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT))
 from pufica import measure, post, raw  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "pufica.limits.toml"
+CONFIG = ROOT / "signoff" / "pufica.toml"
+TYPICAL = "tt"
 PLOT_COUNTS = {bench: count for bench, (count, _) in post.BENCHES.items()} | {"noise": 1}
 FIGURE_INCHES = (6.4, 4.0)
 DPI = 100  # 640 by 400 pixels
@@ -23,6 +25,9 @@ NOISE_SPOT = 100e3  # Hz, where en_nv is judged
 STEP_WINDOW = (-50e-9, 400e-9)  # s about each edge
 STARTUP_CORNER = "ss_cold"  # slowest start-up
 STARTUP_AXIS_START = 0.1e-6  # s, left end of the log time axis
+MODE_WINDOW = (-0.2e-6, 0.8e-6)  # s about each g20 edge
+WAKE_WINDOW = (-0.5e-6, 3e-6)  # s about the en edge
+PSRR_SPOT = 1e3  # Hz, where the psrr rows are judged
 PLAIN = FormatStrFormatter("%g")  # log-axis labels as plain numbers
 
 
@@ -34,12 +39,9 @@ def load(path, bench, files):
     """Return the plots of one raw file, checked against the count its bench writes."""
     files.append(path)
     try:
-        plots = raw.read(path)
-    except raw.RawError as error:
+        return post.read_plots(path, bench, PLOT_COUNTS[bench])
+    except (raw.RawError, ValueError) as error:
         raise PlotError(str(error)) from None
-    if len(plots) != PLOT_COUNTS[bench]:
-        raise PlotError(f"{path}: {len(plots)} plots, {bench} writes {PLOT_COUNTS[bench]}")
-    return plots
 
 
 def extract(path, function, *args):
@@ -51,27 +53,40 @@ def extract(path, function, *args):
         raise PlotError(f"{path}: {error}") from None
 
 
-def run_folder(corner, **at):
-    return corner + "".join(f"_{key}_{value}" for key, value in at.items())
+def edges(time, signal, expected):
+    """Return the times at which a two-level signal crosses its middle, checked against
+    expected, a list of True for a rising and False for a falling edge."""
+    found = measure.edges(time, signal)
+    if [rising for rising, _ in found] != expected:
+        names = " then one ".join("rising" if rising else "falling" for rising in expected)
+        raise ValueError(f"the input does not have exactly one {names} edge")
+    return [edge for _, edge in found]
 
 
-def crossing(level, x, y):
-    """Return x where y first rises through level, interpolated linearly."""
-    rising = np.flatnonzero((y[:-1] < level) & (y[1:] >= level))
-    if not rising.size:
-        raise ValueError(f"never rises through {level:.4g}")
-    i = rising[0]
-    return x[i] + (level - y[i]) * (x[i + 1] - x[i]) / (y[i + 1] - y[i])
+def window(time, values, edge, span):
+    """Return the time after edge and the values within span of it."""
+    inside = (time >= edge + span[0]) & (time <= edge + span[1])
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"too few points about the edge at {edge:.4g} s")
+    return time[inside] - edge, values[inside]
 
 
 class Limits:
-    def __init__(self, path):
+    """The locked rows and corners, with the project's own rows beside them."""
+
+    def __init__(self, path, config=CONFIG):
+        tables = []
+        for source in (path, config):
+            try:
+                with open(source, "rb") as file:
+                    tables.append(tomllib.load(file))
+            except (OSError, tomllib.TOMLDecodeError) as error:
+                raise PlotError(f"{source}: {error}") from None
+        locked, own = tables
         try:
-            with open(path, "rb") as file:
-                table = tomllib.load(file)
-            self.corners = [corner["name"] for corner in table["corner"]]
-            self.specs = {spec["name"]: spec for spec in table["spec"]}
-        except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+            self.corners = [corner["name"] for corner in locked["corner"]]
+            self.specs = {spec["name"]: spec for spec in locked["spec"] + own.get("spec", [])}
+        except (KeyError, TypeError) as error:
             raise PlotError(f"{path}: {error}") from None
         self.path = path
 
@@ -91,6 +106,9 @@ class Limits:
 
     def colour(self, corner):
         return f"C{self.corners.index(corner)}"
+
+    def gain(self, name):
+        return measure.nominal_gain(int(self.spec(name).get("at", {}).get("g20", 0)))
 
 
 def figure(rows=1, columns=1, **options):
@@ -134,7 +152,7 @@ def draw_gain_error(data):
                      linewidth=1, label="limit" if bound == "min" else None)
     samples = limits.spec("gain_error", "samples")
     axes.set(xlabel="inp (V)", ylabel="Gain error (%)",
-             title=f"Gain error over common mode, median and range of {samples} samples")
+             title=f"Gain error at 10 V/V, median and range of {samples} samples")
     axes.grid(alpha=0.3)
     axes.legend(loc="lower right", bbox_to_anchor=(1, 0.08), fontsize="small")
     return fig
@@ -155,31 +173,38 @@ def responses(plots):
 
 def read_loaded(run, limits, files, row, bench, reader):
     """Return the curves of a bench that runs at the row's load, one per corner of the row."""
-    curves = {}
-    for corner in limits.corners_of(row):
-        path = run / bench / run_folder(corner, **limits.spec(row, "at")) / f"{bench}.raw"
-        curves[corner] = extract(path, reader, load(path, bench, files))
+    _, curves = read_each_corner(run, limits, files, row, bench, reader)
     return limits, limits.spec(row, "at", "cload"), curves
 
 
 def read_closed_loop(run, limits, files):
-    return read_loaded(run, limits, files, "bw", "ac", responses)
+    """Return the curves at tt and at the corner of least bandwidth, for each gain."""
+    modes = {}
+    for row in ("bw", "bw_g20"):
+        _, cload, curves = read_loaded(run, limits, files, row, "ac", responses)
+        bandwidth = {corner: min(f3db for _, _, f3db, _ in pair) for corner, pair in curves.items()}
+        if TYPICAL not in bandwidth:
+            raise PlotError(f"row {row} does not run at {TYPICAL}")
+        shown = dict.fromkeys([TYPICAL, min(bandwidth, key=bandwidth.get)])
+        modes[limits.gain(row)] = {corner: (curves[corner], bandwidth[corner]) for corner in shown}
+    return limits, cload, modes
 
 
 def draw_closed_loop(data):
-    limits, cload, curves = data
+    limits, cload, modes = data
     fig, axes = figure()
-    for corner, pair in curves.items():
-        colour = limits.colour(corner)
-        bandwidth = min(f3db for _, _, f3db, _ in pair)
-        for (freq, gain_db, f3db, marker_db), style in zip(pair, ("-", "--")):
-            axes.semilogx(freq, gain_db, color=colour, linestyle=style,
-                          label=f"{corner}, {bandwidth / 1e6:.1f} MHz" if style == "-" else None)
-            axes.plot(f3db, marker_db, color=colour, marker="o", markersize=5)
+    for gain, curves in modes.items():
+        for corner, (pair, bandwidth) in curves.items():
+            colour = limits.colour(corner)
+            for (freq, gain_db, f3db, marker_db), style in zip(pair, ("-", "--")):
+                label = f"{gain:g} V/V, {corner}, {bandwidth / 1e6:.1f} MHz"
+                axes.semilogx(freq, gain_db, color=colour, linestyle=style,
+                              label=label if style == "-" else None)
+                axes.plot(f3db, marker_db, color=colour, marker="o", markersize=5)
     axes.plot([], [], color="gray", label="inp = vdd")
     axes.plot([], [], color="gray", linestyle="--", label="inp = 1.8 V")
     axes.set(xlabel="Frequency (Hz)", ylabel="(out - ref) / (inp - inn) (dB)",
-             title=f"Closed-loop gain, cload = {cload}, -3 dB points marked")
+             title=f"Closed-loop gain, tt and slowest corner, cload = {cload}")
     axes.set_ylim(bottom=-30)
     axes.grid(alpha=0.3, which="both")
     axes.legend(loc="lower left", fontsize="small")
@@ -191,20 +216,7 @@ def draw_closed_loop(data):
 def step(plots):
     first = plots[0]
     time, vid, vo = (post.vector(first, name) for name in ("time", "vid", "vo"))
-    middle = (vid.min() + vid.max()) / 2
-    high = vid > middle
-    starts = np.flatnonzero(high[1:] != high[:-1])
-    if [bool(high[i + 1]) for i in starts] != [True, False]:
-        raise ValueError("vid has no single rising step followed by a falling one")
-    edges = [crossing(middle, time[i:i + 2], vid[i:i + 2]) if high[i + 1]
-             else crossing(-middle, time[i:i + 2], -vid[i:i + 2]) for i in starts]
-    windows = []
-    for edge in edges:
-        inside = (time >= edge + STEP_WINDOW[0]) & (time <= edge + STEP_WINDOW[1])
-        if np.count_nonzero(inside) < 2:
-            raise ValueError(f"too few points about the edge at {edge:.4g} s")
-        windows.append((time[inside] - edge, vo[inside]))
-    return windows
+    return [window(time, vo, edge, STEP_WINDOW) for edge in edges(time, vid, [True, False])]
 
 
 def read_step(run, limits, files):
@@ -222,7 +234,7 @@ def draw_step(data):
         axes.grid(alpha=0.3)
     panels[0].set_ylabel("out - ref (V)")
     panels[1].legend(fontsize="small")
-    fig.suptitle(f"Step response, cload = {cload}, inp at vdd")
+    fig.suptitle(f"Step response at 10 V/V, cload = {cload}, inp at vdd")
     return fig
 
 
@@ -240,12 +252,19 @@ def spectrum(plots):
     return freq, density * 1e9
 
 
-def read_noise(run, limits, files):
+def read_each_corner(run, limits, files, row, bench, reader):
+    """Return limits and {corner: reader's curves} from bench's raw file at every corner of row,
+    in the run folder of the row's parameters."""
     curves = {}
-    for corner in limits.corners_of("noise"):
-        path = run / "noise" / corner / "noise.raw"
-        curves[corner] = extract(path, spectrum, load(path, "noise", files))
+    at = limits.spec(row).get("at", {})
+    for corner in limits.corners_of(row):
+        path = run / bench / post.run_folder(corner, **at) / f"{bench}.raw"
+        curves[corner] = extract(path, reader, load(path, bench, files))
     return limits, curves
+
+
+def read_noise(run, limits, files):
+    return read_each_corner(run, limits, files, "noise", "noise", spectrum)
 
 
 def draw_noise(data):
@@ -258,7 +277,7 @@ def draw_noise(data):
     axes.plot(NOISE_SPOT, limit, color="black", marker="v", linestyle="none",
               label=f"limit, {limit:g} nV/rtHz at 100 kHz")
     axes.set(xlim=NOISE_BAND, xlabel="Frequency (Hz)", ylabel="Noise density (nV/rtHz)",
-             title="Input-referred noise, inp at vdd")
+             title="Input-referred noise at 10 V/V, inp at vdd")
     axes.yaxis.set_major_formatter(PLAIN)
     axes.yaxis.set_minor_formatter(PLAIN)
     axes.grid(alpha=0.3, which="both")
@@ -274,7 +293,8 @@ def supply_ramp(plots):
     iref = post.vector(transient, "iref")
     if time[-1] <= STARTUP_AXIS_START:
         raise ValueError(f"transient ends at {time[-1]:.4g} s")
-    start = crossing(measure.SUPPLY_THRESHOLD - measure.SUPPLY_TOLERANCE, time, vdd)
+    _, start = measure.first_rise(time, vdd, measure.SUPPLY_THRESHOLD - measure.SUPPLY_TOLERANCE,
+                                  "supply")
     return time, vdd, iref * 1e6, start
 
 
@@ -282,7 +302,7 @@ def read_startup(run, limits, files):
     ramps = limits.spec("startup", "at", "tramp")
     curves = {}
     for tramp in ramps:
-        path = run / "startup" / run_folder(STARTUP_CORNER, tramp=tramp) / "startup.raw"
+        path = run / "startup" / post.run_folder(STARTUP_CORNER, tramp=tramp) / "startup.raw"
         curves[tramp] = extract(path, supply_ramp, load(path, "startup", files))
     return curves
 
@@ -307,12 +327,102 @@ def draw_startup(curves):
     return fig
 
 
+# MODE CHANGE
+
+def mode_change(plots):
+    time, select, vo = (post.vector(plots[0], name) for name in ("time", "mode", "vo"))
+    return [(window(time, select, edge, MODE_WINDOW), window(time, vo, edge, MODE_WINDOW))
+            for edge in edges(time, select, [True, False])]
+
+
+def read_mode_change(run, limits, files):
+    if TYPICAL not in limits.corners_of("mode_change"):
+        raise PlotError(f"row mode_change does not run at {TYPICAL}")
+    path = run / "mode" / TYPICAL / "mode.raw"
+    return limits, extract(path, mode_change, load(path, "mode", files))
+
+
+def draw_mode_change(data):
+    limits, windows = data
+    fig, panels = figure(2, 2, sharex="col", sharey="row", height_ratios=[1, 3])
+    for column, ((time, select), (_, vo)) in enumerate(windows):
+        panels[0, column].plot(time * 1e6, select, color="gray")
+        panels[1, column].plot(time * 1e6, vo, color=limits.colour(TYPICAL))
+        panels[1, column].set_xlabel("Time after the g20 edge (us)")
+    panels[0, 0].set(ylabel="g20 (V)", title="10 to 20 V/V")
+    panels[0, 1].set_title("20 to 10 V/V")
+    panels[1, 0].set_ylabel("out - ref (V)")
+    for axes in panels.flat:
+        axes.grid(alpha=0.3)
+    fig.suptitle(f"Mode change at 50 mV of sense, {TYPICAL}")
+    return fig
+
+
+# SUPPLY REJECTION
+
+def read_psrr(run, limits, files):
+    modes = {}
+    for row in ("psrr", "psrr_g20"):
+        _, modes[limits.gain(row)] = read_each_corner(run, limits, files, row, "psrr",
+                                                      post.rejection)
+    return limits, limits.spec("psrr", "min"), modes
+
+
+def draw_psrr(data):
+    limits, limit, modes = data
+    fig, axes = figure()
+    for (gain, curves), style in zip(modes.items(), ("-", "--")):
+        for corner, (freq, rejection_db) in curves.items():
+            axes.semilogx(freq, rejection_db, color=limits.colour(corner), linestyle=style,
+                          label=corner if style == "-" else None)
+    for (gain, _), style in zip(modes.items(), ("-", "--")):
+        axes.plot([], [], color="gray", linestyle=style, label=f"{gain:g} V/V")
+    axes.plot(PSRR_SPOT, limit, color="black", marker="^", linestyle="none",
+              label=f"stretch, {limit:g} dB at 1 kHz")
+    axes.set(xlabel="Frequency (Hz)", ylabel="Supply rejection, input-referred (dB)",
+             title="Supply rejection, inp at vdd")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize="small", loc="lower left", ncols=2)
+    return fig
+
+
+# WAKE-UP
+
+def wake(plots):
+    transient = plots[1]
+    time, en, vo, iref = (post.vector(transient, name) for name in ("time", "en", "vo", "iref"))
+    (edge,) = edges(time, en, [True])
+    return [window(time, values, edge, WAKE_WINDOW) for values in (en, vo, iref * 1e6)]
+
+
+def read_wakeup(run, limits, files):
+    return read_each_corner(run, limits, files, "wakeup", "wakeup", wake)
+
+
+def draw_wakeup(data):
+    limits, curves = data
+    fig, panels = figure(3, 1, sharex=True, height_ratios=[1, 2, 2])
+    for corner, signals in curves.items():
+        for axes, (time, values) in zip(panels, signals):
+            axes.plot(time * 1e6, values, color=limits.colour(corner), label=corner)
+    panels[0].set(ylabel="en (V)", title="Wake-up from en rising, 100 mV of sense at 10 V/V")
+    panels[1].set_ylabel("out - ref (V)")
+    panels[2].set(xlabel="Time after the en edge (us)", ylabel="Mref (uA)")
+    for axes in panels:
+        axes.grid(alpha=0.3)
+    panels[1].legend(fontsize="small", loc="lower right")
+    return fig
+
+
 CHARTS = [
     ("gain_error_cm.png", read_gain_error, draw_gain_error),
     ("closed_loop.png", read_closed_loop, draw_closed_loop),
     ("step.png", read_step, draw_step),
     ("noise.png", read_noise, draw_noise),
     ("startup.png", read_startup, draw_startup),
+    ("mode_change.png", read_mode_change, draw_mode_change),
+    ("psrr.png", read_psrr, draw_psrr),
+    ("wakeup.png", read_wakeup, draw_wakeup),
 ]
 
 

@@ -3,14 +3,17 @@ set FINGER_W 15.0         ;# every MOS finger, pairs and tails alike
 set PAIR_L 3.0
 set TAIL_L 4.0
 set DEGEN_L 7.5           ;# R_in and R_fb units, 1 kOhm
-set DIVIDER_L 19.2        ;# divider units, 2.5 kOhm
-set CENTRING_L 15.4       ;# centring segment RTC
-set RES_W 2.0
+set DEGEN_W 2.0
+set DIVIDER_L 19.2        ;# divider units, 1.25 kOhm
+set DIVIDER_W 4.0         ;# one unit matches to 0.18 %, which the 20 V/V gain rests on
+set CENTRING_L 11.6       ;# centring segment RTC, 0.61 unit
+set CENTRING_W 4.0
 
 # PITCHES AND CLEARANCES
 set UNIT_GAP 0.5          ;# thick-oxide markers of neighbours overlap, so no TGO notch
-set RES_PITCH 3.0
-set BUS_W 1.0             ;# source and drain buses, Metal2 over the fingers
+set RES_GAP 1.0           ;# between resistor bodies of a row
+set ROW_GAP 3.0           ;# between the divider row and the R_in and R_fb row
+set BUS_W 0.6             ;# source and drain buses, Metal2 over the fingers
 set BUS_PITCH 2.3
 set GATE_BUS_W 0.5
 set GATE_BUS_PITCH 1.1
@@ -20,6 +23,7 @@ set TRUNK_W 0.6           ;# vertical trunks, Metal3
 set TRUNK_PITCH 1.5
 set TIE_W 1.0
 set TIE_CLEAR 1.5         ;# tie to finger diffusion, outside the TGO marker
+set SHIELD_GAP 0.3        ;# tail drain stripe to the widened source stripes beside it
 
 # The generator's fingers: a 0.26 um Metal1 stripe on each diffusion, every L + 0.38 um
 set STRIPE_OFFSET 0.15
@@ -37,7 +41,7 @@ set TAIL_ROWS {{D T1 T4 T2 T3 T3 T2 T4 T1 D} {D T3 T2 T4 T1 T1 T4 T2 T3 D}}
 array set UNIT_NETS {
     M1 {inp s1 suma s1}
     M2 {inn s2 sumb s2}
-    M3 {tap s3 sumb s3}
+    M3 {fbg s3 sumb s3}
     M4 {ref s4 suma s4}
     T1 {vbt vss s1 vss}
     T2 {vbt vss s2 vss}
@@ -45,23 +49,39 @@ array set UNIT_NETS {
     T4 {vbt vss s4 vss}
 }
 set PAIR_BUSES {s1 s2 s3 s4 suma sumb}
-set PAIR_GATES {inp inn tap ref}
-set TAIL_BUSES {vss s1 s2 s3 s4}
+# fbg runs between two ref buses, with inn and inp outside them, so that a common-mode
+# input couples into fbg weakly and nearly equally from both sides. A gate takes the
+# nearer bus of its net. With inn on the lower side the two extract closer than in the
+# mirror order.
+set PAIR_GATES {inn ref fbg ref inp}
+# s1 and s2 lie beside the sources on their own summing node (s4, s3) rather than vss
+set TAIL_BUSES {vss s4 s1 s2 s3}
 set TAIL_GATES {vbt}
 
-# R_in and R_fb interleaved, divider in one row; unit: name length top bottom
+# R_in and R_fb interleaved, divider in one row; unit: name kind top bottom
 set DEGEN_ROW {{RD3 DEGEN vss vss} {RI1 DEGEN s1 mi} {RF1 DEGEN s3 mf}
                {RF2 DEGEN s4 mf} {RI2 DEGEN s2 mi} {RD4 DEGEN vss vss}}
-set DIVIDER_ROW {{RD1 DIVIDER vss vss} {RT1 DIVIDER out d1} {RT2 DIVIDER d2 d1}
-                 {RT3 DIVIDER d2 d3} {RT4 DIVIDER d4 d3} {RB1 DIVIDER ref tap}
-                 {RT5 DIVIDER d4 d5} {RT6 DIVIDER d6 d5} {RT7 DIVIDER d6 d7}
-                 {RT8 DIVIDER d8 d7} {RTC CENTRING d8 tap} {RD2 DIVIDER vss vss}}
 
-# Nets that leave a resistor row on a Metal4 track; neighbours join directly in Metal2
-set TRACKS_ABOVE {out ref d4 vss s1 s2 s3 s4}
-set TRACKS_BELOW {tap mi}
-set TRUNKS {vss vbt s1 s2 s3 s4 suma sumb inp inn tap ref out}
-set PORTS {inp inn ref out suma sumb vbt vss}
+# The string runs from out through RTC and RT1 to RT8 leftwards, jumps to RT9 and runs
+# rightwards to RT17 and tap10, and comes back to RB2 and RB1. RB2 and RB1 straddle the
+# row's centre, and RTC beside them puts the whole string's centroid within 0.03 of a
+# pitch of theirs.
+set DIVIDER_ROW {{RD1 DIVIDER vss vss}
+                 {RT8 DIVIDER d8 d9} {RT7 DIVIDER d8 d7} {RT6 DIVIDER d6 d7}
+                 {RT5 DIVIDER d6 d5} {RT4 DIVIDER d4 d5} {RT3 DIVIDER d4 d3}
+                 {RT2 DIVIDER d2 d3} {RT1 DIVIDER d2 d1} {RTC CENTRING out d1}
+                 {RB2 DIVIDER tap10 tap20} {RB1 DIVIDER ref tap20}
+                 {RT9 DIVIDER d10 d9} {RT10 DIVIDER d10 d11} {RT11 DIVIDER d12 d11}
+                 {RT12 DIVIDER d12 d13} {RT13 DIVIDER d14 d13} {RT14 DIVIDER d14 d15}
+                 {RT15 DIVIDER d16 d15} {RT16 DIVIDER d16 d17} {RT17 DIVIDER tap10 d17}
+                 {RD2 DIVIDER vss vss}}
+
+# Nets that leave a resistor row on a Metal4 track; neighbours join directly in Metal2.
+# ref's track runs between those of out and tap10.
+set TRACKS_ABOVE {out ref tap10 vss s1 s2 s3 s4}
+set TRACKS_BELOW {d9 tap20 mi}
+set TRUNKS {vss vbt s1 s2 s3 s4 suma sumb inp fbg inn ref out tap10 tap20}
+set PORTS {inp inn ref out suma sumb vbt vss tap10 tap20 fbg}
 
 # HELPERS
 proc rect {layer x1 y1 x2 y2} {
@@ -107,6 +127,19 @@ proc reach {net y} {
     if {![info exists TRUNK_HIGH($net)] || $y > $TRUNK_HIGH($net)} { set TRUNK_HIGH($net) $y }
 }
 
+# index of the first unit in a row with a diffusion on net
+proc first_unit {pattern net} {
+    global UNIT_NETS
+    set index 0
+    foreach device $pattern {
+        if {$device ne "D" && [lsearch [lrange $UNIT_NETS($device) 1 end] $net] >= 0} {
+            return $index
+        }
+        incr index
+    }
+    error "no unit on $net in $pattern"
+}
+
 # one generator call a kind of unit, copies after it
 set GENERATED [dict create]
 proc place {kind x y args} {
@@ -123,10 +156,11 @@ proc place {kind x y args} {
 
 # MOS ARRAY
 # Two rows of two-finger units, gates facing a channel of gate buses between the
-# rows. Source and drain buses run in Metal2 over the fingers of each row.
+# rows. Source and drain buses run in Metal2 over the fingers of each row, from the
+# first unit on their net to the trunks.
 proc mos_array {name rows length buses gates y0 right} {
     global FINGER_W UNIT_GAP BUS_W BUS_PITCH GATE_BUS_W GATE_BUS_PITCH UNIT_NETS
-    global STRIPE_OFFSET STRIPE_GAP TIE_CLEAR BUS_Y
+    global STRIPE_OFFSET STRIPE_GAP TIE_CLEAR BUS_Y SHIELD_GAP
 
     set unit_w [expr {2 * $length + 1.06}]
     set pitch [expr {$unit_w + $UNIT_GAP}]
@@ -134,13 +168,15 @@ proc mos_array {name rows length buses gates y0 right} {
     set channel_low [expr {$y0 + $height + 1.0}]
     set row_a [expr {$channel_low + ([llength $gates] - 1) * $GATE_BUS_PITCH + 1.0}]
 
-    # gate buses
+    # gate buses, lowest first
+    set index 0
     foreach net $gates {
-        set y [expr {$channel_low + [lsearch $gates $net] * $GATE_BUS_PITCH}]
+        set y [expr {$channel_low + $index * $GATE_BUS_PITCH}]
         rect metal2 -0.5 [expr {$y - $GATE_BUS_W / 2}] [expr {[trunk_x $net] + 0.3}] [expr {$y + $GATE_BUS_W / 2}]
         via via2 [trunk_x $net] $y 0.3 0.3
         reach $net $y
-        set gate_y($net) $y
+        lappend gate_y($net) $y
+        incr index
     }
 
     # row B faces up with contacts on top, row A faces down
@@ -161,7 +197,8 @@ proc mos_array {name rows length buses gates y0 right} {
         foreach net $buses {
             set bus_y($net) [expr {$bus_first + [lsearch $buses $net] * $BUS_PITCH}]
             set BUS_Y($name,$row,$net) $bus_y($net)
-            rect metal2 -0.5 [expr {$bus_y($net) - $BUS_W / 2}] [expr {[trunk_x $net] + 0.3}] [expr {$bus_y($net) + $BUS_W / 2}]
+            set start [expr {[first_unit $pattern $net] * $pitch - 0.5}]
+            rect metal2 $start [expr {$bus_y($net) - $BUS_W / 2}] [expr {[trunk_x $net] + 0.3}] [expr {$bus_y($net) + $BUS_W / 2}]
             via via2 [trunk_x $net] $bus_y($net) 0.3 0.3
             reach $net $bus_y($net)
         }
@@ -186,11 +223,23 @@ proc mos_array {name rows length buses gates y0 right} {
                 foreach stripe $stripes net [list $source $drain $source] {
                     via via1 $stripe $bus_y($net) 0.2 0.4
                 }
-                # gate jog to its bus, off the jog of the unit facing it
+
+                # A tail's source stripes widen over its gates under the buses, so that the
+                # drain buses couple to vss rather than to vbt, which every tail shares.
+                if {$source eq "vss"} {
+                    set low [expr {$bus_first - $BUS_W}]
+                    set high [expr {$bus_first + ([llength $buses] - 1) * $BUS_PITCH + $BUS_W}]
+                    lassign $stripes first middle last
+                    rect metal1 [expr {$first - 0.13}] $low [expr {$middle - 0.13 - $SHIELD_GAP}] $high
+                    rect metal1 [expr {$middle + 0.13 + $SHIELD_GAP}] $low [expr {$last + 0.13}] $high
+                }
+
+                # gate jog to the nearer bus of its net, off the jog of the unit facing it
+                set bus [expr {$row eq "B" ? [lindex $gate_y($gate) 0] : [lindex $gate_y($gate) end]}]
                 set jog [expr {$row eq "B" ? $x + 0.25 * $unit_w : $x + 0.75 * $unit_w}]
-                set end [expr {$row eq "B" ? $gate_y($gate) + 0.25 : $gate_y($gate) - 0.25}]
+                set end [expr {$row eq "B" ? $bus + 0.25 : $bus - 0.25}]
                 rect metal1 [expr {$jog - 0.15}] $gate_strip [expr {$jog + 0.15}] $end
-                via via1 $jog $gate_y($gate)
+                via via1 $jog $bus
             }
             incr index
         }
@@ -202,15 +251,15 @@ proc mos_array {name rows length buses gates y0 right} {
 # Each rppd unit has Metal2 on both heads. Neighbours on the same net join in Metal2,
 # and the rest rise or fall to a Metal4 track in a Metal3 stub.
 proc resistor_row {units x0 y0} {
-    global RES_W RES_PITCH TRACKS_ABOVE TRACKS_BELOW TRACK_FROM TRACK_TO LABELLED
-    set index 0
+    global RES_GAP TRACKS_ABOVE TRACKS_BELOW TRACK_FROM TRACK_TO LABELLED
+    set x $x0
     set previous {}
     foreach unit $units {
-        lassign $unit name length top bottom
-        global ${length}_L
-        set l [set ${length}_L]
-        set x [expr {$x0 + $index * $RES_PITCH}]
-        place R$length $x $y0 sg13g2::rppd $name w $RES_W l $l bar 0 guard 0
+        lassign $unit name kind top bottom
+        global ${kind}_L ${kind}_W
+        set l [set ${kind}_L]
+        set w [set ${kind}_W]
+        place R$kind $x $y0 sg13g2::rppd $name w $w l $l bar 0 guard 0
         set head(bottom) [expr {$y0 + 0.19}]
         set head(top) [expr {$y0 + $l + 0.86 - 0.19}]
 
@@ -251,8 +300,19 @@ proc resistor_row {units x0 y0} {
             }
         }
         set previous [list $x $top $bottom $head(top)]
-        incr index
+        set x [expr {$x + $w + $RES_GAP}]
     }
+}
+
+# width of a resistor row
+proc row_width {units} {
+    global RES_GAP
+    set width [expr {-$RES_GAP}]
+    foreach unit $units {
+        global [lindex $unit 1]_W
+        set width [expr {$width + [set [lindex $unit 1]_W] + $RES_GAP}]
+    }
+    return $width
 }
 
 # DRAWING
@@ -287,13 +347,16 @@ foreach row {A B} {
 }
 
 # RESISTORS
-# Below the ring, with their tracks between the ring and the heads
+# Below the ring, with their tracks between the ring and the heads. Both rows end short of
+# the trunks, because a trunk that reaches a track below the divider would cross the row.
 set RES_TOP [expr {$RING_LOW - 1.5 - ([llength $TRACKS_ABOVE] - 1) * $TRACK_PITCH - 1.5}]
 set DIVIDER_Y [expr {$RES_TOP - ($DIVIDER_L + 0.86)}]
-resistor_row $DIVIDER_ROW 0 $DIVIDER_Y
-resistor_row $DEGEN_ROW [expr {[llength $DIVIDER_ROW] * $RES_PITCH + 3.0}] [expr {$RES_TOP - ($DEGEN_L + 0.86)}]
+set DEGEN_X [expr {$TRUNK_X0 - 2.0 - [row_width $DEGEN_ROW]}]
+set DIVIDER_X [expr {$DEGEN_X - $ROW_GAP - [row_width $DIVIDER_ROW]}]
+resistor_row $DIVIDER_ROW $DIVIDER_X $DIVIDER_Y
+resistor_row $DEGEN_ROW $DEGEN_X [expr {$RES_TOP - ($DEGEN_L + 0.86)}]
 
-# tracks to their trunks, d4 and mi local
+# tracks to their trunks, d9 and mi local
 foreach side {top bottom} tracks [list $TRACKS_ABOVE $TRACKS_BELOW] {
     foreach net $tracks {
         set y [track_y $side $net]

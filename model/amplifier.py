@@ -38,8 +38,16 @@ def gain(gm_in, gm_fb, beta):
     return gm_in / (gm_fb * beta)
 
 
-def gain_error_pct(value):
-    return 100 * (value / measure.NOMINAL_GAIN - 1)
+nominal_gain = measure.nominal_gain
+
+
+def full_scale(g20):
+    """Return the sense that puts out 1 V above ref in either mode."""
+    return 1.0 / nominal_gain(g20)
+
+
+def gain_error_pct(value, g20=0):
+    return 100 * (value / nominal_gain(g20) - 1)
 
 
 # LOOP
@@ -72,6 +80,8 @@ class Loop:
     c2: float  # F
     line_resistance: float  # Ohm, divider seen from out
     line_capacitance: float  # F
+    hold_resistance: float = 0.0  # Ohm, CC2 to its held plate at 20 V/V
+    hold_capacitance: float = 0.0  # F, none at 10 V/V
 
 
 def _pole(s, frequency):
@@ -80,6 +90,11 @@ def _pole(s, frequency):
 
 def _zero(s, frequency):
     return 1 + s / (2 * np.pi * frequency)
+
+
+def _branch(s, resistance, capacitance):
+    """Return the admittance of a series RC, zero without a capacitor."""
+    return s * capacitance / (1 + s * capacitance * resistance)
 
 
 def fold_transfer(s, p):
@@ -93,7 +108,8 @@ def miller_transimpedance(s, p):
     """Return out per current into o1 from the nodal equations of o1 and out, inverting."""
     y1 = p.g1 + s * p.c1
     yc = s * p.cc / (1 + s * p.cc * p.rz)
-    y2 = p.g2 + s * p.c2 + 1 / (p.line_resistance + 1 / (s * p.line_capacitance))
+    y2 = (p.g2 + s * p.c2 + _branch(s, p.line_resistance, p.line_capacitance)
+          + _branch(s, p.hold_resistance, p.hold_capacitance))
     return -(p.gm_out - yc) / ((y1 + yc) * (y2 + yc) + yc * (p.gm_out - yc))
 
 
@@ -119,8 +135,8 @@ def first_order_crossover(p):
 
 
 def output_pole(p):
-    """Return the split output pole gm Cc / (2 pi (C1 C2 + Cc (C1 + C2))), C2 with the line."""
-    c2 = p.c2 + p.line_capacitance
+    """Return the split output pole gm Cc / (2 pi (C1 C2 + Cc (C1 + C2))), C2 with the line and CC2."""
+    c2 = p.c2 + p.line_capacitance + p.hold_capacitance
     return p.gm_out * p.cc / (2 * np.pi * (p.c1 * c2 + p.cc * (p.c1 + c2)))
 
 

@@ -24,8 +24,9 @@ def core_figures(data):
         core["m1"]["ids"][:, full] - core["mt1"]["ids"][:, full])
     r_fb = (nodes["v_s3"][:, full] - nodes["v_s4"][:, full]) / (
         core["m3"]["ids"][:, full] - core["mt3"]["ids"][:, full])
-    beta = nodes["v_tap"][:, full] / nodes["v_out"][:, full]
+    beta = nodes["v_fbg"][:, full] / nodes["v_out"][:, full]
     r_divider = nodes["v_out"][:, full] / nodes["i_divider"][:, full]
+    r_switch = 1 / nodes["g_switch"].mean()
 
     n = {name: amplifier.source_factor(core[name]["gm"], core[name]["gmb"], core[name]["gds"])
          for name in ("m1", "m2", "m3", "m4")}
@@ -38,8 +39,8 @@ def core_figures(data):
     gain = amplifier.gain(amplifier.mean_over_sense(gm_in), amplifier.mean_over_sense(gm_fb),
                           beta.mean())
     return {"r_in": float(r_in.mean()), "r_fb": float(r_fb.mean()), "beta": float(beta.mean()),
-            "r_divider": float(r_divider.mean()), "n": n, "gm_in": gm_in, "gm_fb": gm_fb,
-            "gain": gain}
+            "r_divider": float(r_divider.mean()), "r_switch": float(r_switch), "n": n,
+            "gm_in": gm_in, "gm_fb": gm_fb, "gain": gain}
 
 
 def loop_parameters(data, figures, index, step):
@@ -51,7 +52,7 @@ def loop_parameters(data, figures, index, step):
 
     _, pair_zero, pair_pole, _ = fit.pole_zero(core_ac["freq"], core_ac["sense_current"],
                                                name="input pair")
-    tap = core_ac["tap"] / figures["beta"]
+    tap = core_ac["gate"] / figures["beta"]
     _, tap_pole, tap_pole_second, _ = fit.two_poles(core_ac["freq"], tap, name="tap")
     _, fb_pair_zero, fb_pair_pole, _ = fit.pole_zero(
         core_ac["freq"], core_ac["out_current"] / tap, name="feedback pair")
@@ -64,7 +65,13 @@ def loop_parameters(data, figures, index, step):
     y11, y12, y21, y22 = (output[name] for name in ("y11", "y12", "y21", "y22"))
     g1, c1, _ = fit.shunt_rc(freq, fold["admittance"] + y11 + y12, name="o1 to ground")
     cc, rz, _ = fit.series_rc(freq, -y12, name="Miller branch")
-    g2, c2, line_resistance, line_capacitance, _ = fit.line_load(freq, y22 + y12, name="out load")
+    if data["g20"]:
+        g2, c2, line_resistance, line_capacitance, hold_resistance, hold_capacitance, _ = (
+            fit.held_line_load(freq, y22 + y12, name="out load with CC2 held"))
+    else:
+        g2, c2, line_resistance, line_capacitance, _ = fit.line_load(freq, y22 + y12,
+                                                                     name="out load")
+        hold_resistance, hold_capacitance = 0.0, 0.0
     gm_out = float(output["devices"]["md"]["gm"][0])
     return Loop(gm_in=gm_in, gm_fb=gm_fb, beta=figures["beta"], pair_zero=pair_zero,
                 pair_pole=pair_pole, fb_pair_zero=fb_pair_zero, fb_pair_pole=fb_pair_pole,
@@ -72,7 +79,8 @@ def loop_parameters(data, figures, index, step):
                 mirror_gain=mirror_gain, fold_pole=fold_pole, mirror_pole=mirror_pole,
                 mirror_pole_second=mirror_pole_second, g1=g1, c1=c1, cc=cc, rz=rz,
                 gm_out=gm_out, g2=g2, c2=c2, line_resistance=line_resistance,
-                line_capacitance=line_capacitance)
+                line_capacitance=line_capacitance, hold_resistance=hold_resistance,
+                hold_capacitance=hold_capacitance)
 
 
 # NOISE
@@ -98,7 +106,7 @@ def noise_inputs(data, figures):
         "gm_mt1": core["mt1"]["gm"][top, 1], "gm_mt3": core["mt3"]["gm"][top, 1],
         "n_in": figures["n"]["m1"][top, 1], "n_fb": figures["n"]["m3"][top, 1],
         "r_in": figures["r_in"], "r_fb": figures["r_fb"],
-        "r_tap": beta * (1 - beta) * figures["r_divider"],
+        "r_tap": beta * (1 - beta) * figures["r_divider"] + figures["r_switch"],
     }
     fold_inputs = {"source_noise": degenerated("mp1", r_source),
                    "mirror_noise": degenerated("mn1", r_mirror)}
@@ -113,12 +121,13 @@ def figures_of(data):
     freq = transistors["freq"]
     printed, loops = [], []
 
+    g20 = data["g20"]
     gain_top, gain_low = figures["gain"][-1], figures["gain"][0]
     tr_low, tr_top = transistors["gain"][1], transistors["gain"][0]
-    printed += [("model_gain_err_top_pct", amplifier.gain_error_pct(gain_top)),
-                ("tr_gain_err_top_pct", amplifier.gain_error_pct(tr_top)),
-                ("model_gain_err_low_pct", amplifier.gain_error_pct(gain_low)),
-                ("tr_gain_err_low_pct", amplifier.gain_error_pct(tr_low))]
+    printed += [("model_gain_err_top_pct", amplifier.gain_error_pct(gain_top, g20)),
+                ("tr_gain_err_top_pct", amplifier.gain_error_pct(tr_top, g20)),
+                ("model_gain_err_low_pct", amplifier.gain_error_pct(gain_low, g20)),
+                ("tr_gain_err_low_pct", amplifier.gain_error_pct(tr_low, g20))]
 
     errors = []
     for index, (label, step) in enumerate((("top", -1), ("low", 0))):
@@ -137,6 +146,8 @@ def figures_of(data):
                         ("model_mirror_pole_mhz", loop.mirror_pole / 1e6),
                         ("model_tap_pole_mhz", loop.tap_pole / 1e6),
                         ("model_cc_ff", loop.cc * 1e15)]
+            if g20:
+                printed += [("model_hold_ff", loop.hold_capacitance * 1e15)]
 
     core_inputs, fold_inputs, resistances = noise_inputs(data, figures)
     noise, _ = amplifier.input_noise(data["temperature"], core_inputs, fold_inputs, SOURCE_RESISTANCE)
@@ -157,7 +168,8 @@ def run():
     for name, value in printed:
         if not np.isfinite(value):
             raise ValueError(f"{name} is not finite")
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "figures": dict(printed),
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "g20": data["g20"],
+              "figures": dict(printed),
               "loops": [vars(loop) for loop in loops], "mismatch": model.to_json()}
     Path(os.environ["SIGNOFF_DIR"], PARAMETERS).write_text(json.dumps(record, indent=1))
     return printed

@@ -63,11 +63,13 @@ def core_devices(text):
     """Group the core's MOS units by their role, from the gate and source nets of each line.
 
     The extraction names every finger of the layout as a device of its own and may swap
-    drain and source, so the roles come from the nets, not from the instance names.
+    drain and source, so the roles come from the nets, not from the instance names. The
+    divider's units are grouped as the part above tap10, the unit between the taps and the
+    unit under tap20.
     """
-    gates = {"inp": "m1", "inn": "m2", "tap": "m3", "ref": "m4"}
+    gates = {"inp": "m1", "inn": "m2", "fbg": "m3", "ref": "m4"}
     groups = {name: [] for name in ("m1", "m2", "m3", "m4", "mt1", "mt2", "mt3", "mt4")}
-    resistors = {"rin": [], "rfb": [], "top": [], "bottom": []}
+    resistors = {"rin": [], "rfb": [], "upper": [], "middle": [], "lower": []}
     for line in subckt_lines(text, "pufica_core"):
         tokens = line.split()
         instance = tokens[0].lower()
@@ -94,14 +96,28 @@ def core_devices(text):
                 resistors["rin"].append(unit)
             elif ends & {"s3", "s4"}:
                 resistors["rfb"].append(unit)
-            elif ends == {"tap", "ref"}:
-                resistors["bottom"].append(unit)
+            elif ends == {"tap10", "tap20"}:
+                resistors["middle"].append(unit)
+            elif ends == {"tap20", "ref"}:
+                resistors["lower"].append(unit)
+            elif ends & {"tap20", "ref"}:
+                raise BlockError(f"divider unit {instance} ends at {' and '.join(sorted(ends))}")
             else:
-                resistors["top"].append(unit)
+                resistors["upper"].append(unit)
     for name, units in groups.items():
         if not units:
             raise BlockError(f"the core netlist has no device of {name}")
+    for name in ("upper", "middle", "lower"):
+        if not resistors[name]:
+            raise BlockError(f"the core netlist has no {name} divider unit")
     return groups, resistors
+
+
+def divider(resistors, g20):
+    """Return the divider's units above and below the tap that mode g20 selects."""
+    if g20:
+        return resistors["upper"] + resistors["middle"], resistors["lower"]
+    return resistors["upper"], resistors["middle"] + resistors["lower"]
 
 
 def device_lets(path, groups, kinds):

@@ -3,13 +3,11 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks
+from model import amplifier, blocks
 from model.blocks import BlockError, take
 from pufica import measure
 from pufica.post import DESIGN_REFERENCE_CURRENT, vector
 
-SENSE = 0.05  # V, the closed-loop AC bench's operating point
-FULL_SCALE = 0.1  # V
 CM_LOW = 1.8  # V, bottom of the input common-mode range
 CM_STEP_COUNT = 9
 NOISE_FREQUENCY = 100e3  # Hz
@@ -17,6 +15,22 @@ FOLD_KINDS = {"mp1": "sg13_hv_pmos", "mp2": "sg13_hv_pmos", "mn1": "sg13_hv_nmos
               "mn2": "sg13_hv_nmos"}
 FOLD_RESISTORS = ("rp1", "rp2", "rn1", "rn2")
 OUT_KINDS = {"md": "sg13_hv_nmos"}
+SWITCHES = ("ms10", "ms20")  # pufica_sel's tap switch of each mode
+CELLS = ("pufica_bias", "pufica_core", "pufica_sel", "pufica_fold", "pufica_out")
+
+
+def mode():
+    """Return g20 from SIGNOFF_G20, 0 where signoff sets none."""
+    text = os.environ.get("SIGNOFF_G20")
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        value = None
+    if value not in (0, 1):
+        raise BlockError(f"SIGNOFF_G20 is '{text}', not 0 or 1")
+    return int(value)
 
 
 def environment():
@@ -38,7 +52,7 @@ def devices(figures, groups, count):
                    for quantity in blocks.QUANTITIES} for name in groups}
 
 
-def dc_gain(outputs):
+def dc_gain(outputs, full_scale):
     """Return the gain at each common-mode step from out - ref at zero and full scale.
 
     outputs holds, step after step, the zero-sense value and then the full-scale one.
@@ -47,7 +61,7 @@ def dc_gain(outputs):
     if outputs.ndim != 1 or outputs.size < 2 or outputs.size % 2:
         raise BlockError(f"{outputs.size} DC outputs given, pairs needed")
     zero, full = outputs.reshape(-1, 2).T
-    gains = (full - zero) / FULL_SCALE
+    gains = (full - zero) / full_scale
     if np.any(gains <= 0):
         raise BlockError("the DC gain is not positive")
     return gains
@@ -56,16 +70,21 @@ def dc_gain(outputs):
 def characterise():
     """Run every block at the corner that signoff set and return the model's parameters."""
     env = environment()
+    g20 = mode()
+    full_scale = amplifier.full_scale(g20)
+    sense = full_scale / 2
     directory = Path(env["SIGNOFF_DIR"])
     vdd, vref = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"])
     blocks.spiceinit(directory)
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    for cell in CELLS:
+        blocks.subckt_lines(netlist, cell)
     groups, resistors = blocks.core_devices(netlist)
     fold_geometry = blocks.schematic_geometry(netlist, "pufica_fold",
                                               (*FOLD_KINDS, *FOLD_RESISTORS))
     common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
-              "ROOT": blocks.ROOT, "VREF": vref, "SENSE": SENSE, "FULL_SCALE": FULL_SCALE,
-              "CM_TOP": vdd, "CM_LOW": CM_LOW, "GAIN": measure.NOMINAL_GAIN,
+              "ROOT": blocks.ROOT, "VREF": vref, "SENSE": sense, "FULL_SCALE": full_scale,
+              "CM_TOP": vdd, "CM_LOW": CM_LOW, "GAIN": amplifier.nominal_gain(g20), "G20": g20,
               "NOISE_FREQUENCY": NOISE_FREQUENCY}
 
     # WHOLE AMPLIFIER
@@ -77,7 +96,7 @@ def characterise():
     closed_plots = blocks.plots(directory, "amp", 2)
     closed = [vector(plot, "vo") for plot in closed_plots]
     freq = np.real(vector(closed_plots[0], "frequency"))
-    gains = dc_gain(take(amp, "vo", 4))
+    gains = dc_gain(take(amp, "vo", 4), full_scale)
     transistors = {
         "f3db": [measure.f3db(freq, response) for response in closed],
         "gain": gains,
@@ -95,11 +114,12 @@ def characterise():
 
     # CORE OVER COMMON MODE AND SENSE
     cm_steps = blocks.steps(CM_LOW, vdd, CM_STEP_COUNT)
-    sense_steps = [0.0, FULL_SCALE / 2, FULL_SCALE]
+    sense_steps = [0.0, sense, full_scale]
     count = len(cm_steps) * len(sense_steps)
     core = blocks.run("core", {**common, "SUMA": points["suma"][0], "SUMB": points["sumb"][0],
                                "CM_STEPS": blocks.spice_list(cm_steps),
                                "SENSE_STEPS": blocks.spice_list(sense_steps),
+                               "SWITCH": SWITCHES[g20],
                                "DEVICES": blocks.device_lets("xcore", groups,
                                                              dict.fromkeys(groups, "sg13_hv_nmos"))},
                       directory)
@@ -107,17 +127,18 @@ def characterise():
     core_devices = {name: {quantity: values.reshape(shape) for quantity, values in group.items()}
                     for name, group in devices(core, groups, count).items()}
     nodes = {name: take(core, name, count).reshape(shape)
-             for name in ("v_s1", "v_s2", "v_s3", "v_s4", "v_tap", "v_out", "i_divider")}
+             for name in ("v_s1", "v_s2", "v_s3", "v_s4", "v_fbg", "v_out", "i_divider",
+                          "g_switch")}
     small_signal = blocks.plots(directory, "core", 4)
     core_ac = [{"freq": np.real(vector(sense, "frequency")),
                 "sense_current": vector(sense, "id"),
-                "out_current": vector(out, "id"), "tap": vector(out, "tap")}
+                "out_current": vector(out, "id"), "gate": vector(out, "gate")}
                for sense, out in (small_signal[0:2], small_signal[2:4])]
 
     # FOLD AND OUTPUT STAGE AT EACH AC OPERATING POINT
     fold, output = [], []
     for index, cm in enumerate((vdd, CM_LOW)):
-        point = {**common, "CM": cm, "CM_INN": cm - SENSE, "O1": points["o1"][index],
+        point = {**common, "CM": cm, "CM_INN": cm - sense, "O1": points["o1"][index],
                  "OUT": points["out"][index], "SUMA": points["suma"][index],
                  "SUMB": points["sumb"][index]}
         figures = blocks.run("fold", {**point, "DEVICES": schematic_lets("xfold", FOLD_KINDS)},
@@ -137,7 +158,7 @@ def characterise():
                        "y11": -vector(drive_o1, "i1"), "y21": -vector(drive_o1, "i2"),
                        "y12": -vector(drive_out, "i1"), "y22": -vector(drive_out, "i2")})
 
-    return {"vdd": vdd, "vref": vref, "cm_steps": np.array(cm_steps),
+    return {"g20": g20, "vdd": vdd, "vref": vref, "cm_steps": np.array(cm_steps),
             "sense_steps": np.array(sense_steps), "core": core_devices, "nodes": nodes,
             "groups": groups, "resistors": resistors, "fold_geometry": fold_geometry,
             "core_ac": core_ac,

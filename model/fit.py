@@ -111,6 +111,22 @@ def line_load(freq, y, band=FIT_BAND, name="load with a resistive line"):
     return g, c, r_line, c_line, worst
 
 
+def held_line_load(freq, y, band=FIT_BAND, name="load with a line and a held capacitor"):
+    """Return (G, C, R_line, C_line, R_hold, C_hold, misfit) of y = G + s C plus two series RC.
+
+    Both branches enter the form alike, so the one with the smaller capacitor is taken as the
+    held one (CC2 is about a fifth of the line's capacitance).
+    """
+    total = _capacitance(freq, y)
+    conductance = max(np.real(y[0]), 1e-9)
+    (g, c, *branches), worst = _fit(
+        lambda s, g, c, r1, c1, r2, c2: g + s * c + 1 / (r1 + 1 / (s * c1)) + 1 / (r2 + 1 / (s * c2)),
+        (conductance, total / 2, 1 / conductance / 4, total / 4, 1 / conductance / 40, total / 8),
+        freq, y, band, name)
+    line, hold = sorted((branches[0:2], branches[2:4]), key=lambda branch: -branch[1])
+    return g, c, *line, *hold, worst
+
+
 def _corner(freq, h):
     """Return a starting pole: where |h| first falls to 0.7 of its first value, or the top."""
     freq = np.real(np.asarray(freq))

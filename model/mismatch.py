@@ -166,14 +166,12 @@ class Mismatch:
                 model.add(f"{unit[0]} ({role})", resistor_sigma(kit, unit[1], unit[2]), 0,
                           gain=sign * weight / len(units))
         beta = figures["beta"]
-        top = resistors["top"]
-        total = sum(unit[2] for unit in top)
-        for unit in top:
-            model.add(f"{unit[0]} (top)", resistor_sigma(kit, unit[1], unit[2]), 0,
-                      gain=(1 - beta) * unit[2] / total)
-        for unit in resistors["bottom"]:
-            model.add(f"{unit[0]} (bottom)", resistor_sigma(kit, unit[1], unit[2]), 0,
-                      gain=-(1 - beta))
+        top, bottom = blocks.divider(resistors, data["g20"])
+        for role, units, sign in (("top", top, 1), ("bottom", bottom, -1)):
+            squares = [unit[2] / unit[1] for unit in units]
+            for unit, share in zip(units, squares):
+                model.add(f"{unit[0]} ({role})", resistor_sigma(kit, unit[1], unit[2]), 0,
+                          gain=sign * (1 - beta) * share / sum(squares))
 
         # FOLD SOURCES AND MIRROR
         fold = data["fold"][0]

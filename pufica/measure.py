@@ -2,9 +2,11 @@ from typing import NamedTuple
 
 import numpy as np
 
-NOMINAL_GAIN = 10.0
+NOMINAL_GAIN = 10.0  # g20 low; twice that with g20 high
 HALF_POWER = 1 / np.sqrt(2)  # -3 dB
 SETTLE_BAND = 0.01  # of the output step
+OUTPUT_SPAN = 1.0  # V above ref at full scale, in both modes
+WAKE_BAND = 0.01  # of the output span
 PLATEAU_TAIL = 0.1  # of a plateau, averaged for its final value
 STARTUP_WINDOW = 0.05  # of the tail reference
 START_LEAK = 0.01  # of the bias current, left in the start-up device
@@ -96,48 +98,90 @@ def phase_margin(freq, T):
     return 180 + _at(log_fc, phase[span], np.log10(freq[span])), 10 ** log_fc
 
 
-def settling(time, vin, vo, band_fraction=SETTLE_BAND):
-    """Return one Edge per step of the two-level input vin, with the settling time of vo."""
-    time, vin, vo = _arrays(time, vin, vo)
+def edges(time, vin):
+    """Return (rising, time) for each crossing of the two-level input vin through its middle."""
+    time, vin = _arrays(time, vin)
     middle = (vin.min() + vin.max()) / 2
     high = vin > middle
     starts = np.flatnonzero(high[1:] != high[:-1])
     if not starts.size:
         raise ValueError("input has no step")
+    return [(bool(high[i + 1]), _at(middle, time[i:i + 2], vin[i:i + 2])) for i in starts]
+
+
+def first_rise(time, values, level, name="signal"):
+    """Return the sample before values first rises through level, and the time it does."""
+    rising = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
+    if not rising.size:
+        raise ValueError(f"{name} never rises through {level:.4g} V")
+    i = rising[0]
+    return i, _at(level, time[i:i + 2], values[i:i + 2])
+
+
+def _steps(time, vin, vo):
+    """Return (rising, edge time, plateau end, previous final, final) for each step of vin."""
+    time, vin, vo = _arrays(time, vin, vo)
+    steps = edges(time, vin)
 
     # PLATEAUS
-    edges = [_at(middle, time[i:i + 2], vin[i:i + 2]) for i in starts]
-    bounds = [time[0], *edges, time[-1]]
+    bounds = [time[0], *(edge for _, edge in steps), time[-1]]
     finals = []
     for start, end in zip(bounds[:-1], bounds[1:]):
         tail = (time >= end - PLATEAU_TAIL * (end - start)) & (time <= end)
         if np.count_nonzero(tail) < 2:
             raise ValueError("too few points at the end of a plateau")
         finals.append(_time_mean(time[tail], vo[tail]))
+    return [(rising, edge, bounds[k + 2], finals[k], finals[k + 1])
+            for k, (rising, edge) in enumerate(steps)]
 
-    # EDGES
+
+def last_entry(time, error, band, start, end):
+    """Return the time from start to the last entry of error into band before end."""
+    window = (time >= start) & (time <= end)
+    t, error = time[window], error[window]
+    outside = np.flatnonzero(error > band)
+    if not outside.size:
+        return 0.0
+    if outside[-1] == t.size - 1:
+        return float(end - start)
+    j = outside[-1]
+    return float(_at(band, t[j:j + 2], error[j:j + 2]) - start)
+
+
+def settling(time, vin, vo, band_fraction=SETTLE_BAND):
+    """Return one Edge per step of the two-level input vin, with the settling time of vo."""
+    time, vin, vo = _arrays(time, vin, vo)
     result = []
-    for k, (i, start) in enumerate(zip(starts, edges)):
-        end, final = bounds[k + 2], finals[k + 1]
-        band = band_fraction * abs(final - finals[k])
+    for rising, start, end, previous, final in _steps(time, vin, vo):
+        band = band_fraction * abs(final - previous)
         if band == 0:
             raise ValueError("output does not step")
-        window = (time >= start) & (time <= end)
-        t, error = time[window], np.abs(vo[window] - final)
-        outside = np.flatnonzero(error > band)
-        if not outside.size:
-            seconds = 0.0
-        elif outside[-1] == t.size - 1:
-            seconds = end - start
-        else:
-            j = outside[-1]
-            seconds = _at(band, t[j:j + 2], error[j:j + 2]) - start
-        result.append(Edge(bool(high[i + 1]), float(seconds)))
+        seconds = last_entry(time, np.abs(vo - final), band, start, end)
+        result.append(Edge(rising, seconds))
     return result
 
 
-def mismatch(vcm, vid_zero, vo_zero, vid_full, vo_full):
+def excursions(time, vin, vo):
+    """Return one Edge per step of vin, with how far vo leaves the span between its two finals."""
+    time, vin, vo = _arrays(time, vin, vo)
+    result = []
+    for rising, start, end, previous, final in _steps(time, vin, vo):
+        window = (time >= start) & (time <= end)
+        low, high = min(previous, final), max(previous, final)
+        beyond = np.maximum(vo[window] - high, low - vo[window])
+        result.append(Edge(rising, float(max(beyond.max(), 0.0))))
+    return result
+
+
+def nominal_gain(g20):
+    """Return the gain that g20 selects, 0 for low and 1 for high."""
+    return NOMINAL_GAIN * (1 + g20)
+
+
+def mismatch(vcm, vid_zero, vo_zero, vid_full, vo_full, nominal=NOMINAL_GAIN):
     """Return gain, offset and CMRR figures of a common-mode sweep at two sense levels."""
+    if not nominal > 0:
+        raise ValueError(f"nominal gain {nominal} is not positive")
     vcm, vid_zero, vo_zero, vid_full, vo_full = _arrays(vcm, vid_zero, vo_zero, vid_full, vo_full)
     order = np.argsort(vcm)
     vcm, vid_zero, vo_zero, vid_full, vo_full = (
@@ -153,11 +197,31 @@ def mismatch(vcm, vid_zero, vo_zero, vid_full, vo_full):
     return Mismatch(
         vcm=vcm,
         gain=gain,
-        gain_err_pct=100 * (gain / NOMINAL_GAIN - 1),
+        gain_err_pct=100 * (gain / nominal - 1),
         offsets_mv=1e3 * offsets,
         offset_mv=float(1e3 * offsets[-1]),
         cmrr_db=float(20 * np.log10((vcm[-1] - vcm[0]) / spread)),
     )
+
+
+def rejection_db(freq, adm, aunwanted):
+    """Return the frequencies, ascending, and 20 log10(|adm| / |aunwanted|) at each."""
+    freq, adm, aunwanted = _arrays(np.real(freq), adm, aunwanted)
+    order = np.argsort(freq)
+    freq, adm, aunwanted = freq[order], adm[order], aunwanted[order]
+    if freq[0] <= 0 or np.any(np.diff(freq) == 0):
+        raise ValueError("frequencies must be positive and distinct")
+    if np.any(adm == 0) or np.any(aunwanted == 0):
+        raise ValueError("a response is zero")
+    return freq, 20 * np.log10(np.abs(adm) / np.abs(aunwanted))
+
+
+def at_frequency(freq, values, target):
+    """Return values at target, interpolated on a log frequency axis."""
+    freq, values = _arrays(freq, values)
+    if not freq[0] <= target <= freq[-1]:
+        raise ValueError(f"{target} Hz lies outside the sweep")
+    return float(np.interp(np.log10(target), np.log10(freq), values))
 
 
 def cmrr_ac_db(adm, acm):
@@ -171,12 +235,7 @@ def startup_time(time, vdd, itail, istart, ibias, itail_ref, design_current,
                  threshold=SUPPLY_THRESHOLD):
     """Return the time from the supply crossing threshold to a settled tail current."""
     time, vdd, itail, istart, ibias = _arrays(time, vdd, itail, istart, ibias)
-    level = threshold - SUPPLY_TOLERANCE
-    rising = np.flatnonzero((vdd[:-1] < level) & (vdd[1:] >= level))
-    if not rising.size:
-        raise ValueError(f"supply never rises through {threshold} V")
-    i = rising[0]
-    start = _at(level, time[i:i + 2], vdd[i:i + 2])
+    i, start = first_rise(time, vdd, threshold - SUPPLY_TOLERANCE, "supply")
     run = float(time[-1] - time[0])
 
     # A failed start-up is a figure: it gets the whole run.
@@ -191,3 +250,23 @@ def startup_time(time, vdd, itail, istart, ibias, itail_ref, design_current,
     if j == time.size - 1:
         return run
     return float(_at(window, time[j:j + 2], error[j:j + 2]) - start)
+
+
+def wakeup(time, en, vo, itail, istart, itail_ref, design_current, threshold):
+    """Return (bias time, output time, excursion) after en rises through threshold.
+
+    The bias is judged as on a supply ramp. The output time runs to the last entry of vo
+    into WAKE_BAND of the span around its final value (the mean of the run's last tenth),
+    and the excursion is how far vo rises above that value, both from the en edge.
+    """
+    time, en, vo, itail, istart = _arrays(time, en, vo, itail, istart)
+    bias = startup_time(time, en, itail, istart, itail, itail_ref, design_current, threshold)
+    _, start = first_rise(time, en, threshold, "en")
+    end = time[-1]
+    tail = time >= end - PLATEAU_TAIL * (end - start)
+    if np.count_nonzero(tail) < 2:
+        raise ValueError("too few points at the end of the run")
+    final = _time_mean(time[tail], vo[tail])
+    output = last_entry(time, np.abs(vo - final), WAKE_BAND * OUTPUT_SPAN, start, end)
+    after = time >= start
+    return bias, output, float(max((vo[after] - final).max(), 0.0))

@@ -61,8 +61,11 @@ def mismatch(plots):
     vcm, vcm_full = vector(zero, "vcm"), vector(full, "vcm")
     if vcm.shape != vcm_full.shape or not np.allclose(vcm, vcm_full):
         raise ValueError("the two sweeps differ in common mode")
+    nominal = np.unique(np.concatenate([vector(zero, "nominal"), vector(full, "nominal")]))
+    if nominal.size != 1:
+        raise ValueError("the nominal gain differs between the sweeps")
     result = measure.mismatch(vcm, vector(zero, "vid"), vector(zero, "vo"),
-                              vector(full, "vid"), vector(full, "vo"))
+                              vector(full, "vid"), vector(full, "vo"), nominal[0])
     cmrr_ac = measure.cmrr_ac_db(single(differential, "vo"), single(common, "vo"))
     spread = np.ptp(result.gain_err_pct)
     return [("gain_err_pct", error) for error in result.gain_err_pct] + [
@@ -77,11 +80,55 @@ def startup(plots):
         vector(transient, "time"), vector(transient, "vdd"), reference,
         vector(transient, "istart"), reference,
         single(operating_point, "iref"), DESIGN_REFERENCE_CURRENT)
-    return [("t_us", seconds * 1e6)]
+    ref_pin = np.abs(vector(transient, "ipin").real).max()
+    return [("t_us", seconds * 1e6), ("iref_pin_ua", ref_pin * 1e6)]
+
+
+def rejection(plots):
+    """Return the frequencies and the supply rejection in dB of the psrr bench's two runs."""
+    differential, supply = plots
+    freq = vector(differential, "frequency").real
+    if not np.array_equal(freq, vector(supply, "frequency").real):
+        raise ValueError("the two runs differ in frequency")
+    return measure.rejection_db(freq, vector(differential, "vo"), vector(supply, "vo"))
+
+
+def psrr(plots):
+    freq, rejection_db = rejection(plots)
+    return [("psrr_dc_db", rejection_db[0]),
+            ("psrr_100k_db", measure.at_frequency(freq, rejection_db, 1e5)),
+            ("psrr_1mhz_db", measure.at_frequency(freq, rejection_db, 1e6))]
+
+
+def wakeup(plots):
+    operating_point, transient = plots
+    en = vector(transient, "en")
+    bias, output, excursion = measure.wakeup(
+        vector(transient, "time"), en, vector(transient, "vo"), vector(transient, "iref"),
+        vector(transient, "istart"), single(operating_point, "iref"), DESIGN_REFERENCE_CURRENT,
+        en.max() / 2)
+    return [("t_bias_us", bias * 1e6), ("t_out_us", output * 1e6),
+            ("excursion_pct", 100 * excursion / measure.OUTPUT_SPAN),
+            ("t_us", max(bias, output) * 1e6)]
+
+
+def mode(plots):
+    (plot,) = plots
+    time, select, vo = vector(plot, "time"), vector(plot, "mode"), vector(plot, "vo")
+    edges = measure.settling(time, select, vo)
+    excursions = measure.excursions(time, select, vo)
+    up = [edge.seconds for edge in edges if edge.rising]
+    down = [edge.seconds for edge in edges if not edge.rising]
+    if not up or not down:
+        raise ValueError("mode needs a change to 20 V/V and one back")
+    return [("t_up_us", max(up) * 1e6), ("t_down_us", max(down) * 1e6),
+            ("t_us", max(up + down) * 1e6),
+            ("excursion_mv", max(edge.seconds for edge in excursions) * 1e3)]
 
 
 BENCHES = {"ac": (2, ac), "loop": (4, loop), "settle": (2, settle),
-           "mismatch": (4, mismatch), "startup": (2, startup)}
+           "mismatch": (4, mismatch), "startup": (2, startup), "wakeup": (2, wakeup), "psrr": (2, psrr),
+           "mode": (1, mode)}
 
 
 def figures(argv):
@@ -94,12 +141,27 @@ def figures(argv):
     else:
         raise ValueError("no raw file given and SIGNOFF_DIR is not set")
 
-    count, bench = BENCHES[argv[0]]
+    return bench_figures(argv[0], read_plots(path, argv[0]))
+
+
+def run_folder(corner, **at):
+    """Return the folder that signoff gives a run at corner with the row's parameters at."""
+    return corner + "".join(f"_{key}_{value}" for key, value in at.items())
+
+
+def read_plots(path, bench, count=None):
+    """Return the plots of a raw file, checked against the count that bench writes."""
+    count = BENCHES[bench][0] if count is None else count
     plots = raw.read(path)
     if len(plots) != count:
-        raise ValueError(f"{path} holds {len(plots)} plots, {argv[0]} needs {count}")
+        raise ValueError(f"{path} holds {len(plots)} plots, {bench} needs {count}")
+    return plots
+
+
+def bench_figures(bench, plots):
+    """Return the (name, value) figures of a bench's plots, every value finite."""
     with np.errstate(divide="raise", over="raise", invalid="raise"):
-        result = bench(plots)
+        result = BENCHES[bench][1](plots)
     for name, value in result:
         if not np.isfinite(value):
             raise ValueError(f"{name} is not finite")

@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -8,6 +9,19 @@ import pytest
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parents[1]
+
+
+def pytest_sessionstart(session):
+    """Stop the run once, before any test, when the layout scripts' Python is missing."""
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        pytest.exit("PYTHON_EXE is not set. It must name a Python with the klayout module "
+                    "(here /opt/eda/bin/python3), which runs the layout scripts and their tests.",
+                    returncode=1)
+    check = subprocess.run([python, "-c", "import klayout.db"], capture_output=True, text=True)
+    if check.returncode != 0:
+        pytest.exit(f"PYTHON_EXE={python} cannot import klayout.db: {check.stderr.strip()}",
+                    returncode=1)
 
 
 @pytest.fixture

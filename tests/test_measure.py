@@ -148,6 +148,20 @@ def test_mismatch_spread_is_largest_minus_smallest():
         assert result.cmrr_db == pytest.approx(20 * np.log10(1.5 / 0.6e-3))
 
 
+def test_mismatch_at_20_is_judged_against_20():
+    vcm, vid_zero, vo_zero, _, _ = mismatch_sweep()
+    offset = 0.40e-3 + 0.1e-3 * (vcm - 1.8)
+    gain = 20 * (1 + np.linspace(-0.004, 0.004, 9))
+    vid_full = np.full(9, 0.05)
+    result = measure.mismatch(vcm, vid_zero, gain * offset, vid_full, gain * (0.05 + offset), 20.0)
+    np.testing.assert_allclose(result.gain_err_pct, np.linspace(-0.4, 0.4, 9), atol=1e-9)
+    np.testing.assert_allclose(result.offsets_mv, 0.40 + 0.1 * (vcm - 1.8), atol=1e-9)
+    halved = measure.mismatch(vcm, vid_zero, gain * offset, vid_full, gain * (0.05 + offset))
+    assert halved.gain_err_pct[4] == pytest.approx(100)
+    with pytest.raises(ValueError):
+        measure.mismatch(vcm, vid_zero, gain * offset, vid_full, gain * (0.05 + offset), 0.0)
+
+
 def test_cmrr_ac():
     assert measure.cmrr_ac_db(10 + 0j, 1e-3j) == pytest.approx(80)
     with pytest.raises(ValueError):
@@ -188,3 +202,51 @@ def test_startup_ramp_ending_at_threshold(startup_run):
     vdd = 3.0 * (1 - 1e-12) * np.minimum(run["time"] / 10e-6, 1)
     expected = 20e-6 + 5e-6 * np.log(20) - 10e-6 * (1 - measure.SUPPLY_TOLERANCE / 3.0)
     assert startup_time(run | {"vdd": vdd}) == pytest.approx(expected, rel=0.005)
+
+
+# WAKE-UP AND EXCURSIONS
+
+def test_wakeup_out_time_and_excursion(startup_run):
+    run, _ = startup_run
+    time = run["time"]
+    vo = np.where(time < 40e-6, 0.2, 1.0 + 0.05 * np.exp(-(time - 40e-6) / 1e-6))
+    bias, output, excursion = measure.wakeup(time, run["vdd"], vo, run["itail"], run["istart"],
+                                             run["itail_ref"], 60e-6, 1.65)
+    start = 10e-6 * 1.65 / 3.3
+    assert output == pytest.approx(40e-6 + 1e-6 * np.log(5) - start, rel=0.005)
+    assert excursion == pytest.approx(0.05, rel=0.01)
+    assert bias > 0
+
+
+def test_wakeup_without_en_edge_fails(startup_run):
+    run, _ = startup_run
+    with pytest.raises(ValueError):
+        measure.wakeup(run["time"], np.zeros_like(run["time"]), run["itail"], run["itail"],
+                       run["istart"], run["itail_ref"], 60e-6, 1.65)
+
+
+def test_excursions_outside_the_span_in_both_directions():
+    time = np.linspace(0, 3, 3001)
+    vin = np.where((time > 1) & (time < 2), 1.0, 0.0)
+    vo = np.where(time <= 1, 0.0, np.where(time <= 2, 1.0, 0.0))
+    vo = vo + np.where((time > 1.1) & (time < 1.2), 0.07, 0) - np.where((time > 2.1) & (time < 2.2), 0.03, 0)
+    rising, falling = measure.excursions(time, vin, vo)
+    assert rising.rising and rising.seconds == pytest.approx(0.07)
+    assert not falling.rising and falling.seconds == pytest.approx(0.03)
+    flipped = measure.excursions(time, vin, 1 - vo)
+    assert [edge.seconds for edge in flipped] == [pytest.approx(0.07), pytest.approx(0.03)]
+
+
+def test_rejection_in_either_order():
+    freq = np.array([1e3, 1e4, 1e5])
+    adm = np.array([10, 10, 10j])
+    asup = np.array([1e-3, 1e-2, 1e-1])
+    for order in (slice(None), slice(None, None, -1)):
+        sorted_freq, rejection = measure.rejection_db(freq[order], adm[order], asup[order])
+        np.testing.assert_allclose(sorted_freq, freq)
+        np.testing.assert_allclose(rejection, [80, 60, 40])
+    assert measure.at_frequency(freq, np.array([80.0, 60, 40]), 10 ** 3.5) == pytest.approx(70)
+    with pytest.raises(ValueError):
+        measure.at_frequency(freq, np.array([80.0, 60, 40]), 1e6)
+    with pytest.raises(ValueError):
+        measure.rejection_db(freq, adm, np.array([1e-3, 0, 1e-1]))

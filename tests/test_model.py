@@ -1,18 +1,21 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import amplifier, blocks, fit, mismatch
 from model.blocks import BlockError
-from model.characterise import dc_gain
+from model.characterise import dc_gain, mode
 from model.fit import FitError
 from pufica.raw import RawError, read
-from tests.conftest import CASES
 
+CASES = Path(__file__).parent / "cases"
 FAST_POLE = 1 / (2 * np.pi * 1e3 * 1e-9)  # Hz, r1 c1 of rc_ac.cir
 SLOW_POLE = 1 / (2 * np.pi * 2e3 * 1e-9)  # Hz, r2 c2
 RC_BAND = (1e3, 10e6)  # Hz
 SEED = 7
 FREQ = np.logspace(4, 9, 201)
+CORE_UNITS = (CASES / "core_units.spice").read_text()
 
 
 def s_of(freq=FREQ):
@@ -66,6 +69,14 @@ def test_admittance_forms():
                                                           rel=1e-3)
 
 
+def test_out_load_with_the_held_capacitor():
+    s = s_of()
+    load = (51e-6 + s * 2.2e-12 + 1 / (11.5e3 + 1 / (s * 1.37e-12))
+            + 1 / (17e3 + 1 / (s * 0.27e-12)))
+    assert fit.held_line_load(FREQ, load)[:6] == pytest.approx(
+        (51e-6, 2.2e-12, 11.5e3, 1.37e-12, 17e3, 0.27e-12), rel=1e-3)
+
+
 def test_misfit_fails():
     two = 1 / ((1 + s_of() / (2 * np.pi * 1e6)) * (1 + s_of() / (2 * np.pi * 3e6)))
     with pytest.raises(FitError, match="misfit"):
@@ -102,12 +113,16 @@ def test_missing_or_garbled_figure_fails(log):
         blocks.take(blocks.printed(log), "vo", 2)
 
 
-def test_gain_between_plateaus_ignores_a_known_offset():
-    gain, offset = 10.136, 1.2e-3
-    outputs = [gain * offset, gain * (0.1 + offset), 9.866 * -0.5e-3, 9.866 * (0.1 - 0.5e-3)]
-    assert dc_gain(outputs) == pytest.approx([10.136, 9.866], rel=1e-9)
+@pytest.mark.parametrize("g20", [0, 1])
+def test_gain_between_plateaus_ignores_a_known_offset(g20):
+    full_scale = amplifier.full_scale(g20)
+    gain, offset = 10.136 * (1 + g20), 1.2e-3
+    low = 9.866 * (1 + g20)
+    outputs = [gain * offset, gain * (full_scale + offset), low * -0.5e-3,
+               low * (full_scale - 0.5e-3)]
+    assert dc_gain(outputs, full_scale) == pytest.approx([gain, low], rel=1e-9)
     with pytest.raises(BlockError):
-        dc_gain(outputs[:3])
+        dc_gain(outputs[:3], full_scale)
 
 
 def test_broken_block_raw_fails(broken_raw):
@@ -124,25 +139,39 @@ def test_block_raw_plot_count_fails(spice):
 # CORE NETLIST
 
 def test_core_units_by_role():
-    groups, resistors = blocks.core_devices((CASES / "core_units.spice").read_text())
+    groups, resistors = blocks.core_devices(CORE_UNITS)
     assert [unit[0] for unit in groups["m1"]] == ["x0", "x1"]
+    assert [unit[0] for unit in groups["m3"]] == ["x4"]
     assert [unit[0] for unit in groups["m4"]] == ["x5"]
     assert [unit[0] for unit in groups["mt2"]] == ["x7"]
     assert groups["mt3"][0][1:] == pytest.approx((15e-6, 4e-6))
     assert [unit[0] for unit in resistors["rin"]] == ["x11", "x12"]
     assert [unit[0] for unit in resistors["rfb"]] == ["x13", "x14"]
-    assert [unit[0] for unit in resistors["top"]] == ["x15", "x16"]
-    assert [unit[0] for unit in resistors["bottom"]] == ["x17"]
+    assert [unit[0] for unit in resistors["upper"]] == ["x15", "x16"]
+    assert [unit[0] for unit in resistors["middle"]] == ["x17"]
+    assert [unit[0] for unit in resistors["lower"]] == ["x18"]
+
+
+@pytest.mark.parametrize("g20, top, bottom", [(0, ["x15", "x16"], ["x17", "x18"]),
+                                               (1, ["x15", "x16", "x17"], ["x18"])])
+def test_divider_splits_at_the_selected_tap(g20, top, bottom):
+    _, resistors = blocks.core_devices(CORE_UNITS)
+    above, below = blocks.divider(resistors, g20)
+    assert [unit[0] for unit in above] == top
+    assert [unit[0] for unit in below] == bottom
 
 
 def test_core_netlist_faults():
-    text = (CASES / "core_units.spice").read_text()
     with pytest.raises(BlockError, match="no device of m3"):
-        blocks.core_devices(text.replace("X4 sumb tap s3", "X4 sumb vss s3"))
+        blocks.core_devices(CORE_UNITS.replace("X4 sumb fbg s3", "X4 sumb vss s3"))
     with pytest.raises(BlockError, match="unknown gate"):
-        blocks.core_devices(text.replace("X0 suma inp s1", "X0 suma o1 s1"))
+        blocks.core_devices(CORE_UNITS.replace("X0 suma inp s1", "X0 suma o1 s1"))
     with pytest.raises(BlockError, match="no complete"):
-        blocks.core_devices(text.replace(".ends", ""))
+        blocks.core_devices(CORE_UNITS.replace(".ends", ""))
+    with pytest.raises(BlockError, match="x18 ends at"):
+        blocks.core_devices(CORE_UNITS.replace("X18 ref tap20", "X18 ref net_4"))
+    with pytest.raises(BlockError, match="no middle divider unit"):
+        blocks.core_devices(CORE_UNITS.replace("X17 tap20 tap10", "X17 tap10 tap10"))
 
 
 def test_placeholder_without_value_fails():
@@ -173,13 +202,57 @@ def ideal_loop(**changes):
     return amplifier.Loop(**values)
 
 
-def test_integrator_crossover_and_gain():
-    loop = ideal_loop()
+@pytest.mark.parametrize("g20, cc", [(0, 0.69e-12), (1, 0.40e-12)])
+def test_integrator_crossover_and_gain_in_each_mode(g20, cc):
+    beta = 0.1 / (1 + g20)
+    loop = ideal_loop(beta=beta, cc=cc)
     f3db, crossover, margin = amplifier.response(loop, FREQ)
+    assert crossover == pytest.approx(2 * 1.7e-4 * beta / (2 * np.pi * cc), rel=0.01)
     assert crossover == pytest.approx(amplifier.first_order_crossover(loop), rel=0.01)
     assert margin == pytest.approx(90, abs=1)
-    assert abs(amplifier.closed_loop(s_of(FREQ[:1]), loop)[0]) == pytest.approx(10, rel=1e-3)
+    gain = abs(amplifier.closed_loop(s_of(FREQ[:1]), loop)[0])
+    assert gain == pytest.approx(amplifier.nominal_gain(g20), rel=1e-3)
+    assert amplifier.gain_error_pct(gain, g20) == pytest.approx(0, abs=0.1)
     assert f3db == pytest.approx(crossover, rel=0.02)
+
+
+def test_twenty_volts_per_volt_halves_beta_and_full_scale():
+    assert amplifier.nominal_gain(1) == 2 * amplifier.nominal_gain(0) == 20
+    assert amplifier.full_scale(0) == pytest.approx(0.1)
+    assert amplifier.full_scale(1) == pytest.approx(0.05)
+    ten = amplifier.first_order_crossover(ideal_loop(beta=0.1, cc=0.69e-12))
+    twenty = amplifier.first_order_crossover(ideal_loop(beta=0.05, cc=0.40e-12))
+    assert twenty / ten == pytest.approx(0.5 * 0.69 / 0.40)
+
+
+def test_held_capacitor_without_resistance_adds_to_out():
+    held = ideal_loop(hold_resistance=0.0, hold_capacitance=0.29e-12, c2=2e-12, gm_out=1e-3,
+                      c1=0.15e-12)
+    lumped = ideal_loop(c2=2.29e-12, gm_out=1e-3, c1=0.15e-12)
+    s = s_of()
+    assert amplifier.miller_transimpedance(s, held) == pytest.approx(
+        amplifier.miller_transimpedance(s, lumped), rel=1e-9)
+    assert amplifier.output_pole(held) == pytest.approx(amplifier.output_pole(lumped))
+    assert amplifier.miller_transimpedance(s, ideal_loop(hold_resistance=17e3)) == pytest.approx(
+        amplifier.miller_transimpedance(s, ideal_loop()), rel=1e-12)
+
+
+# MODE FROM THE ENVIRONMENT
+
+@pytest.mark.parametrize("text, g20", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1), (" 0 ", 0)])
+def test_mode_from_signoff(monkeypatch, text, g20):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_G20", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_G20", text)
+    assert mode() == g20
+
+
+@pytest.mark.parametrize("text", ["", "high", "2", "0.5", "nan", "1,0"])
+def test_garbled_mode_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_G20", text)
+    with pytest.raises(BlockError, match="SIGNOFF_G20"):
+        mode()
 
 
 def test_halving_cc_doubles_the_crossover():
@@ -244,8 +317,21 @@ def test_distributions_record_their_failures(tmp_path):
     text = record.read_text()
     assert status == 1
     assert "make distributions" in text
-    assert all(f"- {corner}: " in text for corner in distributions.offset_row()[0])
+    for g20 in distributions.MODES:
+        corners = distributions.offset_row(g20)[0]
+        assert all(f"- {corner} at {10 * (1 + g20)} V/V: " in text for corner in corners)
+    assert "- netlists: " in text
     assert not picture.exists()
+
+
+def test_distributions_rows_and_folders():
+    from model import distributions
+
+    assert distributions.offset_row(1)[1] == distributions.offset_row(0)[1] == 30
+    assert distributions.run_folder("ss_hot", 0) == "ss_hot"
+    assert distributions.run_folder("ss_hot", 1) == "ss_hot_g20_1"
+    with pytest.raises(ValueError, match="g20 = 0, not 1"):
+        distributions.model_figures({"corner": "tt", "g20": 0}, 1)
 
 
 RPPD_UNITS = [(2e-6, 7.5e-6), (2e-6, 19.2e-6), (4e-6, 19.2e-6), (4e-6, 38e-6)]  # the design's units
@@ -287,6 +373,24 @@ def test_resistor_sigma_against_the_kits_draws(tmp_path):
         assert measured == pytest.approx(mismatch.resistor_sigma(kit, width, length), rel=0.15)
 
 
+def test_bench_with_a_garbled_mode_fails(tmp_path):
+    import os
+    import subprocess
+    import sys
+
+    from tests.conftest import ROOT
+
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update({f"SIGNOFF_{name}": str(tmp_path / "nothing")
+                for name in ("HEADER", "NETLIST", "DIR")})
+    env.update(SIGNOFF_VDD="3.3", SIGNOFF_VREF="1.5", SIGNOFF_TEMP="27", SIGNOFF_G20="high")
+    result = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60, env=env)
+    assert result.returncode == 1
+    assert "SIGNOFF_G20 is 'high'" in result.stderr
+    assert " = " not in result.stdout
+
+
 def test_bench_outside_signoff_fails():
     import os
     import subprocess
@@ -300,3 +404,19 @@ def test_bench_outside_signoff_fails():
     assert result.returncode == 1
     assert "not run by signoff" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_distributions_name_the_core_netlist_from_the_run(tmp_path):
+    from model import distributions
+
+    runs = {}
+    for kind, name in (("extracted", "pufica_core.spice"), ("schematic", "pufica_core.schematic.spice")):
+        (tmp_path / kind / "netlists").mkdir(parents=True)
+        (tmp_path / kind / "netlists" / name).write_text("* netlist\n")
+        runs[kind] = tmp_path / kind / "spec"
+    assert distributions.netlists(runs["extracted"]) == distributions.NETLISTS["extracted"]
+    assert distributions.netlists(runs["schematic"], runs["schematic"]) == distributions.NETLISTS["schematic"]
+    with pytest.raises(ValueError):
+        distributions.netlists(runs["extracted"], runs["schematic"])
+    with pytest.raises(ValueError):
+        distributions.netlists(tmp_path / "none" / "spec")

@@ -76,9 +76,10 @@ def test_mismatch_bench(tmp_path, write_raw, post):
     offset = 0.40e-3 + 0.1e-3 * (vcm - 1.8)
     gain = 10 * (1 + np.linspace(-0.004, 0.004, 9))
     plots = [
-        ("DC transfer characteristic", {"vcm": vcm, "vid": np.zeros(9), "vo": gain * offset}),
         ("DC transfer characteristic",
-         {"vcm": vcm, "vid": np.full(9, 0.1), "vo": gain * (0.1 + offset)}),
+         {"vcm": vcm, "vid": np.zeros(9), "vo": gain * offset, "nominal": np.full(9, 10.0)}),
+        ("DC transfer characteristic",
+         {"vcm": vcm, "vid": np.full(9, 0.1), "vo": gain * (0.1 + offset), "nominal": np.full(9, 10.0)}),
         ("AC Analysis", {"frequency": np.array([1e6 + 0j]), "vo": np.array([10 - 0.1j])}),
         ("AC Analysis", {"frequency": np.array([1e6 + 0j]), "vo": np.array([1e-3j])}),
     ]
@@ -92,6 +93,19 @@ def test_mismatch_bench(tmp_path, write_raw, post):
     assert result["cmrr_1mhz_db"] == [pytest.approx(20 * np.log10(abs(10 - 0.1j) / 1e-3))]
 
 
+def test_mismatch_bench_without_nominal_gain_fails(tmp_path, write_raw, post):
+    vcm = np.linspace(1.8, 3.3, 9)
+    plots = [
+        ("DC transfer characteristic", {"vcm": vcm, "vid": np.zeros(9), "vo": 1e-3 * vcm}),
+        ("DC transfer characteristic", {"vcm": vcm, "vid": np.full(9, 0.1), "vo": 1 + 1e-3 * vcm}),
+        ("AC Analysis", {"frequency": np.array([1e6 + 0j]), "vo": np.array([10 - 0.1j])}),
+        ("AC Analysis", {"frequency": np.array([1e6 + 0j]), "vo": np.array([1e-3j])}),
+    ]
+    result = post("mismatch", write_raw(tmp_path / "mismatch.raw", plots))
+    assert result.returncode != 0
+    assert "nominal" in result.stderr
+
+
 # START-UP
 
 def test_startup_bench(tmp_path, write_raw, post, startup_run):
@@ -99,11 +113,61 @@ def test_startup_bench(tmp_path, write_raw, post, startup_run):
     plots = [
         ("Operating Point", {"iref": np.array([run["itail_ref"]])}),
         ("Transient Analysis",
-         {"time": run["time"], "vdd": run["vdd"], "iref": run["itail"], "istart": run["istart"]}),
+         {"time": run["time"], "vdd": run["vdd"], "iref": run["itail"], "istart": run["istart"],
+          "ipin": -40e-6 * np.sin(np.pi * run["time"] / run["time"][-1])}),
     ]
     path = write_raw(tmp_path / "startup.raw", plots)
 
-    assert figures(post("startup", path)) == {"t_us": [pytest.approx(expected * 1e6, rel=0.005)]}
+    assert figures(post("startup", path)) == {"t_us": [pytest.approx(expected * 1e6, rel=0.005)],
+                                              "iref_pin_ua": [pytest.approx(40, rel=1e-6)]}
+
+
+# WAKE-UP, MODE CHANGE AND SUPPLY REJECTION
+
+def test_wakeup_bench(tmp_path, write_raw, post, startup_run):
+    run, expected = startup_run
+    time = run["time"]
+    settled = 1.0 + 0.1 * np.exp(-np.maximum(time - 30e-6, 0) / 2e-6) * (time > 30e-6)
+    plots = [
+        ("Operating Point", {"iref": np.array([run["itail_ref"]])}),
+        ("Transient Analysis", {"time": time, "en": run["vdd"], "vo": settled, "iref": run["itail"],
+                                "istart": run["istart"]}),
+    ]
+    result = figures(post("wakeup", write_raw(tmp_path / "wakeup.raw", plots)))
+
+    bias = (expected + 10e-6 * 3.0 / 3.3 - 10e-6 * 1.65 / 3.3) * 1e6
+    out = (30e-6 + 2e-6 * np.log(10) - 10e-6 * 1.65 / 3.3) * 1e6
+    assert result["t_bias_us"] == [pytest.approx(bias, rel=0.005)]
+    assert result["t_out_us"] == [pytest.approx(out, rel=0.005)]
+    assert result["excursion_pct"] == [pytest.approx(10, rel=0.01)]
+    assert result["t_us"] == [pytest.approx(max(bias, out), rel=0.005)]
+
+
+def test_mode_bench_picks_worst_edges(tmp_path, write_raw, post):
+    time = np.linspace(0, 6e-6, 60001)
+    mode = np.where((time > 2e-6) & (time < 4e-6), 3.3, 0.0)
+    glitch = 0.025 * ((time > 2.3e-6) & (time < 2.31e-6))
+    up = 0.5 + 0.5 * (1 - np.exp(-(time - 2e-6) / 20e-9)) + glitch
+    down = 1.0 - 0.5 * (1 - np.exp(-(time - 4e-6) / 40e-9))
+    vo = np.where(time <= 2e-6, 0.5, np.where(time <= 4e-6, up, down))
+    plots = [("Transient Analysis", {"time": time, "mode": mode, "vo": vo})]
+    result = figures(post("mode", write_raw(tmp_path / "mode.raw", plots)))
+
+    assert result["t_up_us"] == [pytest.approx(0.31, rel=0.01)]
+    assert result["t_down_us"] == [pytest.approx(40e-3 * np.log(100), rel=0.01)]
+    assert result["t_us"] == result["t_up_us"]
+    assert result["excursion_mv"] == [pytest.approx(25, rel=0.01)]
+
+
+def test_psrr_bench(tmp_path, write_raw, post):
+    freq = np.logspace(3, 8, 101) + 0j
+    plots = [("AC Analysis", {"frequency": freq, "vo": 10 / (1 + 1j * freq.real / 1e7)}),
+             ("AC Analysis", {"frequency": freq, "vo": 1e-3 * (1 + 1j * freq.real / 1e5)})]
+    result = figures(post("psrr", write_raw(tmp_path / "psrr.raw", plots)))
+
+    assert result["psrr_dc_db"] == [pytest.approx(80, abs=0.01)]
+    assert result["psrr_100k_db"] == [pytest.approx(80 - 3.01, abs=0.05)]
+    assert result["psrr_1mhz_db"] == [pytest.approx(80 - 20 * np.log10(np.hypot(1, 10)), abs=0.05)]
 
 
 # FAILURES

@@ -11,6 +11,9 @@ C {iopin.sym} -500 -480 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -500 -440 0 0 {name=p5 lab=vbpc}
 C {iopin.sym} -500 -400 0 0 {name=p6 lab=vbnc}
 C {iopin.sym} -500 -360 0 0 {name=p7 lab=vbpo}
+C {iopin.sym} -500 -320 0 0 {name=p8 lab=ena}
+C {iopin.sym} -500 -280 0 0 {name=p9 lab=enb}
+C {iopin.sym} -500 -240 0 0 {name=p10 lab=ldy}
 T {beta multiplier, 20 uA per branch at tt} -20 -700 0 0 0.3 0.3 {}
 T {The multiplier biases its own cascodes through RC and MNC1.
 Taking them from vbpc and vbnc would close a second loop
@@ -172,7 +175,7 @@ C {lab_pin.sym} 2320 -20 0 1 {name=l90 lab=vss}
 T {half of Mref, 10 uA} 2440 -30 0 0 0.2 0.2 {}
 T {start-up} 2740 -700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -500 0 0 {name=MPU l=80u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2780 -530 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 2780 -530 0 1 {name=l91 lab=su}
 C {lab_pin.sym} 2740 -500 0 0 {name=l92 lab=vss}
 C {lab_pin.sym} 2780 -470 0 1 {name=l93 lab=sx}
 C {lab_pin.sym} 2780 -500 0 1 {name=l94 lab=vdd}
@@ -256,3 +259,99 @@ C {lab_pin.sym} 3200 390 0 1 {name=l150 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 3360 360 0 0 {name=C22 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 3360 330 0 1 {name=l151 lab=vnc}
 C {lab_pin.sym} 3360 390 0 1 {name=l152 lab=vss}
+T {vbpo released once the fold carries the tails} 2280 -1300 0 0 0.3 0.3 {}
+T {vbt comes up before the 7.6 pF of vbp, so the tails pull suma and sumb to ground until
+the fold sources carry three quarters of their current. A load turned on before that drives
+out to its ceiling. MPX copies a fold source and MNXS the tails it feeds plus a tenth, so rdy
+rises, and MPD3 lets go of vbpo, only once the fold can hold the summing nodes. MPL and MNL
+then raise ldy once the load carries most of its current, and only then does the output
+stage let go of its driver's gate, so out comes up from below under the loop's control.} 2280 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2320 -1100 0 0 {name=RX w=2u l=157.64u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2320 -1130 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 2320 -1070 0 1 {name=l201 lab=x1}
+T {16x fold degeneration, copy of R3} 2440 -1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -1000 0 0 {name=MPX l=2u w=22.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -1030 0 1 {name=l202 lab=x1}
+C {lab_pin.sym} 2280 -1000 0 0 {name=l203 lab=vbp}
+C {lab_pin.sym} 2320 -970 0 1 {name=l204 lab=rdy}
+C {lab_pin.sym} 2320 -1000 0 1 {name=l205 lab=vdd}
+T {one finger of MP6, 1/16 of a fold source, 10 uA} 2440 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -880 0 0 {name=MNXS l=4u w=17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 -910 0 1 {name=l206 lab=rdy}
+C {lab_pin.sym} 2280 -880 0 0 {name=l207 lab=vbt}
+C {lab_pin.sym} 2320 -850 0 1 {name=l208 lab=vss}
+C {lab_pin.sym} 2320 -880 0 1 {name=l209 lab=vss}
+T {8.5 uA, 0.85 of MPX: a tail pair's 120 uA plus a tenth of the fold's 160 uA, scaled by 16} 2440 -890 0 0 0.2 0.2 {}
+T {POWER-DOWN} 3300 -1300 0 0 0.3 0.3 {}
+T {en low: the multiplier's and the fold's PMOS gates and vbpo go to vdd, vbt, vbnc and rdy
+and ldy to vss, and the start-up pull-up is opened while sx is held low, so Mstart cannot fire
+and no path from vdd to vss remains. Minimum devices, they only hold gates.} 3300 -1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -1000 0 0 {name=MPD1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -1030 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} 3280 -1000 0 0 {name=l211 lab=ena}
+C {lab_pin.sym} 3320 -970 0 1 {name=l212 lab=vpg}
+C {lab_pin.sym} 3320 -1000 0 1 {name=l213 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -1000 0 0 {name=MPD2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -1030 0 1 {name=l214 lab=vdd}
+C {lab_pin.sym} 3480 -1000 0 0 {name=l215 lab=ena}
+C {lab_pin.sym} 3520 -970 0 1 {name=l216 lab=vbp}
+C {lab_pin.sym} 3520 -1000 0 1 {name=l217 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 -1000 0 0 {name=MPD3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -1030 0 1 {name=l218 lab=vdd}
+C {lab_pin.sym} 3680 -1000 0 0 {name=l219 lab=rdy}
+C {lab_pin.sym} 3720 -970 0 1 {name=l220 lab=vbpo}
+C {lab_pin.sym} 3720 -1000 0 1 {name=l221 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -1000 0 0 {name=MPL l=1u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -1030 0 1 {name=l246 lab=vdd}
+C {lab_pin.sym} 2680 -1000 0 0 {name=l247 lab=vbpo}
+C {lab_pin.sym} 2720 -970 0 1 {name=l248 lab=ldy}
+C {lab_pin.sym} 2720 -1000 0 1 {name=l249 lab=vdd}
+T {copy of MP7, 1/20 of the load} 2840 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -880 0 0 {name=MNL l=4u w=17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -910 0 1 {name=l250 lab=ldy}
+C {lab_pin.sym} 2680 -880 0 0 {name=l251 lab=vbt}
+C {lab_pin.sym} 2720 -850 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 2720 -880 0 1 {name=l253 lab=vss}
+T {copy of MNXS, trips at 85 % of the load current} 2840 -890 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 -850 0 0 {name=MND5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4120 -880 0 1 {name=l254 lab=ldy}
+C {lab_pin.sym} 4080 -850 0 0 {name=l255 lab=enb}
+C {lab_pin.sym} 4120 -820 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 4120 -850 0 1 {name=l257 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3840 360 0 0 {name=C25 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3840 330 0 1 {name=l258 lab=ldy}
+C {lab_pin.sym} 3840 390 0 1 {name=l259 lab=vss}
+T {holds vbpo at vdd until rdy, against MN10's 10 uA} 3840 -1010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -850 0 0 {name=MND1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 -880 0 1 {name=l222 lab=vbt}
+C {lab_pin.sym} 3280 -850 0 0 {name=l223 lab=enb}
+C {lab_pin.sym} 3320 -820 0 1 {name=l224 lab=vss}
+C {lab_pin.sym} 3320 -850 0 1 {name=l225 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -850 0 0 {name=MND2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -880 0 1 {name=l226 lab=vbnc}
+C {lab_pin.sym} 3480 -850 0 0 {name=l227 lab=enb}
+C {lab_pin.sym} 3520 -820 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 3520 -850 0 1 {name=l229 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 -850 0 0 {name=MND3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -880 0 1 {name=l230 lab=rdy}
+C {lab_pin.sym} 3680 -850 0 0 {name=l231 lab=enb}
+C {lab_pin.sym} 3720 -820 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 3720 -850 0 1 {name=l233 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -850 0 0 {name=MND4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 -880 0 1 {name=l234 lab=sx}
+C {lab_pin.sym} 3880 -850 0 0 {name=l235 lab=enb}
+C {lab_pin.sym} 3920 -820 0 1 {name=l236 lab=vss}
+C {lab_pin.sym} 3920 -850 0 1 {name=l237 lab=vss}
+T {holds Mstart off} 4040 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2760 -620 0 0 {name=MPUEN l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 -650 0 1 {name=l238 lab=vdd}
+C {lab_pin.sym} 2740 -620 0 0 {name=l239 lab=enb}
+C {lab_pin.sym} 2780 -590 0 1 {name=l240 lab=su}
+C {lab_pin.sym} 2780 -620 0 1 {name=l241 lab=vdd}
+T {opens the pull-up in power-down, else it would fight MND4} 2900 -630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3520 360 0 0 {name=C23 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3520 330 0 1 {name=l242 lab=rdy}
+C {lab_pin.sym} 3520 390 0 1 {name=l243 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3680 360 0 0 {name=C24 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3680 330 0 1 {name=l244 lab=x1}
+C {lab_pin.sym} 3680 390 0 1 {name=l245 lab=vss}

@@ -6,9 +6,13 @@ PUFICA model bench: the whole amplifier, closed loop, DC gain and noise
 .param cload=2p
 
 vsup vdd 0 {vdd}
-x1 vdd 0 inp inn ref out pufica
+x1 vdd 0 inp inn ref out g20 en pufica
 vp psrc 0 dc {vdd} ac 0.5
 vd psrc nsrc dc @SENSE@ ac 1
+
+* MODE AND ENABLE PINS
+bg gsrc 0 v=@G20@*v(vdd)
+be esrc 0 v=v(vdd)
 
 .control
 set appendwrite

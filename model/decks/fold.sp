@@ -3,12 +3,22 @@ PUFICA model bench: the fold loaded by the core, o1 held at its operating point
 .include @NETLIST@
 
 vsup vdd 0 {vdd}
-xbias vdd 0 vbt vbp vbpc vbnc vbpo pufica_bias
-xcore inp inn ref out suma sumb vbt 0 pufica_core
+xbias vdd 0 vbt vbp vbpc vbnc vbpo ena enb ldy pufica_bias
+xcore inp inn ref out suma sumb vbt 0 tap10 tap20 fbg pufica_core
+xsel vdd 0 g20 en tap10 tap20 fbg g20b g20d enb ena pufica_sel
 xfold vdd 0 suma sumb o1 vbp vbpc vbnc pufica_fold
 xwa suma 0 cparasitic C=10f
 xwb sumb 0 cparasitic C=10f
 xwt vbt 0 cparasitic C=10f
+xw10 tap10 0 cparasitic C=5f
+xw20 tap20 0 cparasitic C=5f
+xwfb fbg 0 cparasitic C=5f
+xwg g20b 0 cparasitic C=10f
+xwd g20d 0 cparasitic C=10f
+xwe ena 0 cparasitic C=10f
+xwf enb 0 cparasitic C=10f
+vg g20 0 {@G20@*vdd}
+ve en 0 {vdd}
 vr ref 0 {vref}
 vo out 0 @OUT@
 vip inp 0 @CM@

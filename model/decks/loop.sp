@@ -5,17 +5,27 @@ PUFICA model bench: loop gain by a Tian probe at out, inp at vdd
 .param cload=2p
 
 vsup vdd 0 {vdd}
-xbias vdd 0 vbt vbp vbpc vbnc vbpo pufica_bias
-xcore inp inn ref out suma sumb vbt 0 pufica_core
+xbias vdd 0 vbt vbp vbpc vbnc vbpo ena enb ldy pufica_bias
+xcore inp inn ref out suma sumb vbt 0 tap10 tap20 fbg pufica_core
+xsel vdd 0 g20 en tap10 tap20 fbg g20b g20d enb ena pufica_sel
 xfold vdd 0 suma sumb o1 vbp vbpc vbnc pufica_fold
-xout vdd 0 o1 x vbpo pufica_out
+xout vdd 0 o1 x vbpo g20b g20d enb ldy pufica_out
 vi x out dc 0 ac 0
 ii 0 x dc 0 ac 0
 xwa suma 0 cparasitic C=10f
 xwb sumb 0 cparasitic C=10f
 xwt vbt 0 cparasitic C=10f
+xw10 tap10 0 cparasitic C=5f
+xw20 tap20 0 cparasitic C=5f
+xwfb fbg 0 cparasitic C=5f
+xwg g20b 0 cparasitic C=10f
+xwd g20d 0 cparasitic C=10f
+xwe ena 0 cparasitic C=10f
+xwf enb 0 cparasitic C=10f
 vp psrc 0 {vdd}
 vd psrc nsrc dc @SENSE@
+bg gsrc 0 v=@G20@*v(vdd)
+be esrc 0 v=v(vdd)
 
 .control
 set appendwrite

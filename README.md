@@ -2,27 +2,42 @@
 
 PUFICA is a current-feedback instrumentation amplifier IP for high-side current
 sensing on IHP SG13G2. It senses the drop across a shunt in the 3.0 to 3.6 V
-input rail of a buck converter, 0 to 100 mV full scale, and gives
-`out = ref + 10 (inp - inn)` with more than 4 MHz of closed-loop bandwidth into
-2 pF, from -40 to 125 C. The input pair and an identical feedback pair are
-degenerated NMOS transconductors whose currents are summed in a folded cascode,
-so their finite gm and curvature largely cancel. It uses sg13_hv MOS, rppd and
-cap_cmim only.
+input rail of a buck converter and gives `out = ref + 10 (inp - inn)` for 0 to
+100 mV of sense with g20 low, or `out = ref + 20 (inp - inn)` for 0 to 50 mV
+with g20 high, with more than 4 MHz of closed-loop bandwidth into 2 pF, from
+-40 to 125 C. en low powers it down. The input pair and an identical feedback
+pair are degenerated NMOS transconductors whose currents are summed in a folded
+cascode, so their finite gm and curvature largely cancel. It uses sg13_hv MOS,
+rppd and cap_cmim only.
 
 ```
  inp ─┐                                      ┌─────────── out ──┬── 2 pF
  inn ─┤ Gm_in (M1 M2, R_in, two tails) ──┐   │                  │
-      │                                  ├── fold ── o1 ── output stage (Miller Cc, Rz)
- tap ─┤ Gm_fb (M3 M4, R_fb, two tails) ──┘                      │
- ref ─┘                                 tap ── divider (8.8:1) ── out
-                            bias (constant gm, start-up) feeds every block
+      │                                  ├── fold ── o1 ── output stage (Cc split, Rz)
+ fbg ─┤ Gm_fb (M3 M4, R_fb, two tails) ──┘                      │
+ ref ─┘                                                         │
+ fbg ── pufica_sel ─┬─ tap10 ─┬─ divider (19.6 units) ──────── out
+ g20, en ────┘      └─ tap20 ─┘
+                   bias (constant gm, start-up, power-down) feeds every block
 ```
 
-The four leaf cells are xschem schematics in `xschem/` (`pufica_core`,
-`pufica_fold`, `pufica_out`, `pufica_bias`), and the top level is
-`ip/pufica.spice`. The core (both transconductors, their tails, R_in, R_fb and
-the gain divider) is also drawn, by the Magic script `layout/pufica_core.tcl`,
-as one common centroid. The design is described in `doc/architecture.rst`.
+The five leaf cells are xschem schematics in `xschem/` (`pufica_core`,
+`pufica_fold`, `pufica_out`, `pufica_bias`, `pufica_sel`), and the top level
+is `ip/pufica.spice`. `xschem/pufica.sym` is the top level's symbol, whose
+netlist line instances `pufica` from that file. The core (both
+transconductors, their tails, R_in, R_fb and the gain divider) is also drawn,
+by the Magic script `layout/pufica_core.tcl`, as one common centroid. The
+design is described in `doc/architecture.rst`.
+
+| Pin | Direction | Notes |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | ground | substrate, every NMOS bulk |
+| inp, inn | input | shunt high and low side, gates only, inp from 1.8 V to vdd |
+| ref | input | 1.5 V, sinks the divider current (about 41 uA at full scale, up to about 80 uA on a supply ramp while the bias starts) |
+| out | output | ref to ref + 1 V into 2 pF, rests at ref in power-down |
+| g20 | input | 0 or vdd: low 10 V/V, high 20 V/V, may change while the IP runs |
+| en | input | 0 or vdd: high on, low power-down with every current off |
 
 ![Core layout](doc/layout.png)
 
@@ -32,44 +47,61 @@ The picture is made by `make picture` (`layout/picture.py`) from the GDS that
 ## Results
 
 The datasheet, `doc/datasheet.rst`, gives every figure from minimum to maximum
-over the corners with the run that made it, the pins and the main curves. The
-table below keeps the worst figure of each row.
+over the corners in both modes with the run that made it, the pins and the
+main curves. The table below keeps the worst figure of each row and its corner.
 
-The extracted column is the sign-off run `signoff run signoff/pufica.toml`
-that `make check` makes in CI, in which the core is its extracted layout and
-the fold, output stage and bias are schematics. The schematic column is
-`signoff sim signoff/pufica.toml function ac loop settle startup mismatch noise
-supply --schematic -j 8 --out build/schematic`, with the core's schematic
-(which carries no wire loads now that its wiring comes from extraction). Both
-use 30 mismatch samples a corner for the mismatch rows, and both were run on
-2026-12-25 with the 0.69 pF Miller capacitor. The worst is over tt, ss_hot,
-ss_cold and ff_cold, and it falls at the same corner on both sides. The
-schematic run does not include the model's bench.
+The figures are from the sign-off run `signoff run signoff/pufica.toml` of
+2026-12-25, as `make check` runs it in CI, in which the core is its extracted
+layout and the fold, output stage, bias and pufica_sel are schematics, with 30
+mismatch samples a corner. The schematic column repeats the worst 10 V/V figure
+from `signoff sim signoff/pufica.toml function ac loop settle startup mismatch
+noise supply powerdown wakeup mode psrr --schematic -j 8 --out build/schematic`
+of the same day, with the core's schematic (which carries no wire loads, since
+its wiring comes from extraction). The 20 V/V column holds the row of the same
+name with `_g20` appended. pd_idd and the rows below it, and model_bw_g20, are
+the project's own rows in `signoff/pufica.toml`.
 
-| Row | Limit | tt, extracted | Worst, schematic | Worst, extracted | At | Status |
-|---|---|---|---|---|---|---|
-| function_tt, gain 20 to 100 mV | 9.6 to 10.4 V/V | 10.13 | 10.13 | 10.13 | tt | met |
-| function, gain at every corner | 9.6 to 10.4 V/V | 10.13 | 10.19 | 10.19 | ff_cold | met |
-| bw, -3 dB into 2 pF | at least 4 MHz | 11.48 | 8.67 | 8.82 | ss_hot | met |
-| bw_stretch | at least 8 MHz | 11.48 | 8.67 | 8.82 | ss_hot | met (stretch) |
-| settle, 1 % after 100 mV | at most 250 ns | 94.2 | 106.3 | 108.1 | ss_hot | met |
-| pm, into 2 pF | at least 55 deg | 66.0 | 63.9 | 63.2 | ff_cold | met |
-| startup, ramps 1 to 100 us | at most 2 us | 0.72 | 0.76 | 0.79 | ss_cold, 1 us ramp | met |
-| gain_error, every sample | -4 to 4 % | -1.89 to 2.11 | 2.43 | 2.65 | ff_cold | met |
-| offset, sigma | at most 3 mV | 1.04 | 1.33 | 1.19 | ss_hot | met |
-| cmrr, DC, every sample | at least 60 dB | 87.5 | 84.3 | 86.1 | ss_hot | met |
-| cmrr_1mhz, every sample | at least 40 dB | 71.8 | 71.6 | 68.8 | ss_hot | met (stretch) |
-| noise at 100 kHz | at most 40 nV/rtHz | 22.8 | 28.5 | 28.4 | ss_hot | met |
-| idd, idle and full scale | at most 1.2 mA | 0.613 | 0.613 | 0.613 | tt | met |
-| model_bw, model against transistors | at most 15 % | 0.07 | not run | 0.40 | ff_cold | met |
+| Row | Limit | 10 V/V, sign-off run | At | 20 V/V, sign-off run | At | 10 V/V, schematic run | Status |
+|---|---|---|---|---|---|---|---|
+| function_tt, gain at tt | 9.6 to 10.4 V/V | 10.13 | tt | no row | | 10.13 | met |
+| function, gain at every corner | 9.6 to 10.4 V/V (19.2 to 20.8) | 10.19 | ff_cold | 20.38 | ff_cold | 10.19 | met |
+| bw, -3 dB into 2 pF | at least 4 MHz | 9.28 | ss_hot | 7.39 | ss_hot | 9.07 | met |
+| bw_stretch | at least 8 MHz | 9.28 | ss_hot | no row | | 9.07 | met (stretch) |
+| settle, 1 % after a full-scale step | at most 250 ns | 113.5 | ss_hot | 123.1 | ss_cold | 112.6 | met |
+| pm, into 2 pF | at least 55 deg | 61.1 | ff_cold | 64.3 | ff_cold | 62.1 | met |
+| startup, ramps 1 to 100 us | at most 2 us | 0.70 | ss_hot, 1 us ramp | no row | | 0.68 | met |
+| gain_error, every sample | -4 to 4 % | 2.45 | ff_cold | 2.42 | ff_cold | 2.46 | met |
+| offset, sigma | at most 3 mV | 1.51 | ss_hot | 1.51 | ss_hot | 1.34 | met |
+| cmrr, DC, every sample | at least 60 dB | 85.3 | ss_cold | 85.6 | ss_cold | 85.7 | met |
+| cmrr_1mhz, every sample | at least 40 dB | 71.1 | ss_hot | no row | | 71.2 | met (stretch) |
+| noise at 100 kHz | at most 40 nV/rtHz | 28.6 | ss_hot | 28.0 | ss_hot | 28.7 | met |
+| idd, idle and full scale | at most 1.2 mA | 0.641 | tt | 0.641 | tt | 0.641 | met |
+| model_bw, model against transistors | at most 15 % | 0.36 | ff_cold | 0.40 | ss_hot | not run | met |
+| pd_idd, power-down | at most 1 uA | 0.0060 | ss_hot | no row | | 0.0059 | met |
+| ref_powerdown, ref current in power-down | at most 100 uA | 0.0028 | ss_hot | no row | | 0.0028 | met |
+| ref_ramp, ref current on a supply ramp | at most 100 uA | 73.5 | ff_cold, 1 us ramp | no row | | 72.4 | met |
+| wakeup, bias and out after en rises | at most 2 us | 1.17 | ss_cold | no row | | 1.17 | met |
+| mode_change, 1 % after g20 changes either way | at most 1 us | 0.119 | ss_hot | no row | | 0.111 | met |
+| psrr, at 1 kHz | at least 60 dB | 65.4 | ss_hot | 70.9 | ss_hot | 65.4 | met (stretch) |
 
-The drawn core passes its own configuration, `signoff run signoff/core.toml`:
-zero DRC errors in the kit's deck, an LVS match, and the row core_gain (the core
-bench's gain at each of the nine common-mode steps, 9.6 to 10.4 V/V) at tt,
-ss_hot and ff_cold, from 9.87 to 10.19 V/V. `make rules` measures LU.b and the
-wide-line spacings on the same GDS, and finds no violation. The three crossings
-of the specification's ranges are recorded in `doc/crossings.rst`, every row
-met there with the core extracted. `signoff/pending` lists what is still open.
+The startup row reads 0 on the 10 and 100 us ramps, because the bias has
+settled before vdd reaches 3.0 V, and the datasheet gives the time from the
+ramp's start as well. The power-down currents are nanoamps, printed in uA
+against the uA limits. signoff labels every row "met on the schematic", also
+where the core's extraction was simulated. In the sign-off run that made these
+figures, ngspice found the first operating point of some transient benches only
+by its transient fallback. Since then g20 and en are driven from plain voltage
+sources, and only one mismatch sample (tt, sample 18) still falls back (Design
+failures).
+
+The drawn core has its own configuration, `signoff run signoff/core.toml`:
+zero DRC errors in the kit's deck, an LVS match, and the rows core_gain (9.86
+to 10.18 V/V) and core_gain_g20 (19.75 to 20.38 V/V), the core bench's gain at
+each of the nine common-mode steps, at tt, ss_hot and ff_cold. `make rules`
+measures LU.b and the wide-line spacings on the same GDS and finds no
+violation. The three crossings of the specification's ranges are recorded in
+`doc/crossings.rst`, every row met there in both modes. `signoff/pending` lists
+what is still open.
 
 ## Using it
 
@@ -83,17 +115,19 @@ configuration in `signoff/`, then print the open items:
 
     make check
 
-`make distributions` runs the behavioural model's 200 mismatch samples a
-corner beside the transistors' 30 and rewrites `doc/distributions.rst` and
-its histogram. `make plots` redraws the datasheet's curves and tables from a
-finished sign-off run (`RUN=...`).
+`make plots` redraws the datasheet's curves and tables from a finished
+sign-off run (`RUN=...`) and a schematic run (`SCHEMATIC_RUN=...`), each named
+in the tables by `RUN_NAME` and `SCHEMATIC_NAME`. `make distributions` runs
+the behavioural model's 200 mismatch samples a corner beside the transistors'
+30 in both modes and rewrites `doc/distributions.rst` and its histogram.
 
 `make sim` takes any bench of `benches/` and any corner of
 `signoff/pufica.limits.toml`. `make spread` runs the core bench, which prints
 the gain spread over common mode, at every corner. `make crossings` runs the
-function, ac, loop, settle, startup, op and mismatch benches at the crossings
-(`crossings/crossings.toml`, outside CI). `make layout` draws the core into
-`build/layout/`, and `make rules` checks it.
+function, ac, loop, settle, startup, op, powerdown, wakeup, mode and mismatch
+benches at the crossings (`crossings/crossings.toml`, outside CI).
+`make layout` draws the core into `build/layout/`, `make rules` checks it and
+`make picture` redraws its picture.
 
 ## Tools
 
@@ -107,7 +141,7 @@ means that everything that failed is listed in `signoff/pending`.
 
 ## Records
 
-- `doc/datasheet.rst`: the datasheet, with pins, every figure from minimum to maximum over the corners, and the main curves.
+- `doc/datasheet.rst`: the datasheet, with pins, every figure from minimum to maximum over the corners in both modes, and the main curves.
 - `doc/model.rst`: the behavioural model, its block runs and its equations.
 - `doc/distributions.rst`: the model's mismatch distributions beside the transistors'.
 - `doc/design_review.rst`: faults found in the plan, with the bench that covers each.
