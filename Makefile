@@ -4,7 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG  := signoff/pufica.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT  := build/layout/pufica_core.gds
+DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/pufica_*.tcl))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
@@ -27,23 +28,33 @@ $(NETLIST)/%.spice: xschem/%.sch
 	    -o $(NETLIST) -N $*.spice $< || { rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-# Magic writes its cells into the folder it runs in, so it runs in build/layout
-layout: $(LAYOUT)
+# Each block's script runs in a folder of its own, since Magic writes its cells into the
+# folder it runs in and the generators' cell names would clash between blocks
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/pufica_core.tcl layout/extblock.py
-	@mkdir -p build/layout
-	rm -f build/layout/*.mag $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pufica_core.tcl \
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	rm -rf build/layout/$* $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
 	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
-	@test -s $@ || { echo "$@: Magic wrote no GDS"; cat build/layout/magic.log; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $@
+	@test -s build/layout/$*/$*.gds || { echo "$@: Magic wrote no GDS"; cat build/layout/$*/magic.log; exit 1; }
+	mv build/layout/$*/$*.gds $@
+	@# a block with no rppd (pufica_sel) has no EXTBlock to add
+	if grep -q 'rppd.sym' xschem/$*.sch; then $(PYTHON_EXE) layout/extblock.py $@; fi
 
-rules: $(LAYOUT)
-	$(PYTHON_EXE) layout/rules.py $(LAYOUT) --cell pufica_core
+# LU.b and the wide-line spacings on every drawn block; each block runs, and any failure
+# fails the target
+rules: $(LAYOUTS)
+	@status=0; for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) layout/rules.py build/layout/$$cell.gds --cell $$cell || status=1; \
+	done; exit $$status
 
-# doc/layout.png is committed, so it is remade by hand after a layout change
-picture: $(LAYOUT)
-	$(PYTHON_EXE) layout/picture.py $(LAYOUT) doc/layout.png
+# The pictures in doc/layout/ are committed, so they are remade by hand after a layout change
+picture: $(LAYOUTS)
+	@mkdir -p doc/layout
+	for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/layout/$$cell.png || exit 1; \
+	done
 
 # The datasheet's curves and tables are committed too, and are redrawn by hand from a
 # finished sign-off run and a schematic run

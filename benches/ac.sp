@@ -18,12 +18,12 @@ vd psrc nsrc dc {fs/2} ac 1
 
 .control
 set appendwrite
-save v(out) v(ref) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+save v(out) v(ref) v(x1.xbias.s2)
 
 * BIAS CHECK
 op
-let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-print iref_ua
+let bias_mv = v(x1.xbias.s2) * 1e3
+print bias_mv
 
 * INP AT VDD, THEN AT 1.8 V
 ac dec 40 10k 1g

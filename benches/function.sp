@@ -22,7 +22,7 @@ vd psrc nsrc pwl(0 0 2u 0 2.001u {fs/5} 4u {fs/5} 4.001u {fs})
 .meas tran vi20 avg par('v(inp)-v(inn)') from=3.5u to=4u
 .meas tran vi100 avg par('v(inp)-v(inn)') from=5.5u to=6u
 .meas tran gain param='(vo100-vo20)/(vi100-vi20)'
-.meas tran iref find @n.x1.xbias.xmref.nsg13_hv_nmos[ids] at=1.9u
-.meas tran iref_ua param='iref*1e6'
-.save v(out) v(ref) v(inp) v(inn) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+.meas tran bias find v(x1.xbias.s2) at=1.9u
+.meas tran bias_mv param='bias*1e3'
+.save v(out) v(ref) v(inp) v(inn) v(x1.xbias.s2)
 .end

@@ -32,12 +32,12 @@ ve esrc 0 {vdd}
 
 .control
 set appendwrite
-save v(x) i(vi) @n.xbias.xmref.nsg13_hv_nmos[ids]
+save v(x) i(vi) v(xbias.s2)
 
 * BIAS CHECK
 op
-let iref_ua = @n.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-print iref_ua
+let bias_mv = v(xbias.s2) * 1e3
+print bias_mv
 
 * ZERO SENSE, THEN FULL SCALE
 foreach level 0 1

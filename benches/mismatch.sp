@@ -19,7 +19,7 @@ vd psrc nsrc dc 0 ac 0
 
 .control
 set appendwrite
-save v(out) v(ref) v(inp) v(inn) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+save v(out) v(ref) v(inp) v(inn) v(x1.xbias.s2)
 
 * Set before any analysis, so that the sweep limits live in the constant plot
 let cmstep = (vddc - 1.8) / 8
@@ -27,8 +27,8 @@ let cmstop = vddc + cmstep / 10
 
 * BIAS CHECK
 op
-let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-print iref_ua
+let bias_mv = v(x1.xbias.s2) * 1e3
+print bias_mv
 
 * INP FROM 1.8 V TO VDD IN EIGHT EQUAL STEPS, AT ZERO AND FULL-SCALE SENSE
 foreach level 0 1

@@ -13,12 +13,12 @@ ve esrc 0 {vdd}
 vg gsrc 0 pwl(0 {g20*vdd} 2u {g20*vdd} 2.001u {(1-g20)*vdd} 4u {(1-g20)*vdd} 4.001u {g20*vdd})
 
 .control
-save v(g20) v(out) v(ref) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+save v(g20) v(out) v(ref) v(x1.xbias.s2)
 
 * BIAS CHECK
 op
-let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-print iref_ua
+let bias_mv = v(x1.xbias.s2) * 1e3
+print bias_mv
 
 tran 0.5n 6u 0 0.5n
 let mode = v(g20)

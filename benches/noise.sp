@@ -18,8 +18,8 @@ vd psrc nsrc dc {fs/2} ac 1
 .control
 * BIAS CHECK
 op
-let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-print iref_ua
+let bias_mv = v(x1.xbias.s2) * 1e3
+print bias_mv
 
 noise v(out,ref) vd lin 1 100k 100k
 setplot noise1

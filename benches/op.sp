@@ -27,16 +27,13 @@ let m1_vds = v(x1.suma) - v(x1.xcore.s1)
 let mt3_vds = v(x1.xcore.s3)
 print m1_vds mt3_vds
 
-* DRAIN CURRENT AND VDS - VDSAT OF THE DEVICES THAT SET HEADROOM
-foreach dev xfold.xmnc1 xfold.xmn1 xout.xmd
-  let ua = abs(@n.x1.{$dev}.nsg13_hv_nmos[ids]) * 1e6
-  let margin = abs(@n.x1.{$dev}.nsg13_hv_nmos[vds]) - abs(@n.x1.{$dev}.nsg13_hv_nmos[vdss])
-  echo {$dev} ua $&ua margin $&margin
-end
-foreach dev xfold.xmp1 xfold.xmc1 xout.xml
-  let ua = abs(@n.x1.{$dev}.nsg13_hv_pmos[ids]) * 1e6
-  let margin = abs(@n.x1.{$dev}.nsg13_hv_pmos[vds]) - abs(@n.x1.{$dev}.nsg13_hv_pmos[vdss])
-  echo {$dev} ua $&ua margin $&margin
-end
+* FOLD AND OUTPUT DEVICES FROM THE NETS LABELLED IN THEIR LAYOUTS
+let mp1_vds = v(x1.xfold.sp1) - v(x1.suma)
+let mc1_vds = v(x1.suma) - v(x1.o1)
+let mnc1_vds = v(x1.o1) - v(x1.xfold.n1)
+let mn1_vds = v(x1.xfold.n1) - v(x1.xfold.r1)
+let md_vds = v(out)
+let ml_vds = v(vdd) - v(out)
+print mp1_vds mc1_vds mnc1_vds mn1_vds md_vds ml_vds
 .endc
 .end

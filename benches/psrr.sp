@@ -14,12 +14,12 @@ be esrc 0 v=v(vdd)
 
 .control
 set appendwrite
-save v(out) v(ref) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+save v(out) v(ref) v(x1.xbias.s2)
 
 * BIAS CHECK
 op
-let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-print iref_ua
+let bias_mv = v(x1.xbias.s2) * 1e3
+print bias_mv
 
 * DIFFERENTIAL, THEN SUPPLY
 alter @vd[acmag]=1

@@ -17,12 +17,12 @@ vd psrc nsrc pwl(0 0 1u 0 1.001u {fs} 2u {fs} 2.001u 0)
 
 .control
 set appendwrite
-save v(out) v(ref) v(psrc) v(nsrc) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+save v(out) v(ref) v(psrc) v(nsrc) v(x1.xbias.s2)
 
 * BIAS CHECK
 op
-let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-print iref_ua
+let bias_mv = v(x1.xbias.s2) * 1e3
+print bias_mv
 
 * INP AT VDD, THEN AT 1.8 V
 tran 0.2n 3u 0 0.5n

@@ -15,15 +15,15 @@ vp psrc 0 {vdd}
 vd psrc nsrc pwl(0 0 2u 0 2.001u {fs})
 
 .control
-save i(vsup) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+save i(vsup) v(x1.xbias.s2)
 tran 2n 4u
 meas tran idle avg i(vsup) from=1u to=2u
 meas tran full avg i(vsup) from=3u to=4u
-meas tran iref avg @n.x1.xbias.xmref.nsg13_hv_nmos[ids] from=1u to=2u
+meas tran bias avg v(x1.xbias.s2) from=1u to=2u
 
 * BIAS CHECK, ON THE TRANSIENT
-let iref_ua = iref * 1e6
-print iref_ua
+let bias_mv = bias * 1e3
+print bias_mv
 
 * BOTH ARE JUDGED
 let idd_ma = -idle * 1e3

@@ -16,23 +16,23 @@ ve esrc 0 pwl(0 0 2u 0 2.001u {vdd})
 
 .control
 set appendwrite
-save v(en) v(out) v(ref) @n.x1.xbias.xmstart.nsg13_hv_nmos[ids] @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+save v(en) v(out) v(ref) v(x1.xbias.s2) v(x1.xbias.sx)
 
 * REFERENCE: DC OPERATING POINT WITH EN HIGH
 alter @ve[pwl] = [ 0 $&vddc 1 $&vddc ]
 op
-let iref = @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
-settype notype iref
-write wakeup.raw iref
+let bias = v(x1.xbias.s2)
+settype notype bias
+write wakeup.raw bias
 
 * POWER-DOWN, THEN EN RISES
 alter @ve[pwl] = [ 0 0 2e-6 0 2.001e-6 $&vddc ]
 tran 2n 7u 0 2n
 let en = v(en)
 let vo = v(out) - v(ref)
-let iref = @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
-let istart = @n.x1.xbias.xmstart.nsg13_hv_nmos[ids]
-settype notype en vo iref istart
-write wakeup.raw en vo iref istart
+let bias = v(x1.xbias.s2)
+let start_gate = v(x1.xbias.sx)
+settype notype en vo bias start_gate
+write wakeup.raw en vo bias start_gate
 .endc
 .end

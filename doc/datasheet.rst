@@ -203,7 +203,7 @@ note).
 Layout
 ------
 
-.. image:: layout.png
+.. image:: layout/pufica_core.png
 
 The core holds M1 to M4 as two-row common centroids of two-finger units with
 end dummies, the four tails in the same pattern, R_in and R_fb as one

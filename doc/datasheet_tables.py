@@ -40,8 +40,9 @@ DYNAMICS = [  # (label, figure of the wakeup or mode bench)
 ]
 REJECTION = [("1 kHz", "psrr_dc_db"), ("100 kHz", "psrr_100k_db"), ("1 MHz", "psrr_1mhz_db")]
 STARTUP_NOTE = (
-    "The startup row times Mref from the moment vdd rises through 3.0 V. On a slow ramp Mref is "
-    "already within 5 % of its operating point by then, and the row reads 0. The second figure "
+    "The startup row times the bias (the voltage across the multiplier resistor RS) from the "
+    "moment vdd rises through 3.0 V. On a slow ramp the bias is already within 5 % of its "
+    "operating point by then, and the row reads 0. The second figure "
     "of each ramp is timed from the start of the ramp (vdd at 0 V).")
 
 
@@ -188,15 +189,15 @@ def seconds(value):
 
 
 def settled_from_start(plots):
-    """Return the time from the ramp's start to the last entry of Mref into its 5 % window."""
+    """Return the time from the ramp's start to the bias's last entry into its 5 % window."""
     operating_point, transient = plots
     time = post.vector(transient, "time").real
-    current = post.vector(transient, "iref").real
-    reference = abs(post.single(operating_point, "iref").real)
+    bias = post.vector(transient, "bias").real
+    reference = abs(post.single(operating_point, "bias").real)
     band = measure.STARTUP_WINDOW * reference
-    error = np.abs(current - reference)
+    error = np.abs(bias - reference)
     if error[-1] > band:
-        raise ValueError("Mref never settles within its window")
+        raise ValueError("the bias never settles within its window")
     return measure.last_entry(time, error, band, time[0], time[-1]) * 1e6
 
 

@@ -290,12 +290,12 @@ def draw_noise(data):
 def supply_ramp(plots):
     transient = plots[1]
     time, vdd = post.vector(transient, "time"), post.vector(transient, "vdd")
-    iref = post.vector(transient, "iref")
+    bias = post.vector(transient, "bias")
     if time[-1] <= STARTUP_AXIS_START:
         raise ValueError(f"transient ends at {time[-1]:.4g} s")
     _, start = measure.first_rise(time, vdd, measure.SUPPLY_THRESHOLD - measure.SUPPLY_TOLERANCE,
                                   "supply")
-    return time, vdd, iref * 1e6, start
+    return time, vdd, bias * 1e3, start
 
 
 def read_startup(run, limits, files):
@@ -309,18 +309,18 @@ def read_startup(run, limits, files):
 
 def draw_startup(curves):
     fig, (supply, current) = figure(2, 1, sharex=True)
-    for index, (tramp, (time, vdd, iref, start)) in enumerate(curves.items()):
+    for index, (tramp, (time, vdd, bias, start)) in enumerate(curves.items()):
         colour = f"C{index}"
         shown = time >= STARTUP_AXIS_START
         supply.plot(time[shown] * 1e6, vdd[shown], color=colour, label=f"tramp = {tramp}")
-        current.plot(time[shown] * 1e6, iref[shown], color=colour)
+        current.plot(time[shown] * 1e6, bias[shown], color=colour)
         for axes in (supply, current):
             axes.axvline(start * 1e6, color=colour, linestyle=":", linewidth=1)
     supply.plot([], [], color="gray", linestyle=":",
                 label=f"vdd at {measure.SUPPLY_THRESHOLD:.1f} V")
     supply.set(xscale="log", ylabel="vdd (V)", title=f"Start-up at {STARTUP_CORNER}")
     current.xaxis.set_major_formatter(PLAIN)
-    current.set(xlabel="Time (us)", ylabel="Mref current (uA)")
+    current.set(xlabel="Time (us)", ylabel="Across RS (mV)")
     for axes in (supply, current):
         axes.grid(alpha=0.3, which="both")
     supply.legend(fontsize="small", loc="upper left")
@@ -390,9 +390,9 @@ def draw_psrr(data):
 
 def wake(plots):
     transient = plots[1]
-    time, en, vo, iref = (post.vector(transient, name) for name in ("time", "en", "vo", "iref"))
+    time, en, vo, bias = (post.vector(transient, name) for name in ("time", "en", "vo", "bias"))
     (edge,) = edges(time, en, [True])
-    return [window(time, values, edge, WAKE_WINDOW) for values in (en, vo, iref * 1e6)]
+    return [window(time, values, edge, WAKE_WINDOW) for values in (en, vo, bias * 1e3)]
 
 
 def read_wakeup(run, limits, files):
@@ -407,7 +407,7 @@ def draw_wakeup(data):
             axes.plot(time * 1e6, values, color=limits.colour(corner), label=corner)
     panels[0].set(ylabel="en (V)", title="Wake-up from en rising, 100 mV of sense at 10 V/V")
     panels[1].set_ylabel("out - ref (V)")
-    panels[2].set(xlabel="Time after the en edge (us)", ylabel="Mref (uA)")
+    panels[2].set(xlabel="Time after the en edge (us)", ylabel="Across RS (mV)")
     for axes in panels:
         axes.grid(alpha=0.3)
     panels[1].legend(fontsize="small", loc="lower right")

@@ -113,6 +113,41 @@ def core_devices(text):
     return groups, resistors
 
 
+def _signature(tokens):
+    drain, gate, source = (net.lower() for net in tokens[1:4])
+    return tokens[5].lower(), gate, frozenset((drain, source))
+
+
+def units_by_role(text, cell, schematic, names):
+    """Group the MOS units of cell in text by the schematic device that each stands for.
+
+    A drawn block splits a device into fingers of its own names and may swap drain and
+    source, so a unit is matched to the named device of the schematic text whose model,
+    gate and diffusion nets it shares. Units that match no named device (dummies, the
+    block's other devices) are left out.
+    """
+    roles = {}
+    for line in subckt_lines(schematic, cell):
+        tokens = line.split()
+        name = tokens[0].lower().removeprefix("x")
+        if name in names and len(tokens) > 5:
+            roles[_signature(tokens)] = name
+    missing = [name for name in names if name not in roles.values()]
+    if missing:
+        raise BlockError(f"the schematic of {cell} lacks " + ", ".join(missing))
+    groups = {name: [] for name in names}
+    for line in subckt_lines(text, cell):
+        tokens = line.split()
+        if len(tokens) > 5 and tokens[5].lower().startswith("sg13_hv"):
+            role = roles.get(_signature(tokens))
+            if role is not None:
+                groups[role].append((tokens[0].lower(),))
+    empty = [name for name, units in groups.items() if not units]
+    if empty:
+        raise BlockError(f"{cell} has no unit of " + ", ".join(empty))
+    return groups
+
+
 def divider(resistors, g20):
     """Return the divider's units above and below the tap that mode g20 selects."""
     if g20:

@@ -6,7 +6,7 @@ import numpy as np
 from model import amplifier, blocks
 from model.blocks import BlockError, take
 from pufica import measure
-from pufica.post import DESIGN_REFERENCE_CURRENT, vector
+from pufica.post import DESIGN_BIAS, vector
 
 CM_LOW = 1.8  # V, bottom of the input common-mode range
 CM_STEP_COUNT = 9
@@ -42,9 +42,12 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def schematic_lets(path, kinds):
-    """Return the device lines of schematic instances, each a group of one unit."""
-    return blocks.device_lets(path, {name: [(f"x{name}",)] for name in kinds}, kinds)
+def schematic(cell):
+    """Return the netlist of cell's schematic, as make netlist writes it."""
+    path = blocks.ROOT / "build" / "netlist" / f"{cell}.spice"
+    if not path.is_file():
+        raise BlockError(f"{path} is missing: run make netlist")
+    return path.read_text()
 
 
 def devices(figures, groups, count):
@@ -80,8 +83,13 @@ def characterise():
     for cell in CELLS:
         blocks.subckt_lines(netlist, cell)
     groups, resistors = blocks.core_devices(netlist)
-    fold_geometry = blocks.schematic_geometry(netlist, "pufica_fold",
+    fold_geometry = blocks.schematic_geometry(schematic("pufica_fold"), "pufica_fold",
                                               (*FOLD_KINDS, *FOLD_RESISTORS))
+    fold_units = blocks.units_by_role(netlist, "pufica_fold", schematic("pufica_fold"), FOLD_KINDS)
+    out_units = blocks.units_by_role(netlist, "pufica_out", schematic("pufica_out"), OUT_KINDS)
+    switch_units = blocks.units_by_role(netlist, "pufica_sel", schematic("pufica_sel"), SWITCHES)
+    fold_lets = blocks.device_lets("xfold", fold_units, FOLD_KINDS)
+    out_lets = blocks.device_lets("xout", out_units, OUT_KINDS)
     common = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
               "ROOT": blocks.ROOT, "VREF": vref, "SENSE": sense, "FULL_SCALE": full_scale,
               "CM_TOP": vdd, "CM_LOW": CM_LOW, "GAIN": amplifier.nominal_gain(g20), "G20": g20,
@@ -89,9 +97,9 @@ def characterise():
 
     # WHOLE AMPLIFIER
     amp = blocks.run("amp", {**common, "TOP": blocks.top_level()}, directory)
-    iref = take(amp, "iref_ua", 2) * 1e-6
-    if np.any(iref < DESIGN_REFERENCE_CURRENT / 2):
-        raise BlockError(f"bias reference at {iref.min() * 1e6:.2f} uA, below half of its design value")
+    bias = take(amp, "bias_mv", 2) * 1e-3
+    if np.any(bias < DESIGN_BIAS / 2):
+        raise BlockError(f"bias at {bias.min() * 1e3:.1f} mV across RS, below half of its design value")
     points = {name: take(amp, f"op_{name}", 2) for name in ("suma", "sumb", "o1", "out")}
     closed_plots = blocks.plots(directory, "amp", 2)
     closed = [vector(plot, "vo") for plot in closed_plots]
@@ -119,7 +127,9 @@ def characterise():
     core = blocks.run("core", {**common, "SUMA": points["suma"][0], "SUMB": points["sumb"][0],
                                "CM_STEPS": blocks.spice_list(cm_steps),
                                "SENSE_STEPS": blocks.spice_list(sense_steps),
-                               "SWITCH": SWITCHES[g20],
+                               "SWITCH_GDS": " + ".join(
+                                   f"@n.xsel.{unit[0]}.nsg13_hv_nmos[gds]"
+                                   for unit in switch_units[SWITCHES[g20]]),
                                "DEVICES": blocks.device_lets("xcore", groups,
                                                              dict.fromkeys(groups, "sg13_hv_nmos"))},
                       directory)
@@ -141,7 +151,7 @@ def characterise():
         point = {**common, "CM": cm, "CM_INN": cm - sense, "O1": points["o1"][index],
                  "OUT": points["out"][index], "SUMA": points["suma"][index],
                  "SUMB": points["sumb"][index]}
-        figures = blocks.run("fold", {**point, "DEVICES": schematic_lets("xfold", FOLD_KINDS)},
+        figures = blocks.run("fold", {**point, "DEVICES": fold_lets},
                              directory)
         injected_a, injected_b, admittance = blocks.plots(directory, "fold", 3)
         fold_freq = np.real(vector(injected_a, "frequency"))
@@ -150,7 +160,7 @@ def characterise():
                                for name in ("v_sp1", "v_sp2", "v_r1", "v_r2")},
                      "freq": fold_freq, "from_a": vector(injected_a, "io1"),
                      "from_b": vector(injected_b, "io1"), "admittance": -vector(admittance, "io1")})
-        figures = blocks.run("out", {**point, "DEVICES": schematic_lets("xout", OUT_KINDS)},
+        figures = blocks.run("out", {**point, "DEVICES": out_lets},
                              directory)
         drive_o1, drive_out = blocks.plots(directory, "out", 2)
         output.append({"devices": devices(figures, OUT_KINDS, 1),

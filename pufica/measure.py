@@ -8,8 +8,8 @@ SETTLE_BAND = 0.01  # of the output step
 OUTPUT_SPAN = 1.0  # V above ref at full scale, in both modes
 WAKE_BAND = 0.01  # of the output span
 PLATEAU_TAIL = 0.1  # of a plateau, averaged for its final value
-STARTUP_WINDOW = 0.05  # of the tail reference
-START_LEAK = 0.01  # of the bias current, left in the start-up device
+STARTUP_WINDOW = 0.05  # of the bias reference
+START_GATE_OFF = 0.2  # V, start-up device's gate at most, far below its source at vbt
 SUPPLY_THRESHOLD = 3.0  # V
 SUPPLY_TOLERANCE = 1e-3  # V, a ramp ending at 3.0 V stops a hair short of it
 
@@ -231,18 +231,22 @@ def cmrr_ac_db(adm, acm):
     return float(20 * np.log10(abs(adm) / abs(acm)))
 
 
-def startup_time(time, vdd, itail, istart, ibias, itail_ref, design_current,
+def startup_time(time, vdd, bias, start_gate, bias_ref, design_bias,
                  threshold=SUPPLY_THRESHOLD):
-    """Return the time from the supply crossing threshold to a settled tail current."""
-    time, vdd, itail, istart, ibias = _arrays(time, vdd, itail, istart, ibias)
+    """Return the time from the supply crossing threshold to a settled bias.
+
+    bias is the voltage across the multiplier's resistor, bias_ref the same voltage at a DC
+    operating point of the same corner, and start_gate the start-up device's gate.
+    """
+    time, vdd, bias, start_gate = _arrays(time, vdd, bias, start_gate)
     i, start = first_rise(time, vdd, threshold - SUPPLY_TOLERANCE, "supply")
     run = float(time[-1] - time[0])
 
     # A failed start-up is a figure: it gets the whole run.
-    if abs(itail_ref) < design_current / 2 or abs(istart[-1]) > START_LEAK * abs(ibias[-1]):
+    if abs(bias_ref) < design_bias / 2 or start_gate[-1] > START_GATE_OFF:
         return run
-    window = STARTUP_WINDOW * abs(itail_ref)
-    error = np.abs(itail - itail_ref)
+    window = STARTUP_WINDOW * abs(bias_ref)
+    error = np.abs(bias - bias_ref)
     outside = i + 1 + np.flatnonzero(error[i + 1:] > window)
     if not outside.size:
         return 0.0
@@ -252,15 +256,15 @@ def startup_time(time, vdd, itail, istart, ibias, itail_ref, design_current,
     return float(_at(window, time[j:j + 2], error[j:j + 2]) - start)
 
 
-def wakeup(time, en, vo, itail, istart, itail_ref, design_current, threshold):
+def wakeup(time, en, vo, bias, start_gate, bias_ref, design_bias, threshold):
     """Return (bias time, output time, excursion) after en rises through threshold.
 
     The bias is judged as on a supply ramp. The output time runs to the last entry of vo
     into WAKE_BAND of the span around its final value (the mean of the run's last tenth),
     and the excursion is how far vo rises above that value, both from the en edge.
     """
-    time, en, vo, itail, istart = _arrays(time, en, vo, itail, istart)
-    bias = startup_time(time, en, itail, istart, itail, itail_ref, design_current, threshold)
+    time, en, vo, bias, start_gate = _arrays(time, en, vo, bias, start_gate)
+    settled = startup_time(time, en, bias, start_gate, bias_ref, design_bias, threshold)
     _, start = first_rise(time, en, threshold, "en")
     end = time[-1]
     tail = time >= end - PLATEAU_TAIL * (end - start)
@@ -269,4 +273,4 @@ def wakeup(time, en, vo, itail, istart, itail_ref, design_current, threshold):
     final = _time_mean(time[tail], vo[tail])
     output = last_entry(time, np.abs(vo - final), WAKE_BAND * OUTPUT_SPAN, start, end)
     after = time >= start
-    return bias, output, float(max((vo[after] - final).max(), 0.0))
+    return settled, output, float(max((vo[after] - final).max(), 0.0))

@@ -5,7 +5,8 @@ import numpy as np
 
 from pufica import measure, raw
 
-DESIGN_REFERENCE_CURRENT = 20e-6  # A, Mref, a third of each core tail
+# The multiplier's 20 uA branch current across RS (2 um x 37.2 um, 260 Ohm/sq) at tt
+DESIGN_BIAS = 0.097  # V
 
 
 def vector(plot, name):
@@ -75,11 +76,9 @@ def mismatch(plots):
 
 def startup(plots):
     operating_point, transient = plots
-    reference = vector(transient, "iref")
     seconds = measure.startup_time(
-        vector(transient, "time"), vector(transient, "vdd"), reference,
-        vector(transient, "istart"), reference,
-        single(operating_point, "iref"), DESIGN_REFERENCE_CURRENT)
+        vector(transient, "time"), vector(transient, "vdd"), vector(transient, "bias"),
+        vector(transient, "start_gate"), single(operating_point, "bias"), DESIGN_BIAS)
     ref_pin = np.abs(vector(transient, "ipin").real).max()
     return [("t_us", seconds * 1e6), ("iref_pin_ua", ref_pin * 1e6)]
 
@@ -104,8 +103,8 @@ def wakeup(plots):
     operating_point, transient = plots
     en = vector(transient, "en")
     bias, output, excursion = measure.wakeup(
-        vector(transient, "time"), en, vector(transient, "vo"), vector(transient, "iref"),
-        vector(transient, "istart"), single(operating_point, "iref"), DESIGN_REFERENCE_CURRENT,
+        vector(transient, "time"), en, vector(transient, "vo"), vector(transient, "bias"),
+        vector(transient, "start_gate"), single(operating_point, "bias"), DESIGN_BIAS,
         en.max() / 2)
     return [("t_bias_us", bias * 1e6), ("t_out_us", output * 1e6),
             ("excursion_pct", 100 * excursion / measure.OUTPUT_SPAN),

@@ -87,17 +87,16 @@ def broken_raw(request, spice):
 
 @pytest.fixture
 def startup_run():
-    """Supply ramp to 3.3 V in 10 us, tail rising to 60 uA from 20 us with a 5 us time constant."""
+    """Supply ramp to 3.3 V in 10 us, bias rising to 0.1 V from 20 us with a 5 us time constant."""
     time = np.linspace(0, 100e-6, 20001)
-    reference = 60e-6
+    reference = 0.1
     tail = np.where(time < 20e-6, 0, reference * (1 - np.exp(-(time - 20e-6) / 5e-6)))
     run = {
         "time": time,
         "vdd": 3.3 * np.minimum(time / 10e-6, 1),
-        "itail": tail,
-        "istart": 10e-6 * np.exp(-time / 5e-6),
-        "ibias": np.full_like(time, 10e-6),
-        "itail_ref": reference,
+        "bias": tail,
+        "start_gate": 3.3 * np.exp(-time / 5e-6),
+        "bias_ref": reference,
     }
     expected = 20e-6 + 5e-6 * np.log(20) - 10e-6 * 3.0 / 3.3
     return run, expected

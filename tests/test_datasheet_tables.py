@@ -105,11 +105,11 @@ def test_row_that_signoff_could_not_measure_is_printed_so(tmp_path):
 
 
 def startup_plots(tail_start):
-    """A tail rising to 60 uA from tail_start with a 5 us time constant."""
+    """A bias rising to 0.1 V from tail_start with a 5 us time constant."""
     time = np.linspace(0, 100e-6, 20001)
-    tail = np.where(time < tail_start, 0, 60e-6 * (1 - np.exp(-(time - tail_start) / 5e-6)))
-    return [Plot("", "Operating Point", {"iref": np.array([60e-6])}),
-            Plot("", "Transient Analysis", {"time": time, "iref": tail})]
+    bias = np.where(time < tail_start, 0, 0.1 * (1 - np.exp(-(time - tail_start) / 5e-6)))
+    return [Plot("", "Operating Point", {"bias": np.array([0.1])}),
+            Plot("", "Transient Analysis", {"time": time, "bias": bias})]
 
 
 @pytest.mark.parametrize("tail_start", [0, 20e-6])
@@ -121,7 +121,7 @@ def test_start_up_is_timed_from_the_ramp_start(tail_start):
 
 def test_start_up_that_never_settles_fails():
     plots = startup_plots(0)
-    plots[0].vectors["iref"] = np.array([120e-6])
+    plots[0].vectors["bias"] = np.array([0.2])
     with pytest.raises(ValueError, match="never settles"):
         datasheet_tables.settled_from_start(plots)
 

@@ -171,8 +171,8 @@ def test_cmrr_ac():
 # START-UP
 
 def startup_time(run):
-    return measure.startup_time(run["time"], run["vdd"], run["itail"], run["istart"],
-                                run["ibias"], run["itail_ref"], 60e-6)
+    return measure.startup_time(run["time"], run["vdd"], run["bias"], run["start_gate"],
+                                run["bias_ref"], 0.1)
 
 
 def test_startup_settles_at_known_time(startup_run):
@@ -183,9 +183,9 @@ def test_startup_settles_at_known_time(startup_run):
 def test_startup_failures_get_run_length(startup_run):
     run, _ = startup_run
     cases = [
-        {"itail": 0.8 * run["itail"]},
-        {"istart": np.full_like(run["time"], 1e-6)},
-        {"itail": run["itail"] / 2.4, "itail_ref": 25e-6},
+        {"bias": 0.8 * run["bias"]},
+        {"start_gate": np.full_like(run["time"], 0.5)},
+        {"bias": run["bias"] / 2.4, "bias_ref": 0.04},
     ]
     for case in cases:
         assert startup_time(run | case) == pytest.approx(100e-6)
@@ -210,8 +210,8 @@ def test_wakeup_out_time_and_excursion(startup_run):
     run, _ = startup_run
     time = run["time"]
     vo = np.where(time < 40e-6, 0.2, 1.0 + 0.05 * np.exp(-(time - 40e-6) / 1e-6))
-    bias, output, excursion = measure.wakeup(time, run["vdd"], vo, run["itail"], run["istart"],
-                                             run["itail_ref"], 60e-6, 1.65)
+    bias, output, excursion = measure.wakeup(time, run["vdd"], vo, run["bias"], run["start_gate"],
+                                             run["bias_ref"], 0.1, 1.65)
     start = 10e-6 * 1.65 / 3.3
     assert output == pytest.approx(40e-6 + 1e-6 * np.log(5) - start, rel=0.005)
     assert excursion == pytest.approx(0.05, rel=0.01)
@@ -221,8 +221,8 @@ def test_wakeup_out_time_and_excursion(startup_run):
 def test_wakeup_without_en_edge_fails(startup_run):
     run, _ = startup_run
     with pytest.raises(ValueError):
-        measure.wakeup(run["time"], np.zeros_like(run["time"]), run["itail"], run["itail"],
-                       run["istart"], run["itail_ref"], 60e-6, 1.65)
+        measure.wakeup(run["time"], np.zeros_like(run["time"]), run["bias"], run["bias"],
+                       run["start_gate"], run["bias_ref"], 0.1, 1.65)
 
 
 def test_excursions_outside_the_span_in_both_directions():

@@ -420,3 +420,26 @@ def test_distributions_name_the_core_netlist_from_the_run(tmp_path):
         distributions.netlists(runs["extracted"], runs["schematic"])
     with pytest.raises(ValueError):
         distributions.netlists(tmp_path / "none" / "spec")
+
+
+# DRAWN BLOCKS
+
+SEL_SCHEMATIC, SEL_DRAWN = (CASES / "sel_units.spice").read_text().split("\n\n")
+
+
+def test_drawn_units_follow_their_schematic_device():
+    groups = blocks.units_by_role(SEL_DRAWN, "pufica_sel", SEL_SCHEMATIC, ("ms10", "ms20"))
+    assert [unit[0] for unit in groups["ms10"]] == ["x2", "x3"]
+    assert [unit[0] for unit in groups["ms20"]] == ["x0", "x5"]
+    schematic = blocks.units_by_role(SEL_SCHEMATIC, "pufica_sel", SEL_SCHEMATIC, ("ms20", "mpg1"))
+    assert schematic == {"ms20": [("xms20",)], "mpg1": [("xmpg1",)]}
+
+
+def test_drawn_units_faults():
+    with pytest.raises(BlockError, match="no unit of ms20"):
+        blocks.units_by_role(SEL_DRAWN.replace("g20d", "g20b"), "pufica_sel", SEL_SCHEMATIC,
+                             ("ms10", "ms20"))
+    with pytest.raises(BlockError, match="lacks ms30"):
+        blocks.units_by_role(SEL_DRAWN, "pufica_sel", SEL_SCHEMATIC, ("ms10", "ms30"))
+    with pytest.raises(BlockError, match="no complete"):
+        blocks.units_by_role(SEL_DRAWN.replace(".ends", ""), "pufica_sel", SEL_SCHEMATIC, ("ms10",))

@@ -56,9 +56,9 @@ def noise_plots():
 def startup_plots():
     time = np.linspace(0, 20e-6, 2001)
     vdd = 3.0 * np.minimum(time / 10e-6, 1)
-    iref = np.where(time > 9e-6, 15e-6, 0)
-    return [("Operating Point", {"iref": np.array([15e-6])}),
-            ("Transient Analysis", {"time": time, "vdd": vdd, "iref": iref, "istart": 0 * time})]
+    bias = np.where(time > 9e-6, 0.1, 0)
+    return [("Operating Point", {"bias": np.array([0.1])}),
+            ("Transient Analysis", {"time": time, "vdd": vdd, "bias": bias, "start_gate": 0 * time})]
 
 
 def mode_plots():
@@ -76,11 +76,11 @@ def psrr_plots():
 
 def wakeup_plots():
     time = np.linspace(0, 7e-6, 3501)
-    return [("Operating Point", {"iref": np.array([20e-6])}),
+    return [("Operating Point", {"bias": np.array([0.1])}),
             ("Transient Analysis", {"time": time, "en": np.where(time > 2e-6, 3.3, 0),
                                     "vo": np.where(time > 3e-6, 1.0, -1.5),
-                                    "iref": np.where(time > 2.5e-6, 20e-6, 0),
-                                    "istart": 0 * time})]
+                                    "bias": np.where(time > 2.5e-6, 0.1, 0),
+                                    "start_gate": 0 * time})]
 
 
 @pytest.fixture

@@ -111,9 +111,9 @@ def test_mismatch_bench_without_nominal_gain_fails(tmp_path, write_raw, post):
 def test_startup_bench(tmp_path, write_raw, post, startup_run):
     run, expected = startup_run
     plots = [
-        ("Operating Point", {"iref": np.array([run["itail_ref"]])}),
+        ("Operating Point", {"bias": np.array([run["bias_ref"]])}),
         ("Transient Analysis",
-         {"time": run["time"], "vdd": run["vdd"], "iref": run["itail"], "istart": run["istart"],
+         {"time": run["time"], "vdd": run["vdd"], "bias": run["bias"], "start_gate": run["start_gate"],
           "ipin": -40e-6 * np.sin(np.pi * run["time"] / run["time"][-1])}),
     ]
     path = write_raw(tmp_path / "startup.raw", plots)
@@ -129,9 +129,9 @@ def test_wakeup_bench(tmp_path, write_raw, post, startup_run):
     time = run["time"]
     settled = 1.0 + 0.1 * np.exp(-np.maximum(time - 30e-6, 0) / 2e-6) * (time > 30e-6)
     plots = [
-        ("Operating Point", {"iref": np.array([run["itail_ref"]])}),
-        ("Transient Analysis", {"time": time, "en": run["vdd"], "vo": settled, "iref": run["itail"],
-                                "istart": run["istart"]}),
+        ("Operating Point", {"bias": np.array([run["bias_ref"]])}),
+        ("Transient Analysis", {"time": time, "en": run["vdd"], "vo": settled, "bias": run["bias"],
+                                "start_gate": run["start_gate"]}),
     ]
     result = figures(post("wakeup", write_raw(tmp_path / "wakeup.raw", plots)))
 

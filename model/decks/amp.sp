@@ -22,14 +22,14 @@ noise v(out,ref) vd lin 1 @NOISE_FREQUENCY@ @NOISE_FREQUENCY@
 let en = inoise_spectrum
 print en
 
-save v(out) v(ref) v(x1.suma) v(x1.sumb) v(x1.o1) @n.x1.xbias.xmref.nsg13_hv_nmos[ids]
+save v(out) v(ref) v(x1.suma) v(x1.sumb) v(x1.o1) v(x1.xbias.s2)
 
 * OPERATING POINT AND CLOSED LOOP, INP AT VDD THEN AT THE BOTTOM
 foreach cm @CM_TOP@ @CM_LOW@
   alter vp dc=$cm
   op
-  let iref_ua = @n.x1.xbias.xmref.nsg13_hv_nmos[ids] * 1e6
-  print iref_ua
+  let bias_mv = v(x1.xbias.s2) * 1e3
+  print bias_mv
   let op_suma = v(x1.suma)
   print op_suma
   let op_sumb = v(x1.sumb)

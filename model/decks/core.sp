@@ -42,7 +42,7 @@ foreach cm @CM_STEPS@
     let v_fbg = v(fbg) - v(ref)
     let v_out = v(out) - v(ref)
     let i_divider = -i(vo)
-    let g_switch = @n.xsel.x@SWITCH@.nsg13_hv_nmos[gds]
+    let g_switch = @SWITCH_GDS@
     print v_s1 v_s2 v_s3 v_s4 v_fbg v_out i_divider g_switch
   end
 end

@@ -39,7 +39,7 @@ design is described in `doc/architecture.rst`.
 | g20 | input | 0 or vdd: low 10 V/V, high 20 V/V, may change while the IP runs |
 | en | input | 0 or vdd: high on, low power-down with every current off |
 
-![Core layout](doc/layout.png)
+![Core layout](doc/layout/pufica_core.png)
 
 The picture is made by `make picture` (`layout/picture.py`) from the GDS that
 `make layout` writes, and is committed with its generator.
