@@ -7,7 +7,6 @@ E {}
 T {TAP SWITCHES} -60 -160 0 0 0.4 0.4 {}
 T {MODE INVERTERS} 440 -160 0 0 0.4 0.4 {}
 T {ENABLE INVERTERS} 940 -160 0 0 0.4 0.4 {}
-T {WIRE LOADS} -60 400 0 0 0.4 0.4 {}
 T {NMOS only: a p+ diffusion on a tap would sit in a vdd well one unit above ref,
 and forward-bias into vdd while the supply is below ref.
 g20 rising opens S10 one inverter delay before S20 closes, and g20 falling closes S10
@@ -77,12 +76,3 @@ C {lab_pin.sym} 1220 70 0 1 {name=l37 lab=ena}
 C {lab_pin.sym} 1180 100 0 0 {name=l38 lab=enb}
 C {lab_pin.sym} 1220 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 470 0 1 {name=l41 lab=fbg}
-C {lab_pin.sym} 0 530 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 470 0 1 {name=l43 lab=g20b}
-C {lab_pin.sym} 100 530 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 470 0 1 {name=l45 lab=g20d}
-C {lab_pin.sym} 200 530 0 1 {name=l46 lab=vss}
