@@ -192,73 +192,6 @@ C {lab_pin.sym} 2740 -20 0 0 {name=l100 lab=sx}
 C {lab_pin.sym} 2780 10 0 1 {name=l101 lab=vbt}
 C {lab_pin.sym} 2780 -20 0 1 {name=l102 lab=vss}
 T {pulls vpg into vbt when off} 2900 -30 0 0 0.2 0.2 {}
-T {wire load} -20 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 360 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 330 0 1 {name=l103 lab=vbt}
-C {lab_pin.sym} 0 390 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 360 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 160 330 0 1 {name=l105 lab=vbp}
-C {lab_pin.sym} 160 390 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 360 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 320 330 0 1 {name=l107 lab=vbpc}
-C {lab_pin.sym} 320 390 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 360 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 480 330 0 1 {name=l109 lab=vbnc}
-C {lab_pin.sym} 480 390 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 360 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 640 330 0 1 {name=l111 lab=vbpo}
-C {lab_pin.sym} 640 390 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 360 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 330 0 1 {name=l113 lab=vpg}
-C {lab_pin.sym} 800 390 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 360 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 960 330 0 1 {name=l115 lab=t1}
-C {lab_pin.sym} 960 390 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 360 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1120 330 0 1 {name=l117 lab=t2}
-C {lab_pin.sym} 1120 390 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 360 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 330 0 1 {name=l119 lab=a2}
-C {lab_pin.sym} 1280 390 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 360 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1440 330 0 1 {name=l121 lab=s2}
-C {lab_pin.sym} 1440 390 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 360 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 330 0 1 {name=l123 lab=n1}
-C {lab_pin.sym} 1600 390 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1760 360 0 0 {name=C12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1760 330 0 1 {name=l125 lab=n2}
-C {lab_pin.sym} 1760 390 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 360 0 0 {name=C13 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1920 330 0 1 {name=l127 lab=c1}
-C {lab_pin.sym} 1920 390 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 360 0 0 {name=C14 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2080 330 0 1 {name=l129 lab=c2}
-C {lab_pin.sym} 2080 390 0 1 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 360 0 0 {name=C15 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2240 330 0 1 {name=l131 lab=k1}
-C {lab_pin.sym} 2240 390 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 360 0 0 {name=C16 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2400 330 0 1 {name=l133 lab=k2}
-C {lab_pin.sym} 2400 390 0 1 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2560 360 0 0 {name=C17 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2560 330 0 1 {name=l135 lab=b1}
-C {lab_pin.sym} 2560 390 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2720 360 0 0 {name=C18 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2720 330 0 1 {name=l137 lab=b2}
-C {lab_pin.sym} 2720 390 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2880 360 0 0 {name=C19 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2880 330 0 1 {name=l139 lab=o2}
-C {lab_pin.sym} 2880 390 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3040 360 0 0 {name=C20 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3040 330 0 1 {name=l141 lab=sx}
-C {lab_pin.sym} 3040 390 0 1 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3200 360 0 0 {name=C21 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3200 330 0 1 {name=l149 lab=vpc}
-C {lab_pin.sym} 3200 390 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3360 360 0 0 {name=C22 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3360 330 0 1 {name=l151 lab=vnc}
-C {lab_pin.sym} 3360 390 0 1 {name=l152 lab=vss}
 T {vbpo released once the fold carries the tails} 2280 -1300 0 0 0.3 0.3 {}
 T {vbt comes up before the 7.6 pF of vbp, so the tails pull suma and sumb to ground until
 the fold sources carry three quarters of their current. A load turned on before that drives
@@ -318,9 +251,6 @@ C {lab_pin.sym} 4120 -880 0 1 {name=l254 lab=ldy}
 C {lab_pin.sym} 4080 -850 0 0 {name=l255 lab=enb}
 C {lab_pin.sym} 4120 -820 0 1 {name=l256 lab=vss}
 C {lab_pin.sym} 4120 -850 0 1 {name=l257 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3840 360 0 0 {name=C25 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3840 330 0 1 {name=l258 lab=ldy}
-C {lab_pin.sym} 3840 390 0 1 {name=l259 lab=vss}
 T {holds vbpo at vdd until rdy, against MN10's 10 uA} 3840 -1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 -850 0 0 {name=MND1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 -880 0 1 {name=l222 lab=vbt}
@@ -349,9 +279,3 @@ C {lab_pin.sym} 2740 -620 0 0 {name=l239 lab=enb}
 C {lab_pin.sym} 2780 -590 0 1 {name=l240 lab=su}
 C {lab_pin.sym} 2780 -620 0 1 {name=l241 lab=vdd}
 T {opens the pull-up in power-down, else it would fight MND4} 2900 -630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3520 360 0 0 {name=C23 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3520 330 0 1 {name=l242 lab=rdy}
-C {lab_pin.sym} 3520 390 0 1 {name=l243 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3680 360 0 0 {name=C24 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3680 330 0 1 {name=l244 lab=x1}
-C {lab_pin.sym} 3680 390 0 1 {name=l245 lab=vss}
