@@ -7,7 +7,6 @@ E {}
 T {PMOS SOURCES} -60 -160 0 0 0.4 0.4 {}
 T {PMOS CASCODES} -60 40 0 0 0.4 0.4 {}
 T {NMOS CASCODE MIRROR} -60 240 0 0 0.4 0.4 {}
-T {WIRE LOADS} -60 720 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -70 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -40 0 0 {name=p3 lab=suma}
@@ -75,15 +74,3 @@ T {2.5 kOhm, 0.1 V degeneration, 4 um wide for matching} 120 610 0 0 0.15 0.15 {
 C {sg13g2_pr/rppd.sym} 500 600 0 0 {name=RN2 w=4u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 500 570 0 1 {name=l39 lab=r2}
 C {lab_pin.sym} 500 630 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 760 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 730 0 1 {name=l41 lab=o1}
-C {lab_pin.sym} 0 790 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 760 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 730 0 1 {name=l43 lab=nd}
-C {lab_pin.sym} 100 790 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 760 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 730 0 1 {name=l45 lab=n1}
-C {lab_pin.sym} 200 790 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 760 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 730 0 1 {name=l47 lab=n2}
-C {lab_pin.sym} 300 790 0 1 {name=l48 lab=vss}
