@@ -6,7 +6,6 @@ S {}
 E {}
 T {CLASS-A OUTPUT STAGE} -60 -160 0 0 0.4 0.4 {}
 T {MILLER COMPENSATION} 340 -160 0 0 0.4 0.4 {}
-T {WIRE LOADS} -60 240 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -70 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -40 0 0 {name=p3 lab=o1}
@@ -90,18 +89,3 @@ C {lab_pin.sym} 280 720 0 0 {name=l50 lab=ldy}
 C {lab_pin.sym} 320 750 0 1 {name=l51 lab=o1}
 C {lab_pin.sym} 320 720 0 1 {name=l52 lab=vdd}
 T {outdrives the fold's 40 uA pull on o1 until ldy} 340 760 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 280 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 250 0 1 {name=l13 lab=out}
-C {lab_pin.sym} 0 310 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 280 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 250 0 1 {name=l15 lab=cz}
-C {lab_pin.sym} 100 310 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 280 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 250 0 1 {name=l17 lab=vbpo}
-C {lab_pin.sym} 200 310 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 280 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 250 0 1 {name=l41 lab=cx}
-C {lab_pin.sym} 300 310 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 280 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 250 0 1 {name=l43 lab=rep}
-C {lab_pin.sym} 400 310 0 1 {name=l44 lab=vss}
