@@ -90,8 +90,9 @@ Blocks
 
 Leaf cells are xschem schematics under ``xschem/``, netlisted by ``make`` into
 ``build/netlist/``. The top level ``ip/pufica.spice`` is hand-written SPICE with
-port order ``vdd vss inp inn ref out g20 en``. The core is also drawn (see Layout), and
-every sign-off row simulates its extracted netlist in place of its schematic.
+port order ``vdd vss inp inn ref out g20 en``. Every leaf is also drawn (see
+Layout), and every sign-off row simulates the five extracted netlists in place
+of their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -134,15 +135,13 @@ every sign-off row simulates its extracted netlist in place of its schematic.
        minimum inverters for g20 and en
      - none
 
-Every signal net of the fold, output and bias schematics carries a
-``cap_cpara`` wire load of 5 to 20 fF. The core's schematic has none, because
-its wiring comes from the extraction of its layout, and the top level carries
-10 fF on each of suma, sumb and vbt for the wiring between the core and the
-fold and bias (the loop bench, which wires the leaves itself, carries the same
-three). The MOS wrapper computes junction areas from ``w`` and ``ng``.
-
-The top level also carries 5 fF on each tap and 10 fF on each of the four
-control lines from pufica_sel.
+The leaves' schematics carry no wire loads, because their wiring comes from
+the extraction of their layouts. The top level carries the estimate of the
+wiring between the leaves: 10 fF on each of suma, sumb and vbt, 5 fF on each
+tap and on fbg, and 10 fF on each of the four control lines from pufica_sel
+(the loop bench, which wires the leaves itself, carries the same). The MOS
+wrapper computes junction areas from ``w`` and ``ng`` where a schematic is
+simulated.
 
 The plan's fold and bias had a line ``vbn`` between them. The fold's NMOS
 mirror takes its gate from its own diode node and its cascodes from vbnc, so
@@ -203,10 +202,16 @@ ref_ramp row bounds at 100 uA.
 Layout
 ------
 
-The core is drawn by one Magic script, ``layout/pufica_core.tcl``, run in batch
-with the kit's magicrc and device generators (``make layout``). Every MOS unit
-is a two-finger generator cell (15 um fingers), and the core is one common
-centroid in three parts.
+Each leaf is drawn by one Magic script, ``layout/pufica_<leaf>.tcl``, run in
+batch with the kit's magicrc and device generators (``make layout``, each in a
+folder of its own under ``build/layout``). A script gives its sizes at the top,
+its placement as patterns of unit names, and its wiring as Metal2 buses over
+the fingers and in the channels, ending on Metal3 (or, in the bias, Metal4)
+trunks beside the arrays. Every net of the schematic is labelled in the top
+cell, so that benches can read it in the extracted netlist.
+
+The core is one common centroid in three parts, every MOS unit a two-finger
+generator cell of 15 um fingers.
 
 - The pairs are two rows of ten units, ``D M1 M4 M2 M3 M3 M2 M4 M1 D`` over
   ``D M3 M2 M4 M1 M1 M4 M2 M3 D``. Each of M1 to M4 has two units in each row,
@@ -243,16 +248,80 @@ Magic writes for rppd has no EXTBlock (111/0) shape, so ``layout/extblock.py``
 adds it over each resistor's own pSD, which it finds by its overlap with the
 resistor body.
 
-``signoff/core.toml`` (kind analog) checks the drawn core: the kit's DRC deck,
-LVS against the schematic, extraction (capacitance only), and the row
-core_gain, the core bench's gain at each common-mode step at tt, ss_hot and
-ff_cold. ``make rules`` runs the project's own measurement of LU.b and of the
-wide-line spacings of Metal1 to Metal5 and TopMetal2 (``layout/rules.py``) on
-the same GDS. ``signoff/pufica.toml`` gives the core its layout key, so every
-row there runs on the extracted core.
+The fold keeps the pairs' matching on its own devices.
+
+- MP1 and MP2 (18 fingers of 20/2 um each) are two cross-coupled rows of
+  three-finger units, ``D P1 P2 P1 P2 P1 P2 D`` over ``D P2 P1 P2 P1 P2 P1 D``,
+  so they share their centroid and second moment. MC1 and MC2, MNC1 and MNC2,
+  and the mirror MN1 and MN2 are ABBA rows with end dummies beside them.
+- RP1 and RP2 are each two 4 by 9.6 um units in one ABBA row with dummies, and
+  RN1 and RN2 two 4 by 19 um units in another.
+- suma runs beside sumb and o1 beside nd, so each pair's wiring is alike. The
+  PMOS sit in one n-well with a tie ring and two tie bars across it.
+
+The output stage draws ML as ten units of two 20/1 um fingers with a dummy at
+each end, and MD as two units of two 8/1 um fingers in the NMOS row with MSW,
+MHOLD, MNR and MOFF. CC2 and CC1 lie side by side with their bottom plates (out)
+joined in Metal5, Rz beside CC1, and each top plate leaves on its own trunk.
+
+The bias is a stack of rows, each with its own channel of Metal3 tracks.
+
+- The multiplier's NMOS are one row of 20/4 um units, ``DN MN2 MN2 MN8 MN2 MN2
+  Mref MN10 Mref MN2 MN2 MN8 MN2 MN2 DN``, so MN2 (eight units), Mref (two) and
+  their copies share one centroid. MP1, MP2 and MP3 are ``DP MP1 MP2 MP3 MP2 MP1
+  DP``, the cascodes likewise, and MP6 and MPX ``MP6 MPX MP6``.
+- R3 and RX are four units each interleaved about one centre, R2 and R4 ``R2 R4
+  R4 R2``, both groups with end dummies. RS is two units between dummies and
+  RC five. Each split unit is 0.27 um shorter for each added pair of heads, so
+  each string keeps the schematic's resistance (Design failures note).
+- The start-up path and the power-down switches share the rows of their
+  polarity, with a p+ tie frame round every NMOS row and an n-well with n+ ties
+  round every PMOS row.
+
+pufica_sel places MS10 and MS20 side by side, mirrored about the fbg trunk on
+the centre line. fbg takes each switch's middle diffusion, and tap10 and tap20
+the outer ones with their trunks at mirrored places, so the two switches give
+fbg the same junction, overlap and channel charge. The four inverters are one
+NMOS and one PMOS row with the gate and output risers between them, over a
+substrate tie bar and under an n-well tie bar.
+
+Each leaf has a configuration of kind analog in ``signoff/``: the kit's DRC
+deck, LVS against the schematic, extraction (capacitance only), one row on the
+block alone with its next stage as load, at tt, ss_hot and ff_cold, and one
+planted layout slip that its LVS must catch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Row
+     - Planted slip
+   * - core.toml
+     - core_gain and core_gain_g20, the core's gain over common mode
+     - open_unit, an R_fb unit left unconnected
+   * - fold.toml
+     - fold_current_gain, the o1 current against the summing-node current
+       difference with o1 held, 0.77 to 1.10
+     - fold_slip, one MC1 unit on MC2's nets
+   * - out.toml
+     - out_top_gain, the stage's gain at out = ref + 1 V against ref + 0.5 V at
+       vdd = 3.0 V into the divider and 2 pF, at least 0.5
+     - out_slip, MHOLD's source on out instead of rep
+   * - bias.toml
+     - tail_supply, the core tails' current change from vdd = 3.0 to 3.6 V,
+       at most 2 %
+     - bias_slip, one MN2 unit drawn as an Mref unit
+   * - sel.toml
+     - sel_ron, the closed tap switch at fbg = 1.6 V in each mode, at most
+       1 kOhm
+     - sel_slip, the second mode inverter fed from g20
+
+``make rules`` runs the project's own measurement of LU.b and of the wide-line
+spacings of Metal1 to Metal5 and TopMetal2 (``layout/rules.py``) on every drawn
+leaf, and ``signoff/pufica.toml`` gives every leaf its layout key.
 
 Magic extracts each rppd body as a net that only capacitors touch. Such nets
-leave the DC matrix singular, so both configurations set ``rshunt=1e12``
+leave the DC matrix singular, so every configuration sets ``rshunt=1e12``
 (3 pA at the supply).
 
 Headroom
@@ -383,12 +452,16 @@ small-signal Gm formula with the kit's figures gives a smaller spread (about
 Benches
 -------
 
-Start-up is judged on Mref, the tail reference of the bias, whose gate is vbt
-and whose drain is its gate. Each core tail copies it at 1:3. Net voltages in
-the core survive extraction through their labels, but device currents do not,
-because the extracted devices are renumbered. The reference is Mref's current at a DC
-operating point of the same corner, which must be at least half of its 20 uA
-design value.
+Start-up is judged on the voltage across RS, the beta multiplier's resistor,
+from the net s2 that is labelled in the bias's layout. RS carries the
+multiplier's branch current, which Mref and every tail copy. Net voltages
+survive extraction through their labels, but device currents do not, because
+the extracted devices are renumbered. The reference is the same voltage at a
+DC operating point of the same corner, which must be at least half of its
+design value (20 uA across RS, 0.097 V at tt). The start-up path must also be
+off at the end of the run: Mstart's gate, the labelled net sx, at most 0.2 V,
+far below its source on vbt. Every other bench prints the voltage across RS as
+its bias check (``bias_mv``).
 
 Benches are plain ngspice decks in ``benches/``. They feed inp, inn, ref, g20
 and en through 50 Ohm with 1 ns edges (``benches/drive.spice``), load out with
@@ -419,7 +492,7 @@ into figures.
      - t_ns (worst edge)
    * - startup
      - vdd ramps in {tramp}, inp follows; reference from a DC op at a flat supply
-     - t_us, on the tail reference Mref in the bias; iref_pin_ua, the largest
+     - t_us, on the voltage across RS in the bias; iref_pin_ua, the largest
        ref pin current on the ramp
    * - mismatch
      - DC sweep of inp from 1.8 V to vdd in eight equal steps at 0 and fs;
@@ -437,7 +510,11 @@ into figures.
      - gain (each step, row core_gain of ``signoff/core.toml``), spread_pct
    * - op
      - operating point at inp = vdd
-     - fold drop, o1, Vds of M1 and MT3, saturation margins
+     - fold drop, o1, Vds of M1, MT3 and the fold and output devices from
+       labelled nets
+   * - headroom
+     - operating point at inp = vdd, with ``--schematic`` only
+     - current and Vds - Vdsat of the fold and output devices by name
    * - powerdown
      - tran with en low from the start, inp at vdd, full-scale sense, 1 us
        averages

@@ -203,14 +203,50 @@ note).
 Layout
 ------
 
+Every block is drawn, and every figure of this datasheet from the sign-off run
+simulates the five extracted layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Matching
+   * - pufica_core
+     - 153 x 115
+     - pairs and tails as two-row common centroids of two-finger units with
+       end dummies, R_in and R_fb interleaved, the divider as one row of
+       equal units with dummies
+   * - pufica_fold
+     - 93 x 134
+     - PMOS sources as two cross-coupled rows, cascodes, mirror and
+       degeneration as ABBA rows with dummies
+   * - pufica_out
+     - 79 x 55
+     - load and driver as unit fingers with dummies, CC1 and CC2 side by side
+       with the mode switch, hold and replica beside them
+   * - pufica_bias
+     - 127 x 217
+     - multiplier NMOS as one common centroid of unit devices, PMOS mirrors
+       interleaved, resistor copies interleaved with dummies
+   * - pufica_sel
+     - 31 x 25
+     - tap switches mirrored about fbg, inverters between tie bars
+
 .. image:: layout/pufica_core.png
 
-The core holds M1 to M4 as two-row common centroids of two-finger units with
-end dummies, the four tails in the same pattern, R_in and R_fb as one
-interleaved rppd row with dummies, and the divider as one row of unit
-resistors with dummies, all inside a substrate-tie ring. ``signoff run
-signoff/core.toml`` checks it with the kit's DRC deck and with LVS against its
-schematic. The fold, output stage, bias and pufica_sel are not drawn yet.
+.. image:: layout/pufica_fold.png
+
+.. image:: layout/pufica_out.png
+
+.. image:: layout/pufica_bias.png
+
+.. image:: layout/pufica_sel.png
+
+Each block passes the kit's DRC deck and LVS against its schematic in its own
+configuration (``signoff run signoff/core.toml``, ``fold.toml``, ``out.toml``,
+``bias.toml`` and ``sel.toml``), and ``make rules`` measures LU.b and the
+wide-line spacings on each. The pictures are made by ``make picture``.
 
 Limitations
 -----------

@@ -13,14 +13,11 @@ import numpy as np
 # The package lives beside doc/, and the script runs by path from the project root
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from pufica import measure, post  # noqa: E402
+from pufica import leaves, measure, post  # noqa: E402
 
 TYPICAL = "tt"
 SECOND = "_g20"  # suffix of a row's 20 V/V twin
 MODES = ("10 V/V", "20 V/V")
-# values.csv reads "schematic" even where the core was extracted, so the netlists that
-# signoff wrote beside the spec folder name the core's source
-CORE_NETLISTS = {"pufica_core.spice": "extracted core", "pufica_core.schematic.spice": "schematic"}
 MODEL_PAIRS = [  # (label, model figure, transistor figure, unit)
     ("Closed-loop -3 dB, inp at vdd", "model_f3db_top_mhz", "tr_f3db_top_mhz", "MHz"),
     ("Closed-loop -3 dB, inp at 1.8 V", "model_f3db_low_mhz", "tr_f3db_low_mhz", "MHz"),
@@ -62,11 +59,7 @@ class Run:
             raise ValueError(f"{path} holds no value")
         date = datetime.date.fromtimestamp(path.stat().st_mtime).isoformat()
         self.name = name if date in name else f"{name} of {date}"
-        netlists = self.folder.parent / "netlists"
-        found = [label for file, label in CORE_NETLISTS.items() if (netlists / file).is_file()]
-        if len(found) != 1:
-            raise ValueError(f"{netlists} holds no single netlist of pufica_core")
-        self.netlist = found[0]
+        self.netlist = leaves.label(leaves.extracted(self.folder.parent / "netlists"))
 
         # signoff writes no value for a row it could not measure, and gives its status in
         # table.md, by the row's about text

@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built or the core was
-drawn, with its cause and the fix. A figure before a fix comes from the operating point at tt of the
-netlist as it then stood, which is not kept. A figure after a fix comes from the
+Each entry is a failure met while the first cut was built or the leaves were
+drawn, with its cause and the fix. A figure before a fix comes from the
+operating point at tt of the netlist as it then stood, which is not kept. A figure after a fix comes from the
 ``op`` bench at tt (``make sim BENCH=op``) unless another run is named.
 
 Circuit
@@ -204,8 +204,80 @@ Operating point by ngspice's transient fallback
    have not changed them. The supply bench now also reads the tail reference
    Mref on its transient, as every other bench reads it on its own analysis.
 
+pufica_sel: Metal2 area and notch
+   The first GDS of pufica_sel failed the kit's DRC in 11 places. Ten were
+   M2.d (0.144 um2 of Metal2 at least), where a via1 and a via2 stacked on a
+   finger stripe left only the vias' own Metal2. One was M2.b (0.21 um): the
+   tap10 and tap20 buses ran 0.3 um past their outer stripes and came within
+   0.2 um of each other on the centre line. Each stack now has a 0.4 um square
+   Metal2 landing, and each tap bus ends 0.2 um past its stripe, which leaves
+   0.4 um across the centre line.
+
+pufica_fold: P+ fingers too far from a well tie (LU.a)
+   The fold's first GDS failed LU.a in eight places along the middle of the
+   lower PMOS source row. The well had only its tie ring, which the cascode row
+   and the two 20 um source rows made about 64 um tall. An n+ tie bar above the
+   cascode row and another between the source rows, each joining the ring at
+   both ends, cleared it.
+
+pufica_out: NMOS units off their straps (LVS)
+   The first extraction of the output stage found 8 NMOS against 5, with vss,
+   o1 and out each short of terminals. The script placed each NMOS cell by the
+   0.27 um thick-oxide margin, but Magic's box of a generated NMOS is its
+   active area in x and its gate ends in y, since the marker is made only when
+   the GDS is written, so the Metal1 straps missed the stripes. The margins now
+   follow the generator (0 and 0.18 um for NMOS, the 0.62 um well for PMOS).
+
+pufica_out: load array too far from a well tie (LU.a)
+   The kit's deck flagged four places in the 400 um load more than 20 um from an
+   n-well tie, with ties only above the bus channel and at the row's ends.
+   ``layout/rules.py`` measures LU.b on the NMOS side only, so this one is the
+   deck's alone. A tie bar below the PMOS row, its contacts between the gate
+   jogs, cleared it. Its first version left a 0.1 um Metal1 notch (M1.b) where
+   it met an end bar, so it now runs the well's whole width.
+
+Series rppd units and their heads
+   The fold draws RP1, RP2, RN1 and RN2, and the bias RS, RC and the copies R2
+   to R5 and RX, as series units so that they can be interleaved. LVS merges the
+   units, but each added pair of heads is about 35 Ohm at 2 um and 17 Ohm at
+   4 um in the kit's model. Split as drawn, RS alone would have lowered the
+   multiplier's current 1.4 % (it goes as 1 / RS squared). The bias's units are
+   shortened 0.27 um for each added pair of heads, which keeps each string's
+   resistance and leaves the drawn lengths 0.34 to 0.73 % short of the
+   schematic's, inside LVS's 1 %. The voltage across RS then moved by -0.10 to
+   +0.06 % against the schematic at tt, ss_hot and ff_cold
+   (``signoff sim signoff/bias.toml bias_block``). The fold's units were left
+   at the schematic's lengths, because both sides carry the same heads: RP
+   comes out 1.4 % and RN 0.7 % high, the fold drop moved 4 mV (0.534 to
+   0.538 V at tt) and the fold's current gain by less than 0.01 %.
+
+Wire loads under the drawn output stage's own
+   The schematic's estimates for the output stage were below what its layout
+   gives: out 52.8 fF against 20 fF, CC2's open plate 12.0 fF against 5 fF, the
+   Rz node 10.9 fF against 5 fF, the replica line 13.9 fF against 5 fF, and o1
+   20.1 fF where the schematic had none (a 46 um trunk from the driver's gate to
+   MPO2's drain, 2.4 fF of it straight to out). The extraction replaces the
+   estimates in every row of ``signoff/pufica.toml``; the figures it moved are
+   in the Corner crossings note and the datasheet.
+
 Benches and measurement
 -----------------------
+
+Output stage row that read the rail
+   The first row of ``signoff/out.toml`` swept o1 from rail to rail and took the
+   margin of out beyond ref and ref + 1 V. Its top figure, 2.977 V at vdd =
+   3.0 V, was the load pulling out to the rail with the driver off, so it said
+   nothing about the load staying in saturation at ref + 1 V. The row now takes
+   the stage's gain at out = ref + 1 V against its gain at ref + 0.5 V
+   (0.87 at ss_hot, at least 0.5 asked).
+
+Fold bench: a vector lost between operating points, and the step counted once
+   The fold bench first stopped with "RHS ... invalid", because a vector made
+   with ``let`` after one ``op`` belongs to that op's plot and is not seen after
+   the next. It now reads the first plot by name. Its first figures then read
+   1.98 where a working fold gives about 1: each summing current moved by half
+   the step in each direction, so their difference moved by twice the step. The
+   step is now named per node and the difference taken as four times it.
 
 Wake-up bench reference taken in power-down
    The first wake-up bench gave its en source ``dc 0`` beside its PWL, so the

@@ -11,7 +11,7 @@ from model import amplifier
 from model.bench import PARAMETERS
 from model.characterise import CM_LOW
 from model.mismatch import Mismatch
-from pufica import post
+from pufica import leaves, post
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "pufica.limits.toml"
 SAMPLES = 200
@@ -19,8 +19,6 @@ MODES = (0, 1)  # g20
 SEEDS = {0: {"tt": 1101, "ss_hot": 1102, "ss_cold": 1103, "ff_cold": 1104},
          1: {"tt": 1201, "ss_hot": 1202, "ss_cold": 1203, "ff_cold": 1204}}
 OFFSET_ROWS = {0: "offset", 1: "offset_g20"}
-NETLISTS = {"schematic": "every cell as its schematic",
-            "extracted": "the core extracted and the other cells as their schematics"}
 
 
 def mode_name(g20):
@@ -77,24 +75,11 @@ def transistor_figures(folder, corner, g20, samples):
 
 
 def netlists(*runs):
-    """Return the words for the core's netlist in the runs, from the netlists that signoff wrote.
-
-    The netlist column of values.csv reads "schematic" even where the core's layout was
-    extracted, so the run's own netlists folder decides: pufica_core.spice is an extraction
-    and pufica_core.schematic.spice the schematic.
-    """
-    kinds = set()
-    for run in runs:
-        folder = Path(run).parent / "netlists"
-        found = {kind for kind, name in (("extracted", "pufica_core.spice"),
-                                          ("schematic", "pufica_core.schematic.spice"))
-                 if (folder / name).is_file()}
-        if len(found) != 1:
-            raise ValueError(f"{folder} holds no single netlist of pufica_core")
-        kinds |= found
+    """Return the words for the netlists of the runs, which must all have simulated the same."""
+    kinds = {leaves.extracted(Path(run).parent / "netlists") for run in runs}
     if len(kinds) != 1:
-        raise ValueError("the runs simulated different netlists of pufica_core")
-    return NETLISTS[kinds.pop()]
+        raise ValueError("the runs simulated different netlists")
+    return leaves.describe(kinds.pop())
 
 
 def summary(figures):

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 import pytest
 
+from pufica import leaves
 from pufica.raw import Plot
 from tests.conftest import ROOT
 
@@ -30,6 +31,8 @@ def folder(run, text, day=datetime.datetime(2026, 12, 25, 12), core="pufica_core
     os.utime(path / "values.csv", (day.timestamp(), day.timestamp()))
     (run / "netlists").mkdir()
     (run / "netlists" / core).write_text("* netlist\n")
+    for cell in leaves.LEAVES[1:]:
+        (run / "netlists" / f"{cell}.schematic.spice").write_text("* netlist\n")
     return path
 
 

@@ -7,6 +7,7 @@ from model import amplifier, blocks, fit, mismatch
 from model.blocks import BlockError
 from model.characterise import dc_gain, mode
 from model.fit import FitError
+from pufica import leaves
 from pufica.raw import RawError, read
 
 CASES = Path(__file__).parent / "cases"
@@ -406,20 +407,27 @@ def test_bench_outside_signoff_fails():
     assert " = " not in result.stdout
 
 
-def test_distributions_name_the_core_netlist_from_the_run(tmp_path):
+def test_distributions_name_the_netlists_from_the_run(tmp_path):
     from model import distributions
 
     runs = {}
-    for kind, name in (("extracted", "pufica_core.spice"), ("schematic", "pufica_core.schematic.spice")):
+    for kind, drawn in (("leaves", leaves.LEAVES), ("core", leaves.LEAVES[:1]), ("schematic", ())):
         (tmp_path / kind / "netlists").mkdir(parents=True)
-        (tmp_path / kind / "netlists" / name).write_text("* netlist\n")
+        for cell in leaves.LEAVES:
+            name = f"{cell}.spice" if cell in drawn else f"{cell}.schematic.spice"
+            (tmp_path / kind / "netlists" / name).write_text("* netlist\n")
         runs[kind] = tmp_path / kind / "spec"
-    assert distributions.netlists(runs["extracted"]) == distributions.NETLISTS["extracted"]
-    assert distributions.netlists(runs["schematic"], runs["schematic"]) == distributions.NETLISTS["schematic"]
+    assert distributions.netlists(runs["leaves"]) == "every leaf extracted from its layout"
+    assert distributions.netlists(runs["core"]) == \
+        "the core extracted and the other cells as their schematics"
+    assert distributions.netlists(runs["schematic"], runs["schematic"]) == "every cell as its schematic"
     with pytest.raises(ValueError):
-        distributions.netlists(runs["extracted"], runs["schematic"])
+        distributions.netlists(runs["leaves"], runs["schematic"])
     with pytest.raises(ValueError):
         distributions.netlists(tmp_path / "none" / "spec")
+    (tmp_path / "core" / "netlists" / "pufica_out.spice").write_text("* netlist\n")
+    with pytest.raises(ValueError, match="pufica_out"):
+        distributions.netlists(runs["core"])
 
 
 # DRAWN BLOCKS

@@ -189,3 +189,21 @@ def test_default_raw_file_and_plot_count(spice, post):
         result = post(*args, env=env)
         assert result.returncode != 0 and result.stdout == ""
         assert result.stderr.startswith("error:")
+
+
+# NETLISTS OF A RUN
+
+def test_leaves_read_from_the_netlists_folder(tmp_path):
+    from pufica import leaves
+
+    for cell in leaves.LEAVES:
+        name = f"{cell}.spice" if cell in ("pufica_core", "pufica_sel") else f"{cell}.schematic.spice"
+        (tmp_path / name).write_text("* netlist\n")
+    drawn = leaves.extracted(tmp_path)
+    assert drawn == ("pufica_core", "pufica_sel")
+    assert leaves.label(drawn) == "extracted core and sel"
+    assert leaves.label(leaves.LEAVES) == "extracted leaves"
+    assert leaves.label(()) == "schematic"
+    (tmp_path / "pufica_bias.schematic.spice").unlink()
+    with pytest.raises(ValueError, match="pufica_bias"):
+        leaves.extracted(tmp_path)

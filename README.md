@@ -41,8 +41,10 @@ design is described in `doc/architecture.rst`.
 
 ![Core layout](doc/layout/pufica_core.png)
 
-The picture is made by `make picture` (`layout/picture.py`) from the GDS that
-`make layout` writes, and is committed with its generator.
+Every block is drawn. The core is above; the fold, output stage, bias and
+pufica_sel are in `doc/layout/` and the datasheet. The pictures are made by
+`make picture` (`layout/picture.py`) from the GDS that `make layout` writes,
+and are committed with their generator.
 
 ## Results
 
@@ -126,8 +128,8 @@ the behavioural model's 200 mismatch samples a corner beside the transistors'
 the gain spread over common mode, at every corner. `make crossings` runs the
 function, ac, loop, settle, startup, op, powerdown, wakeup, mode and mismatch
 benches at the crossings (`crossings/crossings.toml`, outside CI).
-`make layout` draws the core into `build/layout/`, `make rules` checks it and
-`make picture` redraws its picture.
+`make layout` draws the five blocks into `build/layout/`, `make rules` checks
+each and `make picture` redraws their pictures.
 
 ## Tools
 
@@ -135,7 +137,9 @@ The project needs ngspice 45, xschem, Magic and netgen, the IHP SG13G2 PDK
 under `$PDK_ROOT`, a Python with the KLayout module as `$PYTHON_EXE`, Python 3
 with numpy, scipy, matplotlib and pytest (`requirements.txt`), and the sign-off command `signoff`.
 `signoff run signoff/pufica.toml` holds every figure to the specification at
-every corner, and `signoff run signoff/core.toml` signs off the drawn core.
+every corner with the five leaves extracted, and `signoff/core.toml`,
+`fold.toml`, `out.toml`, `bias.toml` and `sel.toml` sign off each drawn block
+with its own row.
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
