@@ -260,6 +260,20 @@ Wire loads under the drawn output stage's own
    estimates in every row of ``signoff/pufica.toml``; the figures it moved are
    in the Corner crossings note and the datasheet.
 
+Rows that moved with every leaf extracted
+   Against the sign-off run with the fold, output stage, bias and pufica_sel as
+   schematics, four rows moved by more than a tenth of their margin. wakeup
+   went from 1.17 to 1.37 us (ss_cold), the output's part of it from 0.47 to
+   0.76 us after the bias. The drawn bias puts 65 fF on rdy, 52 fF on ldy and
+   81 fF on vbpo (75 fF more in the output stage) where the schematics estimated
+   5 to 20 fF, and these nodes are moved by the detectors' few microamps, which
+   is the likely cause; no run isolated it. ref_ramp rose from 73.5 to 76.6 uA
+   (ff_cold, 1 us ramp). gain_error_g20 went from 2.42 to 2.58 % and its worst
+   sample from 11 to 27: the drawn leaves have more unit devices, each with its
+   own mismatch draw, so a seed no longer gives a sample the same mismatch.
+   settle_g20 improved from 123.1 to 106.7 ns. Every row stays met, and nothing
+   was changed for them.
+
 Benches and measurement
 -----------------------
 
@@ -399,3 +413,15 @@ Pair response fitted with a left-half-plane zero
    16 %. The pair's Gm keeps its magnitude to 100 MHz while its phase lags
    32 deg, which needs the zero in the right half plane. The fit now takes the
    zero's time constant with its sign.
+
+o1 no longer a plain RC with the fold drawn
+   With every leaf extracted the model bench stopped at every corner with "o1
+   to ground: misfit 0.0647 over the band" (0.0696 at 20 V/V). With the fold's
+   schematic, the fold's output conductance on o1 turned negative above
+   10 MHz (-1.1 uS at 50 MHz at tt) and cancelled the output stage's rising
+   one, so ``G1 + s C1`` fitted within 2.4 %. The drawn fold adds capacitance
+   on its cascode nodes, its conductance on o1 now rises as well (+1.1 uS at
+   50 MHz), and the sum reaches 5.5 % of o1's susceptance at the top of the
+   band. o1 now takes one series RC section beside ``G1 + s C1``, the form of
+   the out load, which fits the extracted stage within 1.4 % (222 kOhm and
+   18 fF at tt) and the schematic one within 2.5 % with the section vanishing.

@@ -121,7 +121,9 @@ feedback path in series (Huijsing, sections 6.2 and 7.1):
   on-resistance and fbg's capacitance included
 - the fold as ``(a - b) / 2``, where ``a`` (from suma) has one pole and the
   mirror path ``b`` has two more
-- o1 and out solved as two nodes, with ``Y1 = G1 + s C1``, the Miller branch
+- o1 and out solved as two nodes, with ``Y1 = G1 + s C1`` plus one RC section
+  ``1 / (R1 + 1 / s C1b)`` for the loss that the drawn fold's cascodes give o1
+  at high frequency, the Miller branch
   ``s Cc / (1 + s Cc Rz)``, the driver's gm, and the out node as
   ``G2 + s C2`` plus one RC section ``1 / (R_line + 1 / s C_line)`` for the
   divider line

@@ -73,6 +73,8 @@ class Loop:
     mirror_pole_second: float  # Hz, its cascode node
     g1: float  # S, o1 to ground, fold output and driver gate
     c1: float  # F
+    o1_resistance: float  # Ohm, lossy branch of o1, the fold's cascodes at high frequency
+    o1_capacitance: float  # F
     cc: float  # F, Miller branch
     rz: float  # Ohm
     gm_out: float  # S, driver
@@ -106,7 +108,7 @@ def fold_transfer(s, p):
 
 def miller_transimpedance(s, p):
     """Return out per current into o1 from the nodal equations of o1 and out, inverting."""
-    y1 = p.g1 + s * p.c1
+    y1 = p.g1 + s * p.c1 + _branch(s, p.o1_resistance, p.o1_capacitance)
     yc = s * p.cc / (1 + s * p.cc * p.rz)
     y2 = (p.g2 + s * p.c2 + _branch(s, p.line_resistance, p.line_capacitance)
           + _branch(s, p.hold_resistance, p.hold_capacitance))
@@ -135,9 +137,10 @@ def first_order_crossover(p):
 
 
 def output_pole(p):
-    """Return the split output pole gm Cc / (2 pi (C1 C2 + Cc (C1 + C2))), C2 with the line and CC2."""
+    """Return the split output pole gm Cc / (2 pi (C1 C2 + Cc (C1 + C2))), each with its branches."""
+    c1 = p.c1 + p.o1_capacitance
     c2 = p.c2 + p.line_capacitance + p.hold_capacitance
-    return p.gm_out * p.cc / (2 * np.pi * (p.c1 * c2 + p.cc * (p.c1 + c2)))
+    return p.gm_out * p.cc / (2 * np.pi * (c1 * c2 + p.cc * (c1 + c2)))
 
 
 def response(p, freq):

@@ -63,7 +63,8 @@ def loop_parameters(data, figures, index, step):
 
     freq = output["freq"]
     y11, y12, y21, y22 = (output[name] for name in ("y11", "y12", "y21", "y22"))
-    g1, c1, _ = fit.shunt_rc(freq, fold["admittance"] + y11 + y12, name="o1 to ground")
+    g1, c1, o1_resistance, o1_capacitance, _ = fit.line_load(
+        freq, fold["admittance"] + y11 + y12, name="o1 to ground")
     cc, rz, _ = fit.series_rc(freq, -y12, name="Miller branch")
     if data["g20"]:
         g2, c2, line_resistance, line_capacitance, hold_resistance, hold_capacitance, _ = (
@@ -77,7 +78,8 @@ def loop_parameters(data, figures, index, step):
                 pair_pole=pair_pole, fb_pair_zero=fb_pair_zero, fb_pair_pole=fb_pair_pole,
                 tap_pole=tap_pole, tap_pole_second=tap_pole_second, fold_gain=fold_gain,
                 mirror_gain=mirror_gain, fold_pole=fold_pole, mirror_pole=mirror_pole,
-                mirror_pole_second=mirror_pole_second, g1=g1, c1=c1, cc=cc, rz=rz,
+                mirror_pole_second=mirror_pole_second, g1=g1, c1=c1,
+                o1_resistance=o1_resistance, o1_capacitance=o1_capacitance, cc=cc, rz=rz,
                 gm_out=gm_out, g2=g2, c2=c2, line_resistance=line_resistance,
                 line_capacitance=line_capacitance, hold_resistance=hold_resistance,
                 hold_capacitance=hold_capacitance)

@@ -93,16 +93,12 @@ def series_rc(freq, y, band=FIT_BAND, name="series RC"):
     return capacitance, resistance, worst
 
 
-def shunt_rc(freq, y, band=FIT_BAND, name="shunt RC"):
-    """Return (conductance, capacitance, misfit) of y = G + s C."""
-    conductance = max(np.real(y[0]), 1e-12)
-    (conductance, capacitance), worst = _fit(
-        lambda s, g, c: g + s * c, (conductance, _capacitance(freq, y)), freq, y, band, name)
-    return conductance, capacitance, worst
-
-
 def line_load(freq, y, band=FIT_BAND, name="load with a resistive line"):
-    """Return (G, C, R_line, C_line, misfit) of y = G + s C + 1 / (R_line + 1 / (s C_line))."""
+    """Return (G, C, R_line, C_line, misfit) of y = G + s C + 1 / (R_line + 1 / (s C_line)).
+
+    The same form takes a node whose loss rises with frequency, as o1 has with the fold's
+    cascodes drawn.
+    """
     total = _capacitance(freq, y)
     conductance = max(np.real(y[0]), 1e-9)
     (g, c, r_line, c_line), worst = _fit(

@@ -64,7 +64,9 @@ def test_admittance_forms():
     s = s_of()
     assert fit.series_rc(FREQ, s * 0.7e-12 / (1 + s * 0.7e-12 * 1050))[:2] == pytest.approx(
         (0.7e-12, 1050), rel=1e-3)
-    assert fit.shunt_rc(FREQ, 30e-9 + s * 0.14e-12)[:2] == pytest.approx((30e-9, 0.14e-12), rel=1e-3)
+    lossy = 28.6e-9 + s * 0.179e-12 + 1 / (222e3 + 1 / (s * 17.9e-15))
+    assert fit.line_load(FREQ, lossy)[:4] == pytest.approx((28.6e-9, 0.179e-12, 222e3, 17.9e-15),
+                                                           rel=1e-3)
     load = 51e-6 + s * 2.17e-12 + 1 / (10.3e3 + 1 / (s * 1.36e-12))
     assert fit.line_load(FREQ, load)[:4] == pytest.approx((51e-6, 2.17e-12, 10.3e3, 1.36e-12),
                                                           rel=1e-3)
@@ -197,7 +199,8 @@ def ideal_loop(**changes):
     values = dict(gm_in=1.7e-4, gm_fb=1.7e-4, beta=0.1, pair_zero=np.inf, pair_pole=1e15,
                   fb_pair_zero=np.inf, fb_pair_pole=1e15, tap_pole=1e15, tap_pole_second=1e15,
                   fold_gain=1.0, mirror_gain=-1.0, fold_pole=1e15, mirror_pole=1e15,
-                  mirror_pole_second=1e15, g1=1e-9, c1=1e-18, cc=0.7e-12, rz=0.0, gm_out=1.0,
+                  mirror_pole_second=1e15, g1=1e-9, c1=1e-18, o1_resistance=0.0,
+                  o1_capacitance=0.0, cc=0.7e-12, rz=0.0, gm_out=1.0,
                   g2=1e-6, c2=1e-18, line_resistance=1e12, line_capacitance=1e-21)
     values.update(changes)
     return amplifier.Loop(**values)
@@ -451,3 +454,12 @@ def test_drawn_units_faults():
         blocks.units_by_role(SEL_DRAWN, "pufica_sel", SEL_SCHEMATIC, ("ms10", "ms30"))
     with pytest.raises(BlockError, match="no complete"):
         blocks.units_by_role(SEL_DRAWN.replace(".ends", ""), "pufica_sel", SEL_SCHEMATIC, ("ms10",))
+
+
+def test_o1_branch_without_resistance_adds_to_o1():
+    branch = ideal_loop(o1_capacitance=0.03e-12, c1=0.15e-12, c2=2e-12, gm_out=1e-3)
+    lumped = ideal_loop(c1=0.18e-12, c2=2e-12, gm_out=1e-3)
+    s = s_of()
+    assert amplifier.miller_transimpedance(s, branch) == pytest.approx(
+        amplifier.miller_transimpedance(s, lumped), rel=1e-9)
+    assert amplifier.output_pole(branch) == pytest.approx(amplifier.output_pole(lumped))
