@@ -15,9 +15,9 @@ amplifier runs. Two identical degenerated NMOS pairs, one at the inputs and one
 at a tap of an internal divider, feed a folded cascode and a Miller-compensated
 class-A output stage. NMOS pass switches choose the tap, and part of the Miller
 capacitor is switched out at 20 V/V. The en pin powers the IP down. Offset and
-gain are untrimmed. The IP uses sg13_hv MOS, rppd and cap_cmim only, and its
-core (both pairs, their tails and degeneration, and the divider) is drawn as
-one common centroid.
+gain are untrimmed. The IP uses sg13_hv MOS, rppd and cap_cmim only. Every
+block is drawn, the core (both pairs, their tails and degeneration, and the
+divider) as one common centroid.
 
 The symbol ``xschem/pufica.sym`` places the IP in an xschem schematic. Its
 netlist line instances the subcircuit ``pufica`` of ``ip/pufica.spice``, which
@@ -101,10 +101,10 @@ Figures
 
 The tables below are written by ``doc/datasheet_tables.py`` (``make plots``)
 from a finished sign-off run (``signoff run signoff/pufica.toml``), in which
-the core is its extracted layout (capacitance only) and the fold, output stage,
-bias and pufica_sel are schematics, and from a schematic run (``signoff sim``
-with ``--schematic``), which gives the noise row a second line because the
-specification takes noise on the schematic. The first line of the tables names
+every leaf is its extracted layout (capacitance only), and from a schematic run
+of the noise bench (``signoff sim signoff/pufica.toml noise --schematic``),
+which gives the noise row a second line because the specification takes noise
+on the schematic. The first line of the tables names
 the runs and their dates, and the From column gives the run and the netlist of
 every row.
 
@@ -154,10 +154,11 @@ with inp at vdd. The psrr rows are judged at 1 kHz, the left end of the sweep.
 
 .. image:: plots/startup.png
 
-Start-up of the bias on supply ramps of 1, 10 and 100 us at ss_cold, on Mref,
-the reference of the core's tails. The dotted lines mark vdd crossing 3.0 V,
-from which the startup row is timed. On the 10 and 100 us ramps Mref has
-settled before that line, which is why the row reads 0 there.
+Start-up of the bias on supply ramps of 1, 10 and 100 us at ss_cold, on the
+voltage across RS, the multiplier resistor whose current Mref and every tail
+copy. The dotted lines mark vdd crossing 3.0 V, from which the startup row is
+timed. On the 10 and 100 us ramps the bias has settled before that line, which
+is why the row reads 0 there.
 
 Power-down and wake-up
 ----------------------

@@ -110,10 +110,13 @@ is named.
      - On a 100 us ramp at ff_cold the supply is still 0.5 V short of its final
        value 2 us after it crosses 3.0 V, so the figure also measures the bias's
        supply sensitivity, and an input tail follows inp.
-     - The figure was taken on a feedback-pair tail (MT3) and is now taken on
-       Mref, the bias's tail reference, whose drain is its own gate, so neither
-       follows inp. The bias mirrors are cascoded.
-     - ``startup`` bench at ff_cold with tramp = 100 us.
+     - The figure was taken on a feedback-pair tail (MT3), then on Mref, the
+       bias's tail reference, and, since the bias is drawn, on the voltage
+       across the multiplier resistor RS, whose current Mref copies. None of
+       them follows inp. The bias mirrors are cascoded.
+     - ``startup`` bench at ff_cold with tramp = 100 us; row tail_supply of
+       ``signoff/bias.toml``, the tails' change from 3.0 to 3.6 V on the
+       extracted bias (0.52 % at ff_cold, at most 2 %).
    * - SR1
      - medium
      - The plan drops the project's own measurement of LU.b and of the wide-line
@@ -185,7 +188,8 @@ is named.
        specification row judges it. Since the core was drawn, the project's own
        row core_gain in ``signoff/core.toml`` holds its gain to 9.6 to
        10.4 V/V, as a check of the core alone. The start-up band is 5 % of the DC
-       current of the reference device (MT3 then, Mref now).
+       current of the reference (MT3 first, then Mref, now the voltage across
+       RS at a DC operating point).
      - ``startup`` bench; tests of the start-up measurement.
    * - AR8
      - medium
