@@ -32,7 +32,7 @@ $(NETLIST)/%.spice: xschem/%.sch
 # folder it runs in and the generators' cell names would clash between blocks
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/extblock.py
 	rm -rf build/layout/$* $@
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \

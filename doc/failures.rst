@@ -321,6 +321,16 @@ divider_short nearly lost with half-size units
    10.13 to about 9.62 V/V, 0.02 inside the function_tt row's limit. The fault
    now leaves out two units, one unit of the first release (9.10 V/V).
 
+Circuit faults that reached only the schematics
+   dead_startup, startup_in_powerdown, swapped_select and half_miller patched
+   only the schematics of the bias, pufica_sel and the output stage. Once those
+   leaves have layout keys in ``signoff/pufica.toml`` every row simulates their
+   extractions, so such a patch no longer reaches the netlist it should break.
+   Each fault now makes the same slip in the block's layout script as well, and
+   builds with ``make netlist layout``. LVS of each patched block still matches
+   its patched schematic, so the fault is a consistent slip of the designer and
+   not a layout mismatch.
+
 swapped_select after a comment change
    The patch carries a comment line of pufica_sel as context, and a change to
    that comment stopped it applying. It was regenerated, and every fault patch

@@ -137,14 +137,7 @@ set RES_GROUPS {
 set PORTS {vdd vss vbt vbp vbpc vbnc vbpo ena enb ldy}
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via {type x y {wide 0.2} {high 0.2}} {
-    rect $type [expr {$x - $wide / 2}] [expr {$y - $high / 2}] [expr {$x + $wide / 2}] [expr {$y + $high / 2}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # tie bar with one row of contacts along it
 proc tie {diffusion contact x1 y1 x2 y2} {

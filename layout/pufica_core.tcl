@@ -84,14 +84,7 @@ set TRUNKS {vss vbt s1 s2 s3 s4 suma sumb inp fbg inn ref out tap10 tap20}
 set PORTS {inp inn ref out suma sumb vbt vss tap10 tap20 fbg}
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via {type x y {wide 0.2} {high 0.2}} {
-    rect $type [expr {$x - $wide / 2}] [expr {$y - $high / 2}] [expr {$x + $wide / 2}] [expr {$y + $high / 2}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # substrate tie bar with one row of contacts along it
 proc tie {x1 y1 x2 y2} {
@@ -118,13 +111,6 @@ proc track_y {side net} {
         return [expr {$RES_TOP + 1.5 + [lsearch $TRACKS_ABOVE $net] * $TRACK_PITCH}]
     }
     return [expr {$DIVIDER_Y - 1.5 - [lsearch $TRACKS_BELOW $net] * $TRACK_PITCH}]
-}
-
-# extent of each trunk
-proc reach {net y} {
-    global TRUNK_LOW TRUNK_HIGH
-    if {![info exists TRUNK_LOW($net)] || $y < $TRUNK_LOW($net)} { set TRUNK_LOW($net) $y }
-    if {![info exists TRUNK_HIGH($net)] || $y > $TRUNK_HIGH($net)} { set TRUNK_HIGH($net) $y }
 }
 
 # index of the first unit in a row with a diffusion on net

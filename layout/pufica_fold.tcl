@@ -76,14 +76,7 @@ set TRUNKS {vss vdd vbp vbpc vbnc sp1 sp2 suma sumb o1 nd n1 n2 r1 r2}
 set PORTS {vdd vss suma sumb o1 vbp vbpc vbnc}
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via {type x y {wide 0.2} {high 0.2}} {
-    rect $type [expr {$x - $wide / 2}] [expr {$y - $high / 2}] [expr {$x + $wide / 2}] [expr {$y + $high / 2}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # tie bar with one row of contacts along it, p+ to the substrate or n+ to the well
 proc tie {kind x1 y1 x2 y2} {
@@ -118,12 +111,6 @@ proc track_y {side net} {
         return [expr {$RES_TOP + 1.5 + [lsearch $TRACKS_ABOVE $net] * $TRACK_PITCH}]
     }
     return [expr {$RES_BOTTOM - 1.5 - [lsearch $TRACKS_BELOW $net] * $TRACK_PITCH}]
-}
-
-proc reach {net y} {
-    global TRUNK_LOW TRUNK_HIGH
-    if {![info exists TRUNK_LOW($net)] || $y < $TRUNK_LOW($net)} { set TRUNK_LOW($net) $y }
-    if {![info exists TRUNK_HIGH($net)] || $y > $TRUNK_HIGH($net)} { set TRUNK_HIGH($net) $y }
 }
 
 # one generator call a kind of unit, copies after it

@@ -59,14 +59,7 @@ set TRUNKS {out cx cz rep o1}
 set PORTS {vdd vss o1 out vbpo g20b g20d enb ldy}
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via {type x y {wide 0.2} {high 0.2}} {
-    rect $type [expr {$x - $wide / 2}] [expr {$y - $high / 2}] [expr {$x + $wide / 2}] [expr {$y + $high / 2}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # tie bar with one row of contacts along it, p+ to the substrate or n+ in the well
 proc tie {diffusion contact x1 y1 x2 y2} {
@@ -111,12 +104,6 @@ proc trunk_x {net} {
 }
 
 # extent of each trunk and bus
-proc reach {net y} {
-    global TRUNK_LOW TRUNK_HIGH
-    if {![info exists TRUNK_LOW($net)] || $y < $TRUNK_LOW($net)} { set TRUNK_LOW($net) $y }
-    if {![info exists TRUNK_HIGH($net)] || $y > $TRUNK_HIGH($net)} { set TRUNK_HIGH($net) $y }
-}
-
 proc span {key x} {
     global SPAN_LOW SPAN_HIGH
     if {![info exists SPAN_LOW($key)] || $x < $SPAN_LOW($key)} { set SPAN_LOW($key) $x }

@@ -36,14 +36,7 @@ set TRUNKS {vss vdd g20 en g20b g20d enb ena}
 set PORTS {vdd vss g20 en tap10 tap20 fbg g20b g20d enb ena}
 
 # HELPERS
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc via {type x y {wide 0.2} {high 0.2}} {
-    rect $type [expr {$x - $wide / 2}] [expr {$y - $high / 2}] [expr {$x + $wide / 2}] [expr {$y + $high / 2}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # Metal1 up to Metal3 in one stack
 proc stack {x y} {
@@ -68,12 +61,6 @@ proc trunk_x {net} {
 proc channel_y {net} {
     global CHANNEL BUS_PITCH CHANNEL_LOW
     return [expr {$CHANNEL_LOW + [lsearch $CHANNEL $net] * $BUS_PITCH}]
-}
-
-proc reach {net y} {
-    global TRUNK_LOW TRUNK_HIGH
-    if {![info exists TRUNK_LOW($net)] || $y < $TRUNK_LOW($net)} { set TRUNK_LOW($net) $y }
-    if {![info exists TRUNK_HIGH($net)] || $y > $TRUNK_HIGH($net)} { set TRUNK_HIGH($net) $y }
 }
 
 # a channel bus from x to its trunk
