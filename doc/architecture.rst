@@ -330,13 +330,17 @@ Headroom
 A constant-gm bias raises every current about 1.1 times at ss_hot over tt and
 lowers it 0.77 times at ss_cold (tail current 66 and 46 uA), and fast and hot at
 3.0 V raises it 1.44 times, so headroom is judged hot. The table gives the
-operating point from the ``op`` bench at inp = vdd and zero sense, with the core
-extracted, from ``signoff sim signoff/pufica.toml op --corner
-tt,ss_hot,ss_cold,ff_cold --out build/op`` and, for the fast-hot row, the
-ff_hot_low crossing of ``make crossings`` (bcs passives). The bench prints the
-fold drop, o1 and the Vds of M1 and MT3 (from the nets s1 and s3 that are
-labelled in the core's layout) as figures, and each fold and output device's
-current and Vds - Vdsat as a line of its run.log. M1's Vdsat is about 0.2 V.
+operating point at inp = vdd and zero sense. The fold drop, M1's Vds and o1
+come from the ``op`` bench with every leaf extracted, ``signoff sim
+signoff/pufica.toml op --corner tt,ss_hot,ss_cold,ff_cold --out build/op``,
+which reads them from nets labelled in the layouts (s1 and s3 in the core, sp1,
+n1 and r1 in the fold). The margins (Vds - Vdsat) need device names, which the
+extraction renumbers, so they come from the ``headroom`` bench on the
+schematics, ``signoff sim signoff/pufica.toml headroom --corner
+tt,ss_hot,ss_cold,ff_cold --schematic --out build/headroom``. The fast-hot row
+is the ff_hot_low crossing (bcs passives) of ``make crossings`` for the first
+three columns, and of the same headroom run at that crossing (``--out
+build/crossings/headroom``) for the margins. M1's Vdsat is about 0.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +354,7 @@ current and Vds - Vdsat as a line of its run.log. M1's Vdsat is about 0.2 V.
      - o1 (V)
    * - tt
      - 3.3
-     - 0.52
+     - 0.53
      - 0.71
      - 0.12
      - 0.10
@@ -358,13 +362,13 @@ current and Vds - Vdsat as a line of its run.log. M1's Vdsat is about 0.2 V.
    * - ss_hot
      - 3.0
      - 0.65
-     - 0.57
+     - 0.56
      - 0.14
      - 0.12
      - 1.02
    * - ss_cold
      - 3.0
-     - 0.42
+     - 0.43
      - 0.81
      - 0.10
      - 0.08
@@ -372,7 +376,7 @@ current and Vds - Vdsat as a line of its run.log. M1's Vdsat is about 0.2 V.
    * - ff_cold
      - 3.6
      - 0.47
-     - 0.78
+     - 0.77
      - 0.11
      - 0.09
      - 0.92

@@ -51,8 +51,7 @@ Run
 ---
 
 Every figure below comes from one run of ``make crossings`` on 2026-12-25,
-with the core extracted from its drawn layout (``build/layout/pufica_core.gds``)
-and the fold, output stage, bias and pufica_sel as schematics. The target calls
+with all five leaves extracted from their drawn layouts (``build/layout/``). The target calls
 ``signoff sim`` twice. The function, ac, loop, settle, startup, op, powerdown,
 wakeup and mode benches run once at each crossing, and the mismatch bench runs
 30 fixed-seed samples (seeds 1 to 30) at each crossing. Every row that the
@@ -77,132 +76,137 @@ as its least and greatest value over 30 samples and nine common-mode steps.
      - ff_cold_wcs
    * - function, gain (V/V)
      - 9.6 to 10.4
-     - 10.06
+     - 10.05
      - 10.06
      - 10.22
    * - function_g20, gain (V/V)
      - 19.2 to 20.8
      - 20.12
-     - 20.14
+     - 20.13
      - 20.45
    * - bw, f3db_mhz (MHz)
      - at least 4
-     - 14.88
-     - 14.59
-     - 9.94
+     - 15.23
+     - 14.94
+     - 10.17
    * - bw_g20, f3db_mhz (MHz)
      - at least 4
-     - 11.81
-     - 11.58
-     - 7.96
+     - 12.09
+     - 11.85
+     - 8.11
    * - pm, pm_deg (deg)
      - at least 55
-     - 60.66
-     - 61.23
-     - 65.84
+     - 60.40
+     - 60.92
+     - 65.96
    * - pm_g20, pm_deg (deg)
      - at least 55
-     - 64.13
-     - 64.66
-     - 68.24
+     - 63.82
+     - 64.28
+     - 68.27
    * - settle, t_ns (ns)
      - at most 250
-     - 82.5
-     - 82.5
-     - 114.9
+     - 77.8
+     - 78.4
+     - 101.9
    * - settle_g20, t_ns (ns)
      - at most 250
-     - 96.7
-     - 96.0
-     - 123.0
+     - 91.1
+     - 91.3
+     - 109.7
    * - startup, t_us over the 1, 10 and 100 us ramps (us)
      - at most 2
-     - 0.64
-     - 0.67
-     - 0.48
+     - 0.65
+     - 0.71
+     - 0.43
    * - gain_error, gain_err_pct (%)
      - -4 to 4
-     - -1.80 to 1.09
-     - -1.78 to 1.10
-     - -1.89 to 2.83
+     - -1.78 to 1.12
+     - -1.75 to 1.13
+     - -1.92 to 2.83
    * - gain_error_g20, gain_err_pct (%)
      - -4 to 4
-     - -1.73 to 1.12
-     - -1.70 to 1.11
-     - -1.82 to 2.78
+     - -1.85 to 1.31
+     - -1.82 to 1.30
+     - -1.98 to 2.93
    * - offset, sigma of offset_mv (mV)
      - at most 3
      - 1.56
      - 1.64
-     - 1.15
+     - 1.19
    * - offset_g20, sigma of offset_mv (mV)
      - at most 3
      - 1.56
-     - 1.64
-     - 1.15
+     - 1.63
+     - 1.19
    * - cmrr, cmrr_db (dB)
      - at least 60
-     - 86.6
-     - 86.1
-     - 86.0
+     - 85.1
+     - 84.6
+     - 86.3
    * - cmrr_g20, cmrr_db (dB)
      - at least 60
-     - 86.9
-     - 86.5
-     - 86.3
+     - 85.4
+     - 85.0
+     - 86.6
    * - cmrr_1mhz, cmrr_1mhz_db (dB, stretch)
      - at least 40
-     - 72.4
-     - 74.1
-     - 72.5
+     - 72.9
+     - 74.5
+     - 71.7
    * - pd_idd, idd_ua (nA here)
      - at most 1000 nA
-     - 20.1
-     - 6.0
-     - 0.8
+     - 20.7
+     - 7.4
+     - 2.4
    * - ref_ramp, iref_pin_ua over the 1 and 100 us ramps (uA)
      - at most 100
-     - 67.3
-     - 82.1
-     - 61.6
+     - 72.8
+     - 84.7
+     - 64.4
    * - wakeup, t_us (us)
      - at most 2
-     - 0.88
-     - 0.96
-     - 1.15
+     - 1.13
+     - 1.19
+     - 1.35
    * - wakeup, excursion_pct above the final value (% of span)
      - printed
-     - 0.60
-     - 4.72
-     - 0.70
+     - 1.45
+     - 1.37
+     - 0.28
    * - mode_change, t_us (us)
      - at most 1
-     - 0.096
-     - 0.096
-     - 0.120
+     - 0.091
+     - 0.092
+     - 0.105
    * - mode change, excursion_mv (mV)
      - printed
-     - 28.9
-     - 26.4
-     - 10.7
+     - 30.3
+     - 27.8
+     - 9.7
 
 Every row is met at every crossing, in both modes, and so is the bw_stretch row
-(at least 8 MHz at 10 V/V). The tightest case is still ff_cold_wcs, where sample
-11 reaches 2.83 % of gain error at 10 V/V and 2.78 % at 20 V/V against the limit
-of 4 %, and the 20 V/V bandwidth is lowest (7.96 MHz). The phase margin is
-lowest at ff_hot_low (60.7 deg). The wake-up overshoot of ss_hot_bcs, 4.7 % of
-the span, is the largest of any corner or crossing and stays under the 5 %
-target of the plan. On the 10 and 100 us ramps the bias is already within 5 %
-of its final current when the supply passes 3.0 V, so those ramps read 0.
+(at least 8 MHz at 10 V/V). The tightest case is still ff_cold_wcs, where the
+worst sample reaches 2.83 % of gain error at 10 V/V and 2.93 % at 20 V/V against
+the limit of 4 %, and the 20 V/V bandwidth is lowest (8.11 MHz). The phase
+margin is lowest at ff_hot_low (60.4 deg). The largest wake-up overshoot is
+1.45 % of the span at ff_hot_low. With the leaves as schematics ss_hot_bcs
+overshot by 4.7 %, and with the drawn bias and output stage the release of the
+output load most likely comes later (Design failures, rows that moved with
+every leaf extracted), and out overshoots by 1.37 % there. On the 10 and 100 us ramps the
+bias is already within 5 % of its final value when the supply passes 3.0 V, so
+those ramps read 0.
 
 Operating point
 ---------------
 
-The op bench and the bias check of the function bench give the headroom
-figures below, at inp = vdd and zero sense. A margin is Vds - Vdsat. The core's
-devices are renamed by extraction, so M1 and MT3 give their Vds alone, from
-the nets s1 and s3 that are labelled in the core's layout. Their Vdsat is
-about 0.2 V.
+The op bench and the bias check of the function bench give the figures below,
+at inp = vdd and zero sense, with every leaf extracted. The extraction renames
+the devices, so Vds comes from nets labelled in the layouts (s1 and s3 in the
+core), and the margins (Vds - Vdsat) come from the headroom bench on the
+schematics at the same crossings, ``signoff sim crossings/crossings.toml
+headroom --corner ff_hot_low,ss_hot_bcs,ff_cold_wcs --schematic --out
+build/crossings/headroom``. M1's and MT3's Vdsat is about 0.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -211,26 +215,26 @@ about 0.2 V.
      - ff_hot_low
      - ss_hot_bcs
      - ff_cold_wcs
-   * - iref_ua, Mref (uA)
-     - 28.86
-     - 30.44
-     - 14.77
+   * - bias_mv, across RS (mV)
+     - 128.3
+     - 135.4
+     - 77.9
    * - idd_ua (uA)
-     - 921
-     - 972
-     - 470
+     - 917
+     - 968
+     - 468
    * - fold_drop (V)
-     - 0.706
-     - 0.741
-     - 0.410
+     - 0.710
+     - 0.746
+     - 0.413
    * - o1 (V)
      - 0.968
      - 1.099
      - 0.875
    * - m1_vds, input device (V)
-     - 0.431
-     - 0.509
-     - 0.810
+     - 0.426
+     - 0.504
+     - 0.807
    * - mt3_vds, feedback tail (V)
      - 0.638
      - 0.545
@@ -250,23 +254,18 @@ about 0.2 V.
 
 Note the following points:
 
-- At the two hot crossings the bias runs 1.44 and 1.52 times its design
-  current, because bcs rppd lowers the resistor of the constant-gm loop. The
-  fold drop rises to 0.74 V, and the input device keeps 0.43 V of Vds at
+- At the two hot crossings the supply current is 1.44 and 1.52 times its
+  638 uA at tt, because bcs rppd lowers the resistor of the constant-gm loop.
+  The fold drop rises to 0.75 V, and the input device keeps 0.43 V of Vds at
   ff_hot_low, about 0.2 V above its Vdsat (Design review, DR2). The gain still
-  reads 10.056 there.
-- At ff_cold_wcs the bias runs 0.74 times its design current. The fold source
-  and the mirror bottom keep 96 mV and 74 mV of margin, close to the 0.12 V and
-  0.10 V that they keep at tt (Design failures, Circuit).
+  reads 10.05 there.
+- At ff_cold_wcs the bias runs at about three quarters of its design current.
+  The fold source and the mirror bottom keep 96 mV and 74 mV of margin, close
+  to the 0.12 V and 0.10 V that they keep at tt (Design failures, Circuit).
 - The supply current reaches 0.97 mA at ss_hot_bcs. The idd row is not judged
   at the crossings, and this is still below its limit of 1.2 mA.
 - The output driver, the fold cascode and the output load keep more than
   0.85 V of margin at every crossing.
 
-In that run five runs at ss_hot_bcs (function and settle in both modes, and
-mode) found their first operating point only by ngspice's transient fallback,
-while the benches drove g20 and en from behavioural sources (Design failures,
-operating point by the transient fallback). With the pins on plain voltage
-sources, as the benches are now, a rerun of the function, settle, mode and
-supply benches at the three crossings (``signoff sim crossings/crossings.toml``
-of the same day) converged without the fallback and gave the same figures.
+No bench of this run needed ngspice's transient fallback for its first
+operating point.

@@ -191,11 +191,12 @@ Agreement
 ---------
 
 The sign-off run's figures of the model beside the transistors are in the
-datasheet. In that run (2026-12-25, core extracted, four corners) the
-bandwidths agree within 0.40 % in both modes, the crossover within 0.32 %, the
-phase margin within 0.1 deg, and the gain error within 0.21 points at 10 V/V and
-0.13 points at 20 V/V, the model reading high at both ends of the common mode. With the
-planted fault half_miller (both Cc parts at half width) the model follows the
-transistors' 23.9 MHz of bandwidth at tt and 10 V/V (20.0 MHz at 20 V/V)
-within 1.2 % at every corner in both modes (a patched copy with the core's
-schematic).
+datasheet. In that run (2026-12-25, every leaf extracted, four corners) the
+bandwidths agree within 0.33 % at 10 V/V and 0.23 % at 20 V/V, the crossover
+within 0.29 %, the phase margin within 0.32 deg, and the gain error within 0.20
+points at 10 V/V and 0.13 points at 20 V/V, the model reading high at both ends
+of the common mode. With the planted fault half_miller (both Cc parts at half
+width, in the schematic and the layout) the model's Miller capacitance falls
+from 708 to 361 fF at tt and 10 V/V, and it follows the transistors' 23.7 MHz
+of bandwidth within 0.7 % and their phase margin of 42.8 deg within 0.6 deg
+(``signoff sim signoff/pufica.toml model loop --corner tt`` on a patched copy).

@@ -53,62 +53,66 @@ over the corners in both modes with the run that made it, the pins and the
 main curves. The table below keeps the worst figure of each row and its corner.
 
 The figures are from the sign-off run `signoff run signoff/pufica.toml` of
-2026-12-25, as `make check` runs it in CI, in which the core is its extracted
-layout and the fold, output stage, bias and pufica_sel are schematics, with 30
-mismatch samples a corner. The schematic column repeats the worst 10 V/V figure
-from `signoff sim signoff/pufica.toml function ac loop settle startup mismatch
-noise supply powerdown wakeup mode psrr --schematic -j 8 --out build/schematic`
-of the same day, with the core's schematic (which carries no wire loads, since
-its wiring comes from extraction). The 20 V/V column holds the row of the same
-name with `_g20` appended. pd_idd and the rows below it, and model_bw_g20, are
-the project's own rows in `signoff/pufica.toml`.
+2026-12-25, as `make check` runs it in CI, in which all five leaves are their
+extracted layouts (capacitance only), with 30 mismatch samples a corner. The
+last column repeats the worst 10 V/V figure of the sign-off run of the same day
+before the fold, output stage, bias and pufica_sel were drawn (commit b675570:
+the core extracted, the other leaves schematics with estimated wire loads).
+The 20 V/V column holds the row of the same name with `_g20` appended.
+pd_idd and the rows below it, and model_bw_g20, are the project's own rows in
+`signoff/pufica.toml`.
 
-| Row | Limit | 10 V/V, sign-off run | At | 20 V/V, sign-off run | At | 10 V/V, schematic run | Status |
+| Row | Limit | 10 V/V, all extracted | At | 20 V/V, all extracted | At | 10 V/V, schematic leaves | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt, gain at tt | 9.6 to 10.4 V/V | 10.13 | tt | no row | | 10.13 | met |
 | function, gain at every corner | 9.6 to 10.4 V/V (19.2 to 20.8) | 10.19 | ff_cold | 20.38 | ff_cold | 10.19 | met |
-| bw, -3 dB into 2 pF | at least 4 MHz | 9.28 | ss_hot | 7.39 | ss_hot | 9.07 | met |
-| bw_stretch | at least 8 MHz | 9.28 | ss_hot | no row | | 9.07 | met (stretch) |
-| settle, 1 % after a full-scale step | at most 250 ns | 113.5 | ss_hot | 123.1 | ss_cold | 112.6 | met |
-| pm, into 2 pF | at least 55 deg | 61.1 | ff_cold | 64.3 | ff_cold | 62.1 | met |
-| startup, ramps 1 to 100 us | at most 2 us | 0.70 | ss_hot, 1 us ramp | no row | | 0.68 | met |
-| gain_error, every sample | -4 to 4 % | 2.45 | ff_cold | 2.42 | ff_cold | 2.46 | met |
-| offset, sigma | at most 3 mV | 1.51 | ss_hot | 1.51 | ss_hot | 1.34 | met |
-| cmrr, DC, every sample | at least 60 dB | 85.3 | ss_cold | 85.6 | ss_cold | 85.7 | met |
-| cmrr_1mhz, every sample | at least 40 dB | 71.1 | ss_hot | no row | | 71.2 | met (stretch) |
-| noise at 100 kHz | at most 40 nV/rtHz | 28.6 | ss_hot | 28.0 | ss_hot | 28.7 | met |
-| idd, idle and full scale | at most 1.2 mA | 0.641 | tt | 0.641 | tt | 0.641 | met |
-| model_bw, model against transistors | at most 15 % | 0.36 | ff_cold | 0.40 | ss_hot | not run | met |
-| pd_idd, power-down | at most 1 uA | 0.0060 | ss_hot | no row | | 0.0059 | met |
+| bw, -3 dB into 2 pF | at least 4 MHz | 9.51 | ss_hot | 7.53 | ss_hot | 9.28 | met |
+| bw_stretch | at least 8 MHz | 9.51 | ss_hot | no row | | 9.28 | met (stretch) |
+| settle, 1 % after a full-scale step | at most 250 ns | 104.9 | ss_hot | 106.7 | ss_cold | 113.5 | met |
+| pm, into 2 pF | at least 55 deg | 60.9 | ff_cold | 64.0 | ff_cold | 61.1 | met |
+| startup, ramps 1 to 100 us | at most 2 us | 0.73 | ss_hot, 1 us ramp | no row | | 0.70 | met |
+| gain_error, every sample | -4 to 4 % | 2.46 | ff_cold | 2.58 | ff_cold | 2.45 | met |
+| offset, sigma | at most 3 mV | 1.52 | ss_hot | 1.52 | ss_hot | 1.51 | met |
+| cmrr, DC, every sample | at least 60 dB | 84.2 | ss_hot | 84.6 | ss_hot | 85.3 | met |
+| cmrr_1mhz, every sample | at least 40 dB | 71.1 | ss_hot | no row | | 71.1 | met (stretch) |
+| noise at 100 kHz | at most 40 nV/rtHz | 28.4 | ss_hot | 27.9 | ss_hot | 28.6 | met |
+| idd, idle and full scale | at most 1.2 mA | 0.638 | tt | 0.638 | tt | 0.641 | met |
+| model_bw, model against transistors | at most 15 % | 0.33 | ff_cold | 0.23 | ff_cold | 0.36 | met |
+| pd_idd, power-down | at most 1 uA | 0.0074 | ss_hot | no row | | 0.0060 | met |
 | ref_powerdown, ref current in power-down | at most 100 uA | 0.0028 | ss_hot | no row | | 0.0028 | met |
-| ref_ramp, ref current on a supply ramp | at most 100 uA | 73.5 | ff_cold, 1 us ramp | no row | | 72.4 | met |
-| wakeup, bias and out after en rises | at most 2 us | 1.17 | ss_cold | no row | | 1.17 | met |
-| mode_change, 1 % after g20 changes either way | at most 1 us | 0.119 | ss_hot | no row | | 0.111 | met |
-| psrr, at 1 kHz | at least 60 dB | 65.4 | ss_hot | 70.9 | ss_hot | 65.4 | met (stretch) |
+| ref_ramp, ref current on a supply ramp | at most 100 uA | 76.5 | ff_cold, 1 us ramp | no row | | 73.5 | met |
+| wakeup, bias and out after en rises | at most 2 us | 1.37 | ss_cold | no row | | 1.17 | met |
+| mode_change, 1 % after g20 changes either way | at most 1 us | 0.103 | ss_hot | no row | | 0.119 | met |
+| psrr, at 1 kHz | at least 60 dB | 65.2 | ss_hot | 70.7 | ss_hot | 65.4 | met (stretch) |
 
 The startup row reads 0 on the 10 and 100 us ramps, because the bias has
 settled before vdd reaches 3.0 V, and the datasheet gives the time from the
 ramp's start as well. The power-down currents are nanoamps, printed in uA
-against the uA limits. signoff labels every row "met on the schematic", also
-where the core's extraction was simulated. In the sign-off run that made these
-figures, ngspice found the first operating point of some transient benches only
-by its transient fallback. Since then g20 and en are driven from plain voltage
-sources, and only one mismatch sample (tt, sample 18) still falls back (Design
-failures).
+against the uA limits. signoff labels every row "met", since every leaf is
+simulated from its layout. No bench of this run needed ngspice's transient
+fallback for its first operating point; the run before the leaves were drawn
+still had one mismatch sample (tt, sample 18) that did (Design failures).
 
-The drawn core has its own configuration, `signoff run signoff/core.toml`:
-zero DRC errors in the kit's deck, an LVS match, and the rows core_gain (9.86
-to 10.18 V/V) and core_gain_g20 (19.75 to 20.38 V/V), the core bench's gain at
-each of the nine common-mode steps, at tt, ss_hot and ff_cold. `make rules`
-measures LU.b and the wide-line spacings on the same GDS and finds no
+Each drawn block has its own configuration of kind analog: zero DRC errors in
+the kit's deck, an LVS match, one row on the block alone at tt, ss_hot and
+ff_cold, and a planted layout slip that its LVS catches.
+
+| Configuration | Row | Limit | Figures over the three corners |
+|---|---|---|---|
+| `signoff/core.toml` | core_gain, core_gain_g20, gain over common mode | 9.6 to 10.4 V/V (19.2 to 20.8) | 9.87 to 10.18 (19.75 to 20.38) |
+| `signoff/fold.toml` | fold_current_gain, o1 current over the summing-current difference | 0.77 to 1.10 | 0.983 to 0.989 |
+| `signoff/out.toml` | out_top_gain, gain at ref + 1 V over gain at ref + 0.5 V, vdd = 3.0 V | at least 0.5 | 0.873 to 0.893 |
+| `signoff/bias.toml` | tail_supply, tail current change from 3.0 to 3.6 V | at most 2 % | 0.34 to 0.52 % |
+| `signoff/sel.toml` | sel_ron, closed tap switch at fbg = 1.6 V | at most 1 kOhm | 111 to 588 Ohm |
+
+`make rules` measures LU.b and the wide-line spacings on each GDS and finds no
 violation. The three crossings of the specification's ranges are recorded in
-`doc/crossings.rst`, every row met there in both modes. `signoff/pending` lists
-what is still open.
+`doc/crossings.rst`. `signoff/pending` lists what is still open.
 
 ## Using it
 
-Build the netlists and the core's GDS, and run the main bench (the gain at the
-typical corner):
+Build the netlists and the GDS of every block, and run the main bench (the gain
+at the typical corner):
 
     make sim BENCH=function CORNER=tt
 
