@@ -139,33 +139,6 @@ set PORTS {vdd vss vbt vbp vbpc vbnc vbpo ena enb ldy}
 # HELPERS
 source [file join [file dirname [info script]] paint.tcl]
 
-# tie bar with one row of contacts along it
-proc tie {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2}]
-        rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.18}] [expr {$x2 - 0.3}] [expr {$y + 0.18}]
-    } else {
-        set x [expr {($x1 + $x2) / 2}]
-        rect $contact [expr {$x - 0.18}] [expr {$y1 + 0.3}] [expr {$x + 0.18}] [expr {$y2 - 0.3}]
-    }
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-# one generator call a kind, copies after it
-set GENERATED [dict create]
-proc place {kind x y args} {
-    global GENERATED
-    box $x $y $x $y
-    if {[dict exists $GENERATED $kind]} {
-        getcell [dict get $GENERATED $kind]
-    } else {
-        magic::gencell {*}$args
-        select cell [lindex $args 1]
-        dict set GENERATED $kind [instance list celldef [lindex $args 1]]
-    }
-}
-
 # A channel holds one Metal3 track a net above a row. The span of each track and the
 # channels that each net reaches are kept for the tracks and trunks drawn at the end.
 proc open_channel {name nets y0} {

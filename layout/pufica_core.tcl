@@ -86,19 +86,6 @@ set PORTS {inp inn ref out suma sumb vbt vss tap10 tap20 fbg}
 # HELPERS
 source [file join [file dirname [info script]] paint.tcl]
 
-# substrate tie bar with one row of contacts along it
-proc tie {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2}]
-        rect psc [expr {$x1 + 0.3}] [expr {$y - 0.18}] [expr {$x2 - 0.3}] [expr {$y + 0.18}]
-    } else {
-        set x [expr {($x1 + $x2) / 2}]
-        rect psc [expr {$x - 0.18}] [expr {$y1 + 0.3}] [expr {$x + 0.18}] [expr {$y2 - 0.3}]
-    }
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
 # trunk and track positions
 proc trunk_x {net} {
     global TRUNKS TRUNK_PITCH TRUNK_X0
@@ -124,20 +111,6 @@ proc first_unit {pattern net} {
         incr index
     }
     error "no unit on $net in $pattern"
-}
-
-# one generator call a kind of unit, copies after it
-set GENERATED [dict create]
-proc place {kind x y args} {
-    global GENERATED
-    box $x $y $x $y
-    if {[dict exists $GENERATED $kind]} {
-        getcell [dict get $GENERATED $kind]
-    } else {
-        magic::gencell {*}$args
-        select cell [lindex $args 1]
-        dict set GENERATED $kind [instance list celldef [lindex $args 1]]
-    }
 }
 
 # MOS ARRAY
@@ -321,11 +294,11 @@ set pair_h [mos_array pair $PAIR_ROWS $PAIR_L $PAIR_BUSES $PAIR_GATES $PAIR_Y $R
 set RING_LEFT [expr {-$TIE_CLEAR - $TIE_W}]
 set RING_LOW [expr {-$TIE_CLEAR - $TIE_W}]
 set RING_HIGH [expr {$pair_h + $TIE_CLEAR}]
-tie $RING_LEFT $RING_LOW [expr {$RING_RIGHT + $TIE_W}] [expr {$RING_LOW + $TIE_W}]
-tie $RING_LEFT $RING_HIGH [expr {$RING_RIGHT + $TIE_W}] [expr {$RING_HIGH + $TIE_W}]
-tie $RING_LEFT $RING_LOW [expr {$RING_LEFT + $TIE_W}] [expr {$RING_HIGH + $TIE_W}]
-tie $RING_RIGHT $RING_LOW [expr {$RING_RIGHT + $TIE_W}] [expr {$RING_HIGH + $TIE_W}]
-tie $RING_LEFT $TIE_MID [expr {$RING_RIGHT + $TIE_W}] [expr {$TIE_MID + $TIE_W}]
+tie psd psc $RING_LEFT $RING_LOW [expr {$RING_RIGHT + $TIE_W}] [expr {$RING_LOW + $TIE_W}]
+tie psd psc $RING_LEFT $RING_HIGH [expr {$RING_RIGHT + $TIE_W}] [expr {$RING_HIGH + $TIE_W}]
+tie psd psc $RING_LEFT $RING_LOW [expr {$RING_LEFT + $TIE_W}] [expr {$RING_HIGH + $TIE_W}]
+tie psd psc $RING_RIGHT $RING_LOW [expr {$RING_RIGHT + $TIE_W}] [expr {$RING_HIGH + $TIE_W}]
+tie psd psc $RING_LEFT $TIE_MID [expr {$RING_RIGHT + $TIE_W}] [expr {$TIE_MID + $TIE_W}]
 
 # ring to the tails' vss buses where they cross its right side
 foreach row {A B} {
@@ -343,30 +316,10 @@ resistor_row $DIVIDER_ROW $DIVIDER_X $DIVIDER_Y
 resistor_row $DEGEN_ROW $DEGEN_X [expr {$RES_TOP - ($DEGEN_L + 0.86)}]
 
 # tracks to their trunks, d9 and mi local
-foreach side {top bottom} tracks [list $TRACKS_ABOVE $TRACKS_BELOW] {
-    foreach net $tracks {
-        set y [track_y $side $net]
-        if {[lsearch $TRUNKS $net] >= 0} {
-            set end [trunk_x $net]
-            via via3 $end $y 0.3 0.3
-            reach $net $y
-        } else {
-            set end $TRACK_TO($net)
-        }
-        rect metal4 [expr {$TRACK_FROM($net) - 0.3}] [expr {$y - $TRACK_W / 2}] [expr {$end + 0.3}] [expr {$y + $TRACK_W / 2}]
-    }
-}
+tracks_to_trunks
 
 # TRUNKS AND PORTS
-foreach net $TRUNKS {
-    set x [trunk_x $net]
-    rect metal3 [expr {$x - $TRUNK_W / 2}] [expr {$TRUNK_LOW($net) - 0.3}] [expr {$x + $TRUNK_W / 2}] [expr {$TRUNK_HIGH($net) + 0.3}]
-    box [expr {$x - $TRUNK_W / 2}] [expr {$TRUNK_HIGH($net) - 0.3}] [expr {$x + $TRUNK_W / 2}] [expr {$TRUNK_HIGH($net) + 0.3}]
-    label $net c metal3
-    if {[lsearch $PORTS $net] >= 0} {
-        port make [expr {[lsearch $PORTS $net] + 1}]
-    }
-}
+trunks
 
 select top cell
 save pufica_core

@@ -78,26 +78,13 @@ set PORTS {vdd vss suma sumb o1 vbp vbpc vbnc}
 # HELPERS
 source [file join [file dirname [info script]] paint.tcl]
 
-# tie bar with one row of contacts along it, p+ to the substrate or n+ to the well
-proc tie {kind x1 y1 x2 y2} {
-    lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] diffusion contact
-    rect $diffusion $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2}]
-        rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.18}] [expr {$x2 - 0.3}] [expr {$y + 0.18}]
-    } else {
-        set x [expr {($x1 + $x2) / 2}]
-        rect $contact [expr {$x - 0.18}] [expr {$y1 + 0.3}] [expr {$x + 0.18}] [expr {$y2 - 0.3}]
-    }
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
 proc ring {kind left low right high} {
     global TIE_W
-    tie $kind $left $low $right [expr {$low + $TIE_W}]
-    tie $kind $left [expr {$high - $TIE_W}] $right $high
-    tie $kind $left $low [expr {$left + $TIE_W}] $high
-    tie $kind [expr {$right - $TIE_W}] $low $right $high
+    set layers [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}]
+    tie {*}$layers $left $low $right [expr {$low + $TIE_W}]
+    tie {*}$layers $left [expr {$high - $TIE_W}] $right $high
+    tie {*}$layers $left $low [expr {$left + $TIE_W}] $high
+    tie {*}$layers [expr {$right - $TIE_W}] $low $right $high
 }
 
 proc trunk_x {net} {
@@ -111,20 +98,6 @@ proc track_y {side net} {
         return [expr {$RES_TOP + 1.5 + [lsearch $TRACKS_ABOVE $net] * $TRACK_PITCH}]
     }
     return [expr {$RES_BOTTOM - 1.5 - [lsearch $TRACKS_BELOW $net] * $TRACK_PITCH}]
-}
-
-# one generator call a kind of unit, copies after it
-set GENERATED [dict create]
-proc place {kind x y args} {
-    global GENERATED
-    box $x $y $x $y
-    if {[dict exists $GENERATED $kind]} {
-        getcell [dict get $GENERATED $kind]
-    } else {
-        magic::gencell {*}$args
-        select cell [lindex $args 1]
-        dict set GENERATED $kind [instance list celldef [lindex $args 1]]
-    }
 }
 
 # MOS ROW
@@ -295,7 +268,7 @@ set PRING_LEFT [expr {-$TIE_CLEAR - $TIE_W}]
 set PRING_HIGH [expr {$ptop + $TIE_CLEAR + $TIE_W}]
 ring n $PRING_LEFT $PRING_LOW $PRING_RIGHT $PRING_HIGH
 foreach bar $WELL_BARS {
-    tie n $PRING_LEFT $bar $PRING_RIGHT [expr {$bar + $TIE_W}]
+    tie nsd nsc $PRING_LEFT $bar $PRING_RIGHT [expr {$bar + $TIE_W}]
 }
 rect nwell [expr {$PRING_LEFT - $WELL_MARGIN}] [expr {$PRING_LOW - $WELL_MARGIN}] \
     [expr {$PRING_RIGHT + $WELL_MARGIN}] [expr {$PRING_HIGH + $WELL_MARGIN}]
@@ -322,30 +295,10 @@ resistor_row $RP_ROW $RP_X $RES_TOP
 resistor_row $RN_ROW $RN_X $RES_TOP
 
 # tracks to their trunks, the series joints local
-foreach side {top bottom} tracks [list $TRACKS_ABOVE $TRACKS_BELOW] {
-    foreach net $tracks {
-        set y [track_y $side $net]
-        if {[lsearch $TRUNKS $net] >= 0} {
-            set end [trunk_x $net]
-            via via3 $end $y 0.3 0.3
-            reach $net $y
-        } else {
-            set end $TRACK_TO($net)
-        }
-        rect metal4 [expr {$TRACK_FROM($net) - 0.3}] [expr {$y - $TRACK_W / 2}] [expr {$end + 0.3}] [expr {$y + $TRACK_W / 2}]
-    }
-}
+tracks_to_trunks
 
 # TRUNKS AND PORTS
-foreach net $TRUNKS {
-    set x [trunk_x $net]
-    rect metal3 [expr {$x - $TRUNK_W / 2}] [expr {$TRUNK_LOW($net) - 0.3}] [expr {$x + $TRUNK_W / 2}] [expr {$TRUNK_HIGH($net) + 0.3}]
-    box [expr {$x - $TRUNK_W / 2}] [expr {$TRUNK_HIGH($net) - 0.3}] [expr {$x + $TRUNK_W / 2}] [expr {$TRUNK_HIGH($net) + 0.3}]
-    label $net c metal3
-    if {[lsearch $PORTS $net] >= 0} {
-        port make [expr {[lsearch $PORTS $net] + 1}]
-    }
-}
+trunks
 
 select top cell
 save pufica_fold

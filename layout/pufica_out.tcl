@@ -61,19 +61,6 @@ set PORTS {vdd vss o1 out vbpo g20b g20d enb ldy}
 # HELPERS
 source [file join [file dirname [info script]] paint.tcl]
 
-# tie bar with one row of contacts along it, p+ to the substrate or n+ in the well
-proc tie {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set y [expr {($y1 + $y2) / 2}]
-        rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.18}] [expr {$x2 - 0.3}] [expr {$y + 0.18}]
-    } else {
-        set x [expr {($x1 + $x2) / 2}]
-        rect $contact [expr {$x - 0.18}] [expr {$y1 + 0.3}] [expr {$x + 0.18}] [expr {$y2 - 0.3}]
-    }
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
 # n-well tie bar that the PMOS gate jogs cross: contacts and Metal1 between the jogs,
 # joined along the bar by its diffusion
 proc split_tie {x1 y1 x2 y2 jogs} {
@@ -108,20 +95,6 @@ proc span {key x} {
     global SPAN_LOW SPAN_HIGH
     if {![info exists SPAN_LOW($key)] || $x < $SPAN_LOW($key)} { set SPAN_LOW($key) $x }
     if {![info exists SPAN_HIGH($key)] || $x > $SPAN_HIGH($key)} { set SPAN_HIGH($key) $x }
-}
-
-# one generator call a kind of unit, copies after it
-set GENERATED [dict create]
-proc place {kind x y args} {
-    global GENERATED
-    box $x $y $x $y
-    if {[dict exists $GENERATED $kind]} {
-        getcell [dict get $GENERATED $kind]
-    } else {
-        magic::gencell {*}$args
-        select cell [lindex $args 1]
-        dict set GENERATED $kind [instance list celldef [lindex $args 1]]
-    }
 }
 
 # active width of a unit, and its cell's margin round the active area: the n-well for

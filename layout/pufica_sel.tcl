@@ -45,14 +45,6 @@ proc stack {x y} {
     via metal2 $x $y 0.4 0.4
 }
 
-# tie bar with one row of contacts along it, p+ to the substrate or n+ to the well
-proc tie {diffusion contact x1 y1 x2 y2} {
-    rect $diffusion $x1 $y1 $x2 $y2
-    set y [expr {($y1 + $y2) / 2}]
-    rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.18}] [expr {$x2 - 0.3}] [expr {$y + 0.18}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
 proc trunk_x {net} {
     global TRUNKS TRUNK_PITCH TRUNK_X0
     return [expr {$TRUNK_X0 + [lsearch $TRUNKS $net] * $TRUNK_PITCH}]
@@ -70,11 +62,6 @@ proc bus {net x} {
     rect metal2 [expr {$x - 0.3}] [expr {$y - $BUS_W / 2}] [expr {[trunk_x $net] + 0.3}] [expr {$y + $BUS_W / 2}]
     via via2 [trunk_x $net] $y 0.3 0.3
     reach $net $y
-}
-
-proc place {x y args} {
-    box $x $y $x $y
-    magic::gencell {*}$args
 }
 
 # DRAWING
@@ -99,7 +86,7 @@ set index 0
 foreach switch $SWITCHES side {-1 1} {
     lassign $switch name tap gate
     set x [expr {$index * $switch_pitch}]
-    place $x 0 sg13g2::sg13_hv_nmos $name w $SWITCH_W l $SWITCH_L nf 2 guard 0 topc 1 botc 0 \
+    place $name $x 0 sg13g2::sg13_hv_nmos $name w $SWITCH_W l $SWITCH_L nf 2 guard 0 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0 conn_gates 1
     set stripes {}
     foreach k {0 1 2} { lappend stripes [expr {$x + $STRIPE_OFFSET + $k * ($SWITCH_L + $STRIPE_GAP)}] }
@@ -143,9 +130,9 @@ set index 0
 foreach inverter $INVERTERS {
     lassign $inverter name input output
     set x [expr {$inverter_x0 + $index * $inverter_pitch}]
-    place $x 0 sg13g2::sg13_hv_nmos MN$name w $NMOS_W l $INVERTER_L nf 1 guard 0 topc 1 botc 0 \
+    place MN$name $x 0 sg13g2::sg13_hv_nmos MN$name w $NMOS_W l $INVERTER_L nf 1 guard 0 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0 conn_gates 1
-    place [expr {$x - 0.62}] $pmos_y sg13g2::sg13_hv_pmos MP$name w $PMOS_W l $INVERTER_L nf 1 guard 0 \
+    place MP$name [expr {$x - 0.62}] $pmos_y sg13g2::sg13_hv_pmos MP$name w $PMOS_W l $INVERTER_L nf 1 guard 0 \
         topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 conn_gates 1
     set drain [expr {$x + $STRIPE_OFFSET}]
     set source [expr {$drain + $INVERTER_L + $STRIPE_GAP}]
@@ -189,13 +176,7 @@ foreach net {vss vdd} y [list [expr {-$TIE_CLEAR - $TIE_W / 2}] [expr {$ntie_low
 }
 
 # TRUNKS AND PORTS
-foreach net $TRUNKS {
-    set x [trunk_x $net]
-    rect metal3 [expr {$x - $TRUNK_W / 2}] [expr {$TRUNK_LOW($net) - 0.3}] [expr {$x + $TRUNK_W / 2}] [expr {$TRUNK_HIGH($net) + 0.3}]
-    box [expr {$x - $TRUNK_W / 2}] [expr {$TRUNK_HIGH($net) - 0.3}] [expr {$x + $TRUNK_W / 2}] [expr {$TRUNK_HIGH($net) + 0.3}]
-    label $net c metal3
-    port make [expr {[lsearch $PORTS $net] + 1}]
-}
+trunks
 
 select top cell
 save pufica_sel
