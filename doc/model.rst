@@ -182,8 +182,8 @@ tap10.
 
 ``make distributions`` draws 200 samples a corner in each mode and compares
 them with the transistors' 30 in the Mismatch distributions note. In its run of
-2026-12-25 (core extracted) the model's offset sigma reads 11 % below to 2 %
-above the transistors', within the 13 % by which a sigma from 30 samples is
+2026-12-25 (every leaf extracted) the model's offset sigma reads 1 to 13 %
+below the transistors', within the 13 % by which a sigma from 30 samples is
 itself uncertain. The model takes no mismatch of the cascodes, of the
 transistors' output conductance, of the tap switches or of the bias lines.
 
