@@ -285,10 +285,12 @@ Output stage row that read the rail
    the stage's gain at out = ref + 1 V against its gain at ref + 0.5 V
    (0.87 at ss_hot, at least 0.5 asked).
 
-Fold bench: a vector lost between operating points, and the step counted once
-   The fold bench first stopped with "RHS ... invalid", because a vector made
-   with ``let`` after one ``op`` belongs to that op's plot and is not seen after
-   the next. It now reads the first plot by name. Its first figures then read
+Fold and selector benches: a vector lost between operating points, and the step counted once
+   The fold and selector benches first stopped with "RHS ... invalid", because
+   a vector made with ``let`` after one ``op`` belongs to that op's plot and is
+   not seen after the next. The fold bench now reads the first plot by name, and
+   the selector bench keeps the level run's current in a variable. The fold
+   bench's first figures then read
    1.98 where a working fold gives about 1: each summing current moved by half
    the step in each direction, so their difference moved by twice the step. The
    step is now named per node and the difference taken as four times it.

@@ -8,7 +8,12 @@ proc via {type x y {wide 0.2} {high 0.2}} {
     rect $type [expr {$x - $wide / 2}] [expr {$y - $high / 2}] [expr {$x + $wide / 2}] [expr {$y + $high / 2}]
 }
 
-# EXTENT OF EACH TRUNK
+# TRUNK POSITION AND EXTENT
+proc trunk_x {net} {
+    global TRUNKS TRUNK_PITCH TRUNK_X0
+    return [expr {$TRUNK_X0 + [lsearch $TRUNKS $net] * $TRUNK_PITCH}]
+}
+
 proc reach {net y} {
     global TRUNK_LOW TRUNK_HIGH
     if {![info exists TRUNK_LOW($net)] || $y < $TRUNK_LOW($net)} { set TRUNK_LOW($net) $y }
@@ -77,4 +82,16 @@ proc trunks {} {
             port make [expr {[lsearch $PORTS $net] + 1}]
         }
     }
+}
+
+# RESISTOR ROW WIDTH
+# units: name kind ..., each kind with its KIND_W
+proc resistor_row_width {units} {
+    global RES_GAP
+    set width [expr {-$RES_GAP}]
+    foreach unit $units {
+        global [lindex $unit 1]_W
+        set width [expr {$width + [set [lindex $unit 1]_W] + $RES_GAP}]
+    }
+    return $width
 }

@@ -86,12 +86,7 @@ set PORTS {inp inn ref out suma sumb vbt vss tap10 tap20 fbg}
 # HELPERS
 source [file join [file dirname [info script]] paint.tcl]
 
-# trunk and track positions
-proc trunk_x {net} {
-    global TRUNKS TRUNK_PITCH TRUNK_X0
-    return [expr {$TRUNK_X0 + [lsearch $TRUNKS $net] * $TRUNK_PITCH}]
-}
-
+# track positions
 proc track_y {side net} {
     global TRACKS_ABOVE TRACKS_BELOW TRACK_PITCH RES_TOP DIVIDER_Y
     if {$side eq "top"} {
@@ -263,17 +258,6 @@ proc resistor_row {units x0 y0} {
     }
 }
 
-# width of a resistor row
-proc row_width {units} {
-    global RES_GAP
-    set width [expr {-$RES_GAP}]
-    foreach unit $units {
-        global [lindex $unit 1]_W
-        set width [expr {$width + [set [lindex $unit 1]_W] + $RES_GAP}]
-    }
-    return $width
-}
-
 # DRAWING
 load pufica_core -silent
 box 0 0 0 0
@@ -310,8 +294,8 @@ foreach row {A B} {
 # the trunks, because a trunk that reaches a track below the divider would cross the row.
 set RES_TOP [expr {$RING_LOW - 1.5 - ([llength $TRACKS_ABOVE] - 1) * $TRACK_PITCH - 1.5}]
 set DIVIDER_Y [expr {$RES_TOP - ($DIVIDER_L + 0.86)}]
-set DEGEN_X [expr {$TRUNK_X0 - 2.0 - [row_width $DEGEN_ROW]}]
-set DIVIDER_X [expr {$DEGEN_X - $ROW_GAP - [row_width $DIVIDER_ROW]}]
+set DEGEN_X [expr {$TRUNK_X0 - 2.0 - [resistor_row_width $DEGEN_ROW]}]
+set DIVIDER_X [expr {$DEGEN_X - $ROW_GAP - [resistor_row_width $DIVIDER_ROW]}]
 resistor_row $DIVIDER_ROW $DIVIDER_X $DIVIDER_Y
 resistor_row $DEGEN_ROW $DEGEN_X [expr {$RES_TOP - ($DEGEN_L + 0.86)}]
 

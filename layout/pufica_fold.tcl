@@ -87,11 +87,6 @@ proc ring {kind left low right high} {
     tie {*}$layers [expr {$right - $TIE_W}] $low $right $high
 }
 
-proc trunk_x {net} {
-    global TRUNKS TRUNK_PITCH TRUNK_X0
-    return [expr {$TRUNK_X0 + [lsearch $TRUNKS $net] * $TRUNK_PITCH}]
-}
-
 proc track_y {side net} {
     global TRACKS_ABOVE TRACKS_BELOW TRACK_PITCH RES_TOP RES_BOTTOM
     if {$side eq "top"} {
@@ -278,15 +273,6 @@ foreach row {cascode sourceb sourcea} {
 
 # RESISTORS
 # Below the substrate ring, tops aligned, tracks between the ring and the heads
-proc resistor_row_width {units} {
-    global RES_GAP
-    set width [expr {-$RES_GAP}]
-    foreach unit $units {
-        global [lindex $unit 1]_W
-        set width [expr {$width + [set [lindex $unit 1]_W] + $RES_GAP}]
-    }
-    return $width
-}
 set RES_TOP [expr {$NRING_LOW - 1.5 - ([llength $TRACKS_ABOVE] - 1) * $TRACK_PITCH - 1.5}]
 set RES_BOTTOM [expr {$RES_TOP - max($RP_L, $RN_L) - 0.86}]
 set RN_X [expr {$TRUNK_X0 - 2.0 - [resistor_row_width $RN_ROW]}]

@@ -85,11 +85,6 @@ proc label_at {net layer x1 y1 x2 y2} {
     }
 }
 
-proc trunk_x {net} {
-    global TRUNKS TRUNK_PITCH TRUNK_X0
-    return [expr {$TRUNK_X0 + [lsearch $TRUNKS $net] * $TRUNK_PITCH}]
-}
-
 # extent of each trunk and bus
 proc span {key x} {
     global SPAN_LOW SPAN_HIGH

@@ -45,11 +45,6 @@ proc stack {x y} {
     via metal2 $x $y 0.4 0.4
 }
 
-proc trunk_x {net} {
-    global TRUNKS TRUNK_PITCH TRUNK_X0
-    return [expr {$TRUNK_X0 + [lsearch $TRUNKS $net] * $TRUNK_PITCH}]
-}
-
 proc channel_y {net} {
     global CHANNEL BUS_PITCH CHANNEL_LOW
     return [expr {$CHANNEL_LOW + [lsearch $CHANNEL $net] * $BUS_PITCH}]

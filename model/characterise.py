@@ -5,7 +5,7 @@ import numpy as np
 
 from model import amplifier, blocks
 from model.blocks import BlockError, take
-from pufica import measure
+from pufica import leaves, measure
 from pufica.post import DESIGN_BIAS, vector
 
 CM_LOW = 1.8  # V, bottom of the input common-mode range
@@ -16,7 +16,6 @@ FOLD_KINDS = {"mp1": "sg13_hv_pmos", "mp2": "sg13_hv_pmos", "mn1": "sg13_hv_nmos
 FOLD_RESISTORS = ("rp1", "rp2", "rn1", "rn2")
 OUT_KINDS = {"md": "sg13_hv_nmos"}
 SWITCHES = ("ms10", "ms20")  # pufica_sel's tap switch of each mode
-CELLS = ("pufica_bias", "pufica_core", "pufica_sel", "pufica_fold", "pufica_out")
 
 
 def mode():
@@ -80,7 +79,7 @@ def characterise():
     vdd, vref = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREF"])
     blocks.spiceinit(directory)
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    for cell in CELLS:
+    for cell in leaves.LEAVES:
         blocks.subckt_lines(netlist, cell)
     groups, resistors = blocks.core_devices(netlist)
     fold_geometry = blocks.schematic_geometry(schematic("pufica_fold"), "pufica_fold",

@@ -62,7 +62,7 @@ The 20 V/V column holds the row of the same name with `_g20` appended.
 pd_idd and the rows below it, and model_bw_g20, are the project's own rows in
 `signoff/pufica.toml`.
 
-| Row | Limit | 10 V/V, all extracted | At | 20 V/V, all extracted | At | 10 V/V, schematic leaves | Status |
+| Row | Limit | 10 V/V, sign-off run, all extracted | At | 20 V/V, sign-off run, all extracted | At | 10 V/V, sign-off run of b675570, schematic leaves | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt, gain at tt | 9.6 to 10.4 V/V | 10.13 | tt | no row | | 10.13 | met |
 | function, gain at every corner | 9.6 to 10.4 V/V (19.2 to 20.8) | 10.19 | ff_cold | 20.38 | ff_cold | 10.19 | met |
@@ -95,9 +95,11 @@ still had one mismatch sample (tt, sample 18) that did (Design failures).
 
 Each drawn block has its own configuration of kind analog: zero DRC errors in
 the kit's deck, an LVS match, one row on the block alone at tt, ss_hot and
-ff_cold, and a planted layout slip that its LVS catches.
+ff_cold, and a planted layout slip that its LVS catches. The figures come from
+the sign-off run of each configuration (`signoff run signoff/<block>.toml`, as
+`make check` runs it) of 2026-12-25.
 
-| Configuration | Row | Limit | Figures over the three corners |
+| Configuration | Row | Limit | Figures over the three corners, sign-off run |
 |---|---|---|---|
 | `signoff/core.toml` | core_gain, core_gain_g20, gain over common mode | 9.6 to 10.4 V/V (19.2 to 20.8) | 9.87 to 10.18 (19.75 to 20.38) |
 | `signoff/fold.toml` | fold_current_gain, o1 current over the summing-current difference | 0.77 to 1.10 | 0.983 to 0.989 |
