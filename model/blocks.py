@@ -59,6 +59,15 @@ def _parameters(tokens):
     return result
 
 
+def net(token):
+    """Return the net that a terminal token names.
+
+    With wire resistance the extraction splits a net into pieces named NET__PIECE, so a
+    device may end on a piece rather than on the net itself.
+    """
+    return token.lower().split("__")[0]
+
+
 def core_devices(text):
     """Group the core's MOS units by their role, from the gate and source nets of each line.
 
@@ -74,7 +83,7 @@ def core_devices(text):
         tokens = line.split()
         instance = tokens[0].lower()
         if "sg13_hv_nmos" in tokens:
-            drain, gate, source = (net.lower() for net in tokens[1:4])
+            drain, gate, source = (net(token) for token in tokens[1:4])
             parameters = _parameters(tokens[5:])
             unit = (instance, _value(parameters["w"]), _value(parameters["l"]))
             if gate in gates:
@@ -87,7 +96,7 @@ def core_devices(text):
             elif gate != "vss":
                 raise BlockError(f"core device {instance} has an unknown gate net {gate}")
         elif "rppd" in tokens:
-            ends = {net.lower() for net in tokens[1:3]}
+            ends = {net(token) for token in tokens[1:3]}
             parameters = _parameters(tokens[4:])
             unit = (instance, _value(parameters["w"]), _value(parameters["l"]))
             if ends == {"vss"}:
@@ -114,7 +123,7 @@ def core_devices(text):
 
 
 def _signature(tokens):
-    drain, gate, source = (net.lower() for net in tokens[1:4])
+    drain, gate, source = (net(token) for token in tokens[1:4])
     return tokens[5].lower(), gate, frozenset((drain, source))
 
 
