@@ -286,9 +286,11 @@ NMOS and one PMOS row with the gate and output risers between them, over a
 substrate tie bar and under an n-well tie bar.
 
 Each leaf has a configuration of kind analog in ``signoff/``: the kit's DRC
-deck, LVS against the schematic, extraction (capacitance only), one row on the
-block alone with its next stage as load, at tt, ss_hot and ff_cold, and one
-planted layout slip that its LVS must catch.
+deck, LVS against the schematic, extraction (capacitance only), rows on the
+block alone with its next stage as load, at tt, ss_hot and ff_cold, and a
+planted layout slip that its LVS must catch. The fold's and the bias's rows
+are tight enough to fail on a single unit out of place, and each of the two
+configurations plants a second slip that one of its rows must catch.
 
 .. list-table::
    :header-rows: 1
@@ -300,17 +302,24 @@ planted layout slip that its LVS must catch.
      - core_gain and core_gain_g20, the core's gain over common mode
      - open_unit, an R_fb unit left unconnected
    * - fold.toml
-     - fold_current_gain, the o1 current against the summing-node current
-       difference with o1 held, 0.77 to 1.10
-     - fold_slip, one MC1 unit on MC2's nets
+     - - fold_current_gain, the o1 current against the summing-node current
+         difference with o1 held, 0.97 to 1.00
+       - fold_balance, the DC current into o1 held at 0.96 V, within 0.09 uA
+         either way
+     - - fold_slip, one MC1 unit on MC2's nets
+       - fold_source_slip, one MP1 unit drawn as MP2 (fold_balance)
    * - out.toml
      - out_top_gain, the stage's gain at out = ref + 1 V against ref + 0.5 V at
        vdd = 3.0 V into the divider and 2 pF, at least 0.5
      - out_slip, MHOLD's source on out instead of rep
    * - bias.toml
-     - tail_supply, the core tails' current change from vdd = 3.0 to 3.6 V,
-       at most 2 %
-     - bias_slip, one MN2 unit drawn as an Mref unit
+     - - tail_supply, the core tails' current change from vdd = 3.0 to
+         3.6 V, at most 2 %
+       - tail_current, one tail at the corner's supply, 46 to 87 uA
+       - fold_tail_ratio, the fold sources' current against the tails', 1.20
+         to 1.40
+     - - bias_slip, one MN2 unit drawn as an Mref unit
+       - bias_source_slip, one MP6 unit drawn as MPX (fold_tail_ratio)
    * - sel.toml
      - sel_ron, the closed tap switch at fbg = 1.6 V in each mode, at most
        1 kOhm
