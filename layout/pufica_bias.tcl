@@ -30,6 +30,9 @@ set SOURCE_RL 39.205      ;# R3 and RX in four units, R5 in two
 set REPLICA_RL 38.27      ;# R2 and R4 in two units
 set SENSE_RL 18.465       ;# RS in two units
 set CASCODE_RL 35.785     ;# RC in five units
+set CPC_W 26.0            ;# CPC1 and CPC2, vpc to vdd, 2.06 pF together
+set PLATE_STRIP 2.0       ;# TopMetal1 leads off the top plates, above the 1.64 um minimum
+set CAP_GAP 2.0
 
 # PITCHES AND CLEARANCES
 set NGAP 0.5              ;# thick-oxide markers of neighbours overlap
@@ -392,6 +395,41 @@ foreach net $TRUNKS {
     set index [lsearch -exact $PORTS $net]
     if {$index >= 0} { port make [expr {$index + 1}] }
 }
+
+# CASCODE LINE DECOUPLING
+# CPC1 and CPC2 stand above the rows, left of the trunks. Their bottom plates (vdd) are
+# bridged and join the vdd trunk in Metal5, and their top plates (vpc) leave on
+# TopMetal1 leads to a bar over both and a Metal5 pad over the vpc trunk. Both trunks
+# rise in Metal4 to meet them, past the others' tops.
+set trunks_top 0.0
+foreach net $TRUNKS { set trunks_top [tcl::mathfunc::max $trunks_top {*}$trunk_y($net)] }
+set cap_size [expr {$CPC_W + 1.2}]
+set cap_x2 [expr {$TRUNK_X0 - 2.0 - $cap_size}]
+set cap_x1 [expr {$cap_x2 - $CAP_GAP - $cap_size}]
+set cap_y [expr {$trunks_top + 3.0}]
+place CPC $cap_x1 $cap_y sg13g2::cap_cmim CPC1 w $CPC_W l $CPC_W
+place CPC $cap_x2 $cap_y sg13g2::cap_cmim CPC2 w $CPC_W l $CPC_W
+rect metal5 [expr {$cap_x1 + $cap_size - 0.5}] $cap_y [expr {$cap_x2 + 0.5}] [expr {$cap_y + $cap_size}]
+
+set plate_y [expr {$cap_y + 3.0}]
+set lead_y [expr {$cap_y + $cap_size + 2.0}]
+foreach net {vdd vpc} y [list $plate_y $lead_y] {
+    set x [trunk_x $net]
+    rect metal4 [expr {$x - $TRUNK_W / 2}] [expr {[tcl::mathfunc::max {*}$trunk_y($net)] - 0.15}] \
+        [expr {$x + $TRUNK_W / 2}] [expr {$y + 0.35}]
+    via via4 $x $y 0.3 0.3
+}
+rect metal5 [expr {$cap_x2 + $cap_size - 0.5}] [expr {$plate_y - 0.5}] [expr {[trunk_x vdd] + 0.5}] [expr {$plate_y + 0.5}]
+
+set half [expr {$PLATE_STRIP / 2}]
+foreach x [list $cap_x1 $cap_x2] {
+    set lead_x [expr {$x + $cap_size / 2}]
+    rect metal6 [expr {$lead_x - $half}] [expr {$cap_y + $cap_size - 1.0}] [expr {$lead_x + $half}] [expr {$lead_y + 0.9}]
+}
+set pad_x [expr {$cap_x2 + $cap_size + 1.0}]
+rect metal6 [expr {$cap_x1 + $cap_size / 2 - $half}] [expr {$lead_y - 0.9}] [expr {$pad_x + $half}] [expr {$lead_y + 0.9}]
+via via5 $pad_x $lead_y 1.0 1.0
+rect metal5 [expr {$pad_x - 0.7}] [expr {$lead_y - 0.7}] [expr {[trunk_x vpc] + 0.5}] [expr {$lead_y + 0.7}]
 
 select top cell
 save pufica_bias

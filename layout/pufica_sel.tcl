@@ -4,6 +4,11 @@ set SWITCH_L 0.45
 set NMOS_W 1.0            ;# inverter devices, minimum, they drive gates only
 set PMOS_W 2.0
 set INVERTER_L 0.45
+set QUIET_W 0.5           ;# RQ, 250 kOhm in twenty units of 24 um, no matching needed
+set QUIET_L 24.0
+set QUIET_UNITS 20
+set CQ_W 26.0             ;# CQ1 and CQ2, 2.06 pF together
+set PLATE_STRIP 2.0       ;# TopMetal1 leads off the top plates, above the 1.64 um minimum
 
 # PITCHES AND CLEARANCES
 set UNIT_GAP 0.5          ;# thick-oxide markers of neighbours overlap, so no TGO notch
@@ -13,6 +18,8 @@ set TRUNK_W 0.6           ;# vertical trunks, Metal3
 set TRUNK_PITCH 1.5
 set TRUNK_CLEAR 1.5       ;# tap trunks to the switch pair, mirrored about fbg
 set BLOCK_GAP 3.5         ;# switch pair to the inverters
+set RES_PITCH 1.5
+set CAP_GAP 2.0
 set TIE_W 1.0
 set TIE_CLEAR 1.5         ;# tie to device diffusion, outside the TGO marker
 set WELL_MARGIN 1.0       ;# NWell beyond the n+ tie
@@ -121,6 +128,7 @@ foreach net {tap10 fbg tap20} {
 # NMOS gates face up and PMOS gates down, into the channel. The gate riser is Metal1,
 # the output riser Metal3 on the drains' left stripes.
 set pmos_y [expr {[channel_y [lindex $CHANNEL end]] + 0.25 + 1.0 - 0.32}]
+set QUIET_Y [expr {$pmos_y + 0.62 + $PMOS_W + 0.7}]
 set index 0
 foreach inverter $INVERTERS {
     lassign $inverter name input output
@@ -147,9 +155,15 @@ foreach inverter $INVERTERS {
     via via2 $drain [channel_y $output] 0.3 0.3
     bus $output [expr {$drain - 0.3}]
 
-    # sources to the tie bars
+    # sources to the tie bars, the mode inverters' PMOS to the quiet supply above the row
     rect metal1 [expr {$source - 0.13}] [expr {-$TIE_CLEAR - 0.5}] [expr {$source + 0.13}] 0.5
-    rect metal1 [expr {$source - 0.13}] [expr {$pmos_y + 2.0}] [expr {$source + 0.13}] [expr {$pmos_y + 0.62 + $PMOS_W + $TIE_CLEAR + 0.5}]
+    if {[string match G* $name]} {
+        rect metal1 [expr {$source - 0.13}] [expr {$pmos_y + 2.0}] [expr {$source + 0.13}] [expr {$QUIET_Y + 0.2}]
+        via via1 $source $QUIET_Y
+        lappend quiet_sources $source
+    } else {
+        rect metal1 [expr {$source - 0.13}] [expr {$pmos_y + 2.0}] [expr {$source + 0.13}] [expr {$pmos_y + 0.62 + $PMOS_W + $TIE_CLEAR + 0.5}]
+    }
     incr index
 }
 
@@ -169,6 +183,67 @@ foreach net {vss vdd} y [list [expr {-$TIE_CLEAR - $TIE_W / 2}] [expr {$ntie_low
     stack [trunk_x $net] $y
     reach $net $y
 }
+
+# QUIET MODE SUPPLY
+# RQ stands right of the trunks as a meander of units joined at alternate heads, vq at
+# the first unit and vdd at the last. CQ1 and CQ2 lie above, bottom plates (vss) bridged
+# and dropped to the vss trunk, top plates (vq) on TopMetal1 leads to a bar. vq rises in
+# Metal3 left of the trunks from the inverters' sources to the bar.
+set riser [expr {$TRUNK_X0 - 1.25}]
+rect metal2 [expr {[lindex $quiet_sources 0] - 0.15}] [expr {$QUIET_Y - 0.15}] [expr {$riser + 0.15}] [expr {$QUIET_Y + 0.15}]
+via via2 $riser $QUIET_Y 0.3 0.3
+
+set res_x0 [expr {[trunk_x [lindex $TRUNKS end]] + 2.5}]
+set head(bottom) 0.19
+set head(top) [expr {$QUIET_L + 0.86 - 0.19}]
+for {set unit 0} {$unit < $QUIET_UNITS} {incr unit} {
+    set x [expr {$res_x0 + $unit * $RES_PITCH}]
+    place RQ $x 0 sg13g2::rppd RQ$unit w $QUIET_W l $QUIET_L bar 0 guard 0
+    if {$unit < $QUIET_UNITS - 1} {
+        set y $head([expr {$unit % 2 ? "top" : "bottom"}])
+        rect metal2 [expr {$x + 0.07}] [expr {$y - 0.185}] [expr {$x + $RES_PITCH + 0.43}] [expr {$y + 0.185}]
+    }
+}
+set vq_y [expr {$head(top) + 1.5}]
+set vdd_y [expr {$vq_y + 1.2}]
+set last [expr {$res_x0 + ($QUIET_UNITS - 1) * $RES_PITCH + 0.25}]
+rect metal2 [expr {$res_x0 + 0.1}] [expr {$head(top) - 0.2}] [expr {$res_x0 + 0.4}] [expr {$vq_y + 0.15}]
+rect metal2 [expr {$riser - 0.15}] [expr {$vq_y - 0.15}] [expr {$res_x0 + 0.4}] [expr {$vq_y + 0.15}]
+via via2 $riser $vq_y 0.3 0.3
+rect metal2 [expr {$last - 0.15}] [expr {$head(top) - 0.2}] [expr {$last + 0.15}] [expr {$vdd_y + 0.15}]
+rect metal2 [expr {[trunk_x vdd] - 0.15}] [expr {$vdd_y - 0.15}] [expr {$last + 0.15}] [expr {$vdd_y + 0.15}]
+via via2 [trunk_x vdd] $vdd_y 0.3 0.3
+reach vdd $vdd_y
+
+set cap_size [expr {$CQ_W + 1.2}]
+set cap_y [expr {$vdd_y + 3.0}]
+set cap_x1 $tie_left
+set cap_x2 [expr {$cap_x1 + $cap_size + $CAP_GAP}]
+place CQ $cap_x1 $cap_y sg13g2::cap_cmim CQ1 w $CQ_W l $CQ_W
+place CQ $cap_x2 $cap_y sg13g2::cap_cmim CQ2 w $CQ_W l $CQ_W
+rect metal5 [expr {$cap_x1 + $cap_size - 0.5}] $cap_y [expr {$cap_x2 + 0.5}] [expr {$cap_y + $cap_size}]
+set drop_y [expr {$cap_y - 1.0}]
+rect metal5 [expr {[trunk_x vss] - 0.5}] [expr {$drop_y - 0.5}] [expr {[trunk_x vss] + 0.5}] [expr {$cap_y + 0.5}]
+via via4 [trunk_x vss] [expr {$drop_y + 0.35}] 0.3 0.3
+rect metal4 [expr {[trunk_x vss] - 0.3}] [expr {$drop_y - 0.65}] [expr {[trunk_x vss] + 0.3}] [expr {$drop_y + 0.65}]
+via via3 [trunk_x vss] [expr {$drop_y - 0.35}] 0.3 0.3
+reach vss [expr {$drop_y - 0.35}]
+
+set half [expr {$PLATE_STRIP / 2}]
+set lead_y [expr {$cap_y + $cap_size + 2.0}]
+foreach x [list $cap_x1 $cap_x2] {
+    set lead_x [expr {$x + $cap_size / 2}]
+    rect metal6 [expr {$lead_x - $half}] [expr {$cap_y + $cap_size - 1.0}] [expr {$lead_x + $half}] [expr {$lead_y + 0.9}]
+}
+rect metal6 [expr {$cap_x1 + $cap_size / 2 - $half}] [expr {$lead_y - 0.9}] [expr {$cap_x2 + $cap_size / 2 + $half}] [expr {$lead_y + 0.9}]
+via via5 $riser $lead_y 1.0 1.0
+rect metal5 [expr {$riser - 0.7}] [expr {$lead_y - 0.7}] [expr {$riser + 0.7}] [expr {$lead_y + 0.7}]
+via via4 $riser [expr {$lead_y - 0.35}] 0.3 0.3
+rect metal4 [expr {$riser - 0.3}] [expr {$lead_y - 1.0}] [expr {$riser + 0.3}] [expr {$lead_y + 0.3}]
+via via3 $riser [expr {$lead_y - 0.7}] 0.3 0.3
+rect metal3 [expr {$riser - 0.15}] [expr {$QUIET_Y - 0.3}] [expr {$riser + 0.15}] [expr {$lead_y - 0.4}]
+box [expr {$riser - 0.15}] [expr {$vq_y + 1.0}] [expr {$riser + 0.15}] [expr {$vq_y + 1.3}]
+label vq c metal3
 
 # TRUNKS AND PORTS
 trunks

@@ -279,3 +279,14 @@ C {lab_pin.sym} 2740 -620 0 0 {name=l239 lab=enb}
 C {lab_pin.sym} 2780 -590 0 1 {name=l240 lab=su}
 C {lab_pin.sym} 2780 -620 0 1 {name=l241 lab=vdd}
 T {opens the pull-up in power-down, else it would fight MND4} 2900 -630 0 0 0.2 0.2 {}
+T {CASCODE LINE DECOUPLING} 1800 -700 0 0 0.3 0.3 {}
+T {vpc reaches vpg only through RC (23 kOhm), so the drawn line's capacitance to
+ground kept it from following vdd above about 100 kHz, and the multiplier's current
+moved with the supply. CPC ties it to vdd; it charges through RC in about 50 ns.} 1800 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1900 -500 0 0 {name=CPC1 w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 1900 -530 0 1 {name=l300 lab=vpc}
+C {lab_pin.sym} 1900 -470 0 1 {name=l301 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2100 -500 0 0 {name=CPC2 w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 2100 -530 0 1 {name=l302 lab=vpc}
+C {lab_pin.sym} 2100 -470 0 1 {name=l303 lab=vdd}
+T {2.06 pF in two, the largest square the generator draws is 30 um; bottom plates on vdd} 1900 -430 0 0 0.15 0.15 {}

@@ -36,7 +36,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l7 lab=fbg}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
 T {copy of MS10, so the switch that closes takes back about the charge the other leaves} 240 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -50 0 0 {name=MPG1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -80 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 520 -80 0 1 {name=l9 lab=vq}
 C {lab_pin.sym} 480 -50 0 0 {name=l10 lab=g20}
 C {lab_pin.sym} 520 -20 0 1 {name=l11 lab=g20b}
 C {lab_pin.sym} 520 -50 0 1 {name=l12 lab=vdd}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 520 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l16 lab=vss}
 T {minimum inverters, they drive gates only} 540 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -50 0 0 {name=MPG2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -80 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 720 -80 0 1 {name=l17 lab=vq}
 C {lab_pin.sym} 680 -50 0 0 {name=l18 lab=g20b}
 C {lab_pin.sym} 720 -20 0 1 {name=l19 lab=g20d}
 C {lab_pin.sym} 720 -50 0 1 {name=l20 lab=vdd}
@@ -76,3 +76,19 @@ C {lab_pin.sym} 1220 70 0 1 {name=l37 lab=ena}
 C {lab_pin.sym} 1180 100 0 0 {name=l38 lab=enb}
 C {lab_pin.sym} 1220 130 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l40 lab=vss}
+T {QUIET MODE SUPPLY} 440 260 0 0 0.4 0.4 {}
+T {The closed tap switch's gate sits at the inverter's supply, and its channel and
+overlap capacitance couple that supply into fbg, which the loop takes as sense.
+RQ, CQ1 and CQ2 filter the mode inverters' supply (0.5 us), so that 1 MHz on vdd reaches
+the switch gates 10 dB down. The inverters draw no static current, so vq sits at vdd.} 440 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 450 0 0 {name=RQ w=0.5u l=480u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 500 420 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 500 480 0 1 {name=l42 lab=vq}
+T {250 kOhm at tt} 520 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 700 450 0 0 {name=CQ1 w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 700 420 0 1 {name=l43 lab=vq}
+C {lab_pin.sym} 700 480 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 900 450 0 0 {name=CQ2 w=26u l=26u model=cap_cmim spiceprefix=X m=1}
+C {lab_pin.sym} 900 420 0 1 {name=l45 lab=vq}
+C {lab_pin.sym} 900 480 0 1 {name=l46 lab=vss}
+T {2.06 pF in two, bottom plates on vss; a switch gate's charge takes 60 mV from them} 700 510 0 0 0.15 0.15 {}
