@@ -86,6 +86,30 @@ Wake-up overshoot with o1 held only until rdy
    schematic run of 2026-12-25). The cost is the ref current on a supply ramp,
    about 61 uA at tt while the driver holds out low.
 
+Supply rejection at 1 MHz lost to the mode inverters and the cascode line
+   The psrr bench gave 55.0 dB at 1 MHz at tt (57.7 dB at 20 V/V) with every
+   leaf extracted, where the first release, rerun from its commit 94c8312 with
+   its core extracted, gave 64.5 dB. The schematic of the second release gave
+   57.9 dB. We split the supply of each block in throwaway decks (ideal
+   sources and capacitors, not kept). With the supply of pufica_sel held quiet
+   the schematic came back to 65.5 dB, so the closed tap switch, whose gate
+   sits at the mode inverter's supply, was coupling the ripple into fbg, and
+   the loop took it as sense. With that supply quiet and one leaf extracted at
+   a time, the extracted bias alone cost 4.5 dB (61.0 dB). vpc, the
+   multiplier's cascode line, reaches vpg only through RC (23 kOhm), and its
+   drawn capacitance to ground kept it from following vdd at 1 MHz, so every
+   bias line moved 2.7 times more than on the schematic. An ideal 2 pF from
+   vpc to vdd gave 64.6 dB, against 62.5 to 63.4 dB for the same on vpg, vbt
+   or vnc. The mode inverters now run from vq, filtered by RQ (250 kOhm) and
+   CQ1 and CQ2 (2.06 pF), and CPC1 and CPC2 (2.06 pF) tie vpc to vdd. The
+   psrr bench then gave 60.2 dB (61.7 dB at 20 V/V) at tt, and 59.2 to
+   62.4 dB over the four corners, with every leaf extracted (capacitance only).
+   The cost is in the start-up, because vpc now has 2 pF to pull down with the
+   multiplier's own small current: the start-up bench at ss_hot on a 1 us ramp
+   went from 0.73 to 1.32 us, and the worst wake-up from 1.37 us (ss_cold) to
+   1.58 us (ss_hot), both against 2 us. Tying the capacitors to vpg instead kept the wake-up at
+   1.19 us at tt but gave only 57.3 dB, so vdd was kept.
+
 Layout and extraction
 ---------------------
 
