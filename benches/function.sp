@@ -24,5 +24,14 @@ vd psrc nsrc pwl(0 0 2u 0 2.001u {fs/5} 4u {fs/5} 4.001u {fs})
 .meas tran gain param='(vo100-vo20)/(vi100-vi20)'
 .meas tran bias find v(x1.xbias.s2) at=1.9u
 .meas tran bias_mv param='bias*1e3'
+
+* CORE SOURCE NODES AT ZERO SENSE
+.meas tran vs1 avg v(x1.xcore.s1) from=1.5u to=2u
+.meas tran vs2 avg v(x1.xcore.s2) from=1.5u to=2u
+.meas tran vs3 avg v(x1.xcore.s3) from=1.5u to=2u
+.meas tran vs4 avg v(x1.xcore.s4) from=1.5u to=2u
+.meas tran s12_uv param='(vs1-vs2)*1e6'
+.meas tran s34_uv param='(vs3-vs4)*1e6'
 .save v(out) v(ref) v(inp) v(inn) v(x1.xbias.s2)
+.save v(x1.xcore.s1) v(x1.xcore.s2) v(x1.xcore.s3) v(x1.xcore.s4)
 .end
