@@ -127,12 +127,14 @@ of their schematics.
      - vdd vss vbt vbp vbpc vbnc vbpo ena enb ldy
      - beta multiplier on rppd (20 uA) with cascoded mirrors, replica branches
        for each line, a DC start-up path that switches off, power-down
-       switches, and the two detectors rdy and ldy that order the wake-up
+       switches, the two detectors rdy and ldy that order the wake-up, and
+       2.06 pF of cap_cmim (CPC1 and CPC2) from the cascode line vpc to vdd
      - 110 uA
    * - pufica_sel
      - vdd vss g20 en tap10 tap20 fbg g20b g20d enb ena
      - two 16/0.45 um NMOS pass switches from tap10 and tap20 to fbg, and
-       minimum inverters for g20 and en
+       minimum inverters for g20 and en, the g20 pair on vq, a supply
+       filtered by RQ (250 kOhm of rppd) and CQ1 and CQ2 (2.06 pF)
      - none
 
 The leaves' schematics carry no wire loads, because their wiring comes from
@@ -199,6 +201,37 @@ The same order applies on a supply ramp. While the driver is held on, out sits
 near 0 V and ref sources the divider current, about 61 uA at tt, which the
 ref_ramp row bounds at 100 uA.
 
+Supply rejection
+----------------
+
+A buck converter puts its switching ripple on the rail that feeds the IP, so
+supply rejection near 1 MHz matters as much as at DC. Two paths carry vdd into
+the loop there.
+
+- The closed tap switch's gate sits at the output of a mode inverter, so its
+  channel charge and overlap couple the inverter's supply into fbg, which the
+  loop takes as sense. The two g20 inverters (MPG1, MPG2) therefore run from
+  vq, which RQ (250 kOhm) and CQ1 and CQ2 (2.06 pF together) filter with a
+  0.5 us time constant. They switch only on a mode change and draw no static
+  current, so vq sits at vdd. The en inverters stay on vdd, because the
+  power-down must not wait on a filter.
+- In the bias, the multiplier's cascode line vpc reaches the PMOS gate line
+  only through RC (23 kOhm), and its own capacitance to ground kept it from
+  following vdd at 1 MHz. Every bias line then moved 2.7 times as much as on
+  the schematic. CPC1 and CPC2 (2.06 pF together) tie vpc to vdd, so the cascodes
+  follow the supply as their sources do. The same capacitors on vpg gave
+  3 dB less.
+
+The own stretch rows psrr_1mhz and psrr_1mhz_g20 ask for 60 dB at 1 MHz,
+input-referred. The psrr bench gives 60.2 dB at tt (61.7 dB at 20 V/V) and
+59.2 to 62.4 dB over the four corners (signoff sim of the psrr bench on
+signoff/pufica.toml with every leaf extracted, capacitance only, 2026-12-25).
+The cost is in the start-up, because the multiplier's own small current now
+pulls 2 pF on vpc: the start-up bench at ss_hot on a 1 us ramp takes 1.32 us
+and the worst wake-up 1.58 us, against 2 us. More filtering would buy
+rejection only at the start-up's expense, and the budget of 0.65 mA gives no
+current to speed the multiplier.
+
 Layout
 ------
 
@@ -247,6 +280,27 @@ too, so that benches can probe them in the extracted netlist. The GDS that
 Magic writes for rppd has no EXTBlock (111/0) shape, so ``layout/extblock.py``
 adds it over each resistor's own pSD, which it finds by its overlap with the
 resistor body.
+
+Three currents in the core flow in wires that the gain or the pairs' balance
+rests on, and the core is wired as force and sense for them.
+
+- The divider's current enters at out and leaves at ref on wide Metal4 force
+  tracks (3.5 and 5.5 um). tap10 and tap20 are sensed on tracks of their own
+  at RB2's head and at the joint of RB2 and RB1, and M4's gates take ref from
+  RB1's head on a Metal3 line that carries no current. A drop on the force
+  track then shifts out by only the divider current times its resistance,
+  instead of scaling the gain by ``(G - 1) R_s / R_string``.
+- R_in's and R_fb's units reach s1 to s4 on alike Metal4 tracks below their
+  row (1.2 um wide, one per unit), so the wiring in series with each resistor
+  matches, and s1 to s4 lie in the same order in both MOS arrays.
+- The four tails return through the rows' vss buses to one Metal3 strap at
+  the array's centre, which meets the vss trunk once and carries nothing else.
+
+With the core extracted with wire resistance against capacitance only, the
+gain moved -0.36 % at tt (10.132 to 10.096) and out at zero sense -1.0 mV
+before this wiring, and +0.09 % and -0.04 mV after it (both modes at tt and
+ss_hot in Design failures). The signed-off configuration extracts the core
+and the fold with wire resistance.
 
 The fold keeps the pairs' matching on its own devices.
 

@@ -128,6 +128,53 @@ Operating point lost with the core extracted
    first operating point at tt and ss_cold is now found by source stepping
    after gmin stepping fails, with no fallback.
 
+Gain and zero-sense output moved by the core's wire resistance
+   With the core extracted with wire resistance (``parasitics = "rc"``) against
+   capacitance only, the function bench (``signoff sim`` on a copy of
+   signoff/pufica.toml with only the core's key changed, tt and ss_hot, both
+   modes, the other leaves extracted with capacitance) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, mode
+        - Gain, c to rc, before
+        - Out at zero sense, c to rc, before
+        - Gain, c to rc, after
+        - Out at zero sense, c to rc, after
+      * - tt, 10 V/V
+        - 10.132 to 10.096 (-0.36 %)
+        - -0.02 to -1.04 mV
+        - 10.132 to 10.141 (+0.09 %)
+        - -0.02 to -0.06 mV
+      * - tt, 20 V/V
+        - 20.280 to 20.198 (-0.40 %)
+        - -0.04 to -2.08 mV
+        - 20.280 to 20.298 (+0.09 %)
+        - -0.04 to -0.13 mV
+      * - ss_hot, 10 V/V
+        - 10.088 to 10.056 (-0.32 %)
+        - -0.05 to -1.21 mV
+        - 10.088 to 10.096 (+0.08 %)
+        - -0.05 to -0.11 mV
+      * - ss_hot, 20 V/V
+        - 20.198 to 20.125 (-0.36 %)
+        - -0.10 to -2.43 mV
+        - 20.198 to 20.214 (+0.08 %)
+        - -0.10 to -0.22 mV
+
+   The source nodes at zero sense read s1 - s2 = -0.05 uV and s3 - s4 =
+   -0.63 uV with capacitance only, and -6.34 and -7.63 uV with wire
+   resistance at tt before the fix (-5.58 and -6.47 uV after it, where both
+   pieces of each net now carry the same tail current). The gain error common
+   to both modes was the wiring in series with R_in against R_fb, the part
+   that doubled at 20 V/V was the divider's return shared with M4's gate bus,
+   and the zero-sense shift was tail current in the vss wiring. The core is
+   now wired as force and sense (Architecture, Layout), and the two
+   extractions agree within 0.09 % of gain and 0.12 mV at zero sense, the
+   first attempt. The before figures come from commit d21faa0, the after
+   figures from the commit that drew the force and sense tracks.
+
 Phase margin under 60 deg with the core extracted
    With 0.6 pF of Miller capacitance the extracted core gave 59.9 deg at ff_cold
    and 59.8 deg at the ff_hot_low crossing, against 60.6 and 60.5 deg on the
@@ -300,6 +347,13 @@ Rows that moved with every leaf extracted
 
 Benches and measurement
 -----------------------
+
+A sign-off run folder that would not rerun by hand
+   A deck copied out of a run folder (``build/signoff/.../run.sp``) and run
+   with ngspice alone stopped on the kit's MOS models, because signoff loads
+   the compiled models through the ``.spiceinit`` in the run's ``spice``
+   folder. Rerunning a deck there needs ``SPICE_USERINIT_DIR`` set to that
+   folder, which gives the run's own figures again.
 
 Output stage row that read the rail
    The first row of ``signoff/out.toml`` swept o1 from rail to rail and took the
