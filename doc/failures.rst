@@ -350,7 +350,7 @@ Benches and measurement
 
 A sign-off run folder that would not rerun by hand
    A deck copied out of a run folder (``build/signoff/.../run.sp``) and run
-   with ngspice alone stopped on the kit's MOS models, because signoff loads
+   with ngspice alone stopped with an error on the kit's devices, because signoff loads
    the compiled models through the ``.spiceinit`` in the run's ``spice``
    folder. Rerunning a deck there needs ``SPICE_USERINIT_DIR`` set to that
    folder, which gives the run's own figures again.
