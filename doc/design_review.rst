@@ -351,3 +351,45 @@ is named.
        not hold on g20 falling.
      - None. The measured excursion stays within the 50 mV target.
      - mode bench: excursion 16 mV at tt and 27 mV at ff_cold.
+   * - B2-1
+     - medium
+     - No row saw wire resistance, while the precision paths carry DC current
+       in their wires. With the core extracted with wire resistance the gain
+       moved -0.36 % at tt (-0.40 % at 20 V/V) and out at zero sense -1.0 mV
+       (-2.1 mV at 20 V/V).
+     - The core is wired as force and sense: ref and out on wide force
+       tracks, the taps and M4's gates sensed at the string, alike tracks in
+       series with R_in and R_fb, and the tails returned to one strap. The
+       core and the fold are extracted with wire resistance in
+       ``signoff/pufica.toml``.
+     - Run: the function bench with the core extracted with capacitance only
+       and with wire resistance, tt and ss_hot, both modes, before and after
+       (Design failures, the core's wire resistance). After the fix the two
+       agree within 0.09 % and 0.12 mV.
+   * - B2-2
+     - medium
+     - Block rows could not fail on a slip. fold_current_gain had a window of
+       0.77 to 1.10, no row read the fold's o1 balance, and no block row read
+       the tail or fold current against its design range.
+     - fold_current_gain 0.97 to 1.00 and fold_balance within 0.09 uA in
+       ``signoff/fold.toml``; tail_current 46 to 87 uA and fold_tail_ratio
+       1.20 to 1.40 in ``signoff/bias.toml``, at tt, ss_hot and ff_cold.
+     - Each row failed on a one-unit slip in a copy (``signoff run
+       --only spec``): one mirror unit of the fold drawn on the other side,
+       current gain 1.20 to 1.23 and balance -25 to -31 uA; one MC1 unit on
+       MC2's nets, balance -0.59 to -0.68 uA; one MN2 unit of the bias drawn
+       as Mref, tail current 17.7 to 19.7 uA; one MP6 unit drawn as MPX,
+       fold-to-tail ratio 1.62 to 1.66. Planted faults fold_source_slip and
+       bias_source_slip keep two of these in the sign-off.
+   * - R3-4
+     - medium
+     - The wiring fix's first acceptance (0.3 mV at out) could not be met by
+       the rules given, because at zero sense only the tails' current flows
+       in the wires, and the two-mode split put the shared ref return near
+       2 Ohm and about 13 Ohm of imbalance in series with R_in and R_fb.
+     - The tails return to one strap at the array's centre, R_in's and
+       R_fb's units reach their sources on alike tracks, ref is forced and
+       sensed, and the acceptance is 0.1 % of gain and 0.5 mV at zero sense
+       with s1 to s4 printed by the function bench.
+     - The same run as B2-1, with s1 - s2 and s3 - s4 at zero sense: -6.3 and
+       -7.6 uV before, -5.6 and -6.5 uV after, at tt.
