@@ -374,8 +374,9 @@ is named.
      - fold_current_gain 0.97 to 1.00 and fold_balance within 0.09 uA in
        ``signoff/fold.toml``; tail_current 46 to 87 uA and fold_tail_ratio
        1.20 to 1.40 in ``signoff/bias.toml``, at tt, ss_hot and ff_cold.
-     - Each row failed on a one-unit slip in a copy (``signoff run
-       --only spec``): one mirror unit of the fold drawn on the other side,
+     - Each row failed on a one-unit slip in a copy of commit d07df66 (the
+       fold then extracted with capacitance only, ``signoff run --only
+       spec``): one mirror unit of the fold drawn on the other side,
        current gain 1.20 to 1.23 and balance -25 to -31 uA; one MC1 unit on
        MC2's nets, balance -0.59 to -0.68 uA; one MN2 unit of the bias drawn
        as Mref, tail current 17.7 to 19.7 uA; one MP6 unit drawn as MPX,
