@@ -17,7 +17,8 @@ set BUS_PITCH 1.1
 set TRUNK_W 0.6           ;# vertical trunks, Metal3
 set TRUNK_PITCH 1.5
 set TRUNK_CLEAR 1.5       ;# tap trunks to the switch pair, mirrored about fbg
-set BLOCK_GAP 3.5         ;# switch pair to the inverters
+set BLOCK_GAP 2.0         ;# switch pair to the inverters
+set WELL_SPLIT 1.5        ;# extra gap between the g20 and en inverters, for two wells
 set RES_PITCH 1.5
 set CAP_GAP 2.0
 set TIE_W 1.0
@@ -77,7 +78,7 @@ set CHANNEL_LOW [expr {$SWITCH_W + 0.55 + 1.0}]
 set inverter_w [expr {$INVERTER_L + 0.68}]
 set inverter_pitch [expr {$inverter_w + $UNIT_GAP}]
 set inverter_x0 [expr {2 * $switch_w + $UNIT_GAP + $TRUNK_CLEAR + $BLOCK_GAP}]
-set inverters_right [expr {$inverter_x0 + [llength $INVERTERS] * $inverter_pitch - $UNIT_GAP}]
+set inverters_right [expr {$inverter_x0 + [llength $INVERTERS] * $inverter_pitch - $UNIT_GAP + $WELL_SPLIT}]
 set TRUNK_X0 [expr {$inverters_right + 2.5}]
 
 # SWITCHES
@@ -132,7 +133,7 @@ set QUIET_Y [expr {$pmos_y + 0.62 + $PMOS_W + 0.7}]
 set index 0
 foreach inverter $INVERTERS {
     lassign $inverter name input output
-    set x [expr {$inverter_x0 + $index * $inverter_pitch}]
+    set x [expr {$inverter_x0 + $index * $inverter_pitch + ($index >= 2 ? $WELL_SPLIT : 0)}]
     place MN$name $x 0 sg13g2::sg13_hv_nmos MN$name w $NMOS_W l $INVERTER_L nf 1 guard 0 topc 1 botc 0 \
         viasrc 0 viadrn 0 viagate 0 conn_gates 1
     place MP$name [expr {$x - 0.62}] $pmos_y sg13g2::sg13_hv_pmos MP$name w $PMOS_W l $INVERTER_L nf 1 guard 0 \
@@ -157,25 +158,32 @@ foreach inverter $INVERTERS {
 
     # sources to the tie bars, the mode inverters' PMOS to the quiet supply above the row
     rect metal1 [expr {$source - 0.13}] [expr {-$TIE_CLEAR - 0.5}] [expr {$source + 0.13}] 0.5
+    rect metal1 [expr {$source - 0.13}] [expr {$pmos_y + 2.0}] [expr {$source + 0.13}] [expr {$pmos_y + 0.62 + $PMOS_W + $TIE_CLEAR + 0.5}]
     if {[string match G* $name]} {
-        rect metal1 [expr {$source - 0.13}] [expr {$pmos_y + 2.0}] [expr {$source + 0.13}] [expr {$QUIET_Y + 0.2}]
         via via1 $source $QUIET_Y
         lappend quiet_sources $source
-    } else {
-        rect metal1 [expr {$source - 0.13}] [expr {$pmos_y + 2.0}] [expr {$source + 0.13}] [expr {$pmos_y + 0.62 + $PMOS_W + $TIE_CLEAR + 0.5}]
+        set split_left [expr {$x + $inverter_w + 0.62}]
+    } elseif {![info exists split_right]} {
+        set split_right [expr {$x - 0.62}]
     }
     incr index
 }
 
 # TIES
-# p+ under both rows to vss, n+ over the PMOS row to vdd in one NWell
+# p+ under both rows to vss. The g20 inverters' PMOS sit in an NWell of their own on vq
+# and the en inverters' in one on vdd, so that neither source forward-biases into its
+# well while vq lags a falling or rising vdd. Each well has its n+ tie bar, which the
+# sources' strips reach.
 set tie_left [expr {-$TRUNK_CLEAR - 1.0}]
 tie psd psc $tie_left [expr {-$TIE_CLEAR - $TIE_W}] [expr {$inverters_right + 0.5}] -$TIE_CLEAR
 set ntie_low [expr {$pmos_y + 0.62 + $PMOS_W + $TIE_CLEAR}]
+set well_top [expr {$ntie_low + $TIE_W + $WELL_MARGIN}]
 set well_left [expr {$inverter_x0 - 0.62 - $WELL_MARGIN}]
 set well_right [expr {$inverters_right + 0.62 + $WELL_MARGIN}]
-rect nwell $well_left $pmos_y $well_right [expr {$ntie_low + $TIE_W + $WELL_MARGIN}]
-tie nsd nsc [expr {$well_left + $WELL_MARGIN}] $ntie_low [expr {$well_right - $WELL_MARGIN}] [expr {$ntie_low + $TIE_W}]
+rect nwell $well_left $pmos_y $split_left $well_top
+rect nwell $split_right $pmos_y $well_right $well_top
+tie nsd nsc [expr {$well_left + $WELL_MARGIN}] $ntie_low [expr {$split_left - 0.62}] [expr {$ntie_low + $TIE_W}]
+tie nsd nsc [expr {$split_right + 0.62}] $ntie_low [expr {$well_right - $WELL_MARGIN}] [expr {$ntie_low + $TIE_W}]
 
 # tie bars to their trunks
 foreach net {vss vdd} y [list [expr {-$TIE_CLEAR - $TIE_W / 2}] [expr {$ntie_low + $TIE_W / 2}]] {

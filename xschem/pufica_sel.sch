@@ -39,7 +39,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 500 -50 0 0 {name=MPG1 l=0.45u w=2u ng=1 m=1 mode
 C {lab_pin.sym} 520 -80 0 1 {name=l9 lab=vq}
 C {lab_pin.sym} 480 -50 0 0 {name=l10 lab=g20}
 C {lab_pin.sym} 520 -20 0 1 {name=l11 lab=g20b}
-C {lab_pin.sym} 520 -50 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 520 -50 0 1 {name=l12 lab=vq}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MNG1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l13 lab=g20b}
 C {lab_pin.sym} 480 100 0 0 {name=l14 lab=g20}
@@ -50,7 +50,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 700 -50 0 0 {name=MPG2 l=0.45u w=2u ng=1 m=1 mode
 C {lab_pin.sym} 720 -80 0 1 {name=l17 lab=vq}
 C {lab_pin.sym} 680 -50 0 0 {name=l18 lab=g20b}
 C {lab_pin.sym} 720 -20 0 1 {name=l19 lab=g20d}
-C {lab_pin.sym} 720 -50 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 720 -50 0 1 {name=l20 lab=vq}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 100 0 0 {name=MNG2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l21 lab=g20d}
 C {lab_pin.sym} 680 100 0 0 {name=l22 lab=g20b}
