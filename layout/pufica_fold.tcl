@@ -61,18 +61,33 @@ array set UNIT_NETS {
     N2 {nd r2 n2}
 }
 
-# resistor units: name kind top bottom. pm1 and qm1 are the series joints of the outer
-# units, and the inner units join directly. Each split adds two heads (about 17 Ohm), so
-# the extracted RP is 1.4 % and RN 0.7 % above the schematic's, alike on both sides.
+# resistor units: name kind top bottom. pm and qm are the series joints of each pair of
+# units. Each split adds two heads (about 17 Ohm), so the extracted RP is 1.4 % and RN
+# 0.7 % above the schematic's, alike on both sides.
 set RP_ROW {{RPD1 RP vss vss} {RP1A RP vdd pm1} {RP2A RP vdd pm2}
             {RP2B RP sp2 pm2} {RP1B RP sp1 pm1} {RPD2 RP vss vss}}
 set RN_ROW {{RND1 RN vss vss} {RN1A RN r1 qm1} {RN2A RN r2 qm2}
             {RN2B RN vss qm2} {RN1B RN vss qm1} {RND2 RN vss vss}}
 set TRACKS_ABOVE {vss vdd sp1 sp2 r1 r2}
-set TRACKS_BELOW {pm1 qm1}
+set TRACKS_BELOW {}
+
+# The fold's current crosses vdd, the sp tracks and the pm joints, and 1 Ohm more on one
+# side is 0.07 uA at o1. vdd therefore comes down once, midway between RP1A and RP2A.
+# RP2B rises from its right end and RP1B from its left, so the sp tracks to their swapped
+# trunks are equally long.
+set MIDDLE_FEED {vdd}
+array set STUB_AT {RP2B right RP1B left}
+
+# Both pairs of each kind join alike, in a wide stub down to a Metal4 track of their own.
+# The outer pair spans three pitches and the inner one a single pitch, so the outer pair's
+# track is the nearer one and the inner pair's stubs are the longer, which evens their
+# resistance. The qm tracks keep the row's old depth below RN.
+set JOINT_STUB 3.4
+array set JOINT_DEPTH {pm1 1.5 pm2 10.0 qm1 1.69 qm2 2.89}
+array set JOINT_W {pm1 2.0 pm2 2.0 qm1 0.6 qm2 0.6}
 
 # suma beside sumb and o1 beside nd, so each pair's wiring is alike
-set TRUNKS {vss vdd vbp vbpc vbnc sp1 sp2 suma sumb o1 nd n1 n2 r1 r2}
+set TRUNKS {vss vdd vbp vbpc vbnc sp2 sp1 suma sumb o1 nd n1 n2 r1 r2}
 set PORTS {vdd vss suma sumb o1 vbp vbpc vbnc}
 
 # HELPERS
@@ -178,9 +193,11 @@ proc row_width {pattern length fingers} {
 
 # RESISTOR ROW
 # Each rppd unit has Metal2 on both heads, its top head at y_top. Neighbours on one net
-# join in Metal2, and the rest rise or fall to a Metal4 track in a Metal3 stub.
+# join in Metal2, joints fall to their own tracks, and the rest rise or fall to a Metal4
+# track in a Metal3 stub.
 proc resistor_row {units x0 y_top} {
-    global RES_GAP TRACKS_ABOVE TRACKS_BELOW TRACK_FROM TRACK_TO
+    global RES_GAP TRACKS_ABOVE TRACKS_BELOW TRACK_FROM TRACK_TO MIDDLE_FEED STUB_AT
+    global JOINT_STUB JOINT_DEPTH JOINT_FROM JOINT_TO JOINT_Y
     set x $x0
     set previous {}
     foreach unit $units {
@@ -192,6 +209,7 @@ proc resistor_row {units x0 y_top} {
         place $kind $x $y0 sg13g2::rppd ${kind}_unit w $w l $l bar 0 guard 0
         set head(bottom) [expr {$y0 + 0.19}]
         set head(top) [expr {$y0 + $l + 0.86 - 0.19}]
+        set centre [expr {$x + $w / 2 + 0.2}]
 
         if {$top eq "vss" && $bottom eq "vss"} {
             # dummy: heads shorted along the body, then to vss from the top
@@ -199,27 +217,78 @@ proc resistor_row {units x0 y_top} {
         }
         foreach side {top bottom} net [list $top $bottom] {
             if {$side eq "bottom" && $net eq "vss" && $top eq "vss"} continue
+
+            # joint
+            if {[info exists JOINT_DEPTH($net)]} {
+                set track [expr {$head($side) - $JOINT_DEPTH($net)}]
+                set JOINT_Y($net) $track
+                set half [expr {$JOINT_STUB / 2}]
+                rect via2 [expr {$centre - $half + 0.1}] [expr {$head($side) - 0.15}] [expr {$centre + $half - 0.1}] [expr {$head($side) + 0.15}]
+                rect metal3 [expr {$centre - $half}] [expr {$head($side) + 0.185}] [expr {$centre + $half}] $track
+                joint_via $net $centre
+                if {![info exists JOINT_FROM($net)] || $centre < $JOINT_FROM($net)} { set JOINT_FROM($net) $centre }
+                if {![info exists JOINT_TO($net)] || $centre > $JOINT_TO($net)} { set JOINT_TO($net) $centre }
+                continue
+            }
+
+            if {$side eq "top" && [lsearch $MIDDLE_FEED $net] >= 0} {
+                lappend feed($net) $centre
+                set feed_y $head(top)
+                continue
+            }
             set tracks [expr {$side eq "top" ? $TRACKS_ABOVE : $TRACKS_BELOW}]
             if {[lsearch $tracks $net] < 0} continue
             set stub [expr {$side eq "top" ? $x + 0.55 : $x + $w - 0.55}]
-            set track [track_y $side $net]
-            via via2 $stub $head($side) 0.3 0.3
-            rect metal3 [expr {$stub - 0.25}] $head($side) [expr {$stub + 0.25}] $track
-            via via3 $stub $track 0.3 0.3
-            if {![info exists TRACK_FROM($net)] || $stub < $TRACK_FROM($net)} { set TRACK_FROM($net) $stub }
-            if {![info exists TRACK_TO($net)] || $stub > $TRACK_TO($net)} { set TRACK_TO($net) $stub }
+            if {$side eq "top" && [info exists STUB_AT($name)]} {
+                set stub [expr {$STUB_AT($name) eq "left" ? $centre - 1.75 : $centre + 1.75}]
+            }
+            track_stub $net $side $stub $head($side)
         }
 
-        # neighbours on one net
+        # neighbours on one net, joints excepted
         if {$previous ne ""} {
             lassign $previous px ptop pbottom
             foreach side {top bottom} net [list $top $bottom] pnet [list $ptop $pbottom] {
-                if {$net ne $pnet || $net eq "vss"} continue
+                if {$net ne $pnet || $net eq "vss" || [info exists JOINT_DEPTH($net)]} continue
                 rect metal2 [expr {$px + 0.07}] [expr {$head($side) - 0.185}] [expr {$x + 1.0}] [expr {$head($side) + 0.185}]
             }
         }
         set previous [list $x $top $bottom]
         set x [expr {$x + $w + $RES_GAP}]
+    }
+
+    # one feed midway along the Metal2 that joins the heads
+    foreach net [array names feed] {
+        set middle [expr {([lindex $feed($net) 0] + [lindex $feed($net) end]) / 2}]
+        track_stub $net top $middle $feed_y
+    }
+}
+
+proc track_stub {net side stub head} {
+    global TRACK_FROM TRACK_TO
+    set track [track_y $side $net]
+    via via2 $stub $head 0.3 0.3
+    rect metal3 [expr {$stub - 0.25}] $head [expr {$stub + 0.25}] $track
+    via via3 $stub $track 0.3 0.3
+    if {![info exists TRACK_FROM($net)] || $stub < $TRACK_FROM($net)} { set TRACK_FROM($net) $stub }
+    if {![info exists TRACK_TO($net)] || $stub > $TRACK_TO($net)} { set TRACK_TO($net) $stub }
+}
+
+proc joint_via {net centre} {
+    global JOINT_STUB JOINT_W JOINT_Y
+    set half [expr {$JOINT_STUB / 2}]
+    set edge [expr {max(0.15, $JOINT_W($net) / 2 - 0.1)}]
+    rect via3 [expr {$centre - $half + 0.1}] [expr {$JOINT_Y($net) - $edge}] [expr {$centre + $half - 0.1}] [expr {$JOINT_Y($net) + $edge}]
+}
+
+# JOINT TRACKS
+proc joint_tracks {} {
+    global JOINT_W JOINT_Y JOINT_FROM JOINT_TO JOINT_STUB
+    set half [expr {$JOINT_STUB / 2}]
+    foreach net [array names JOINT_Y] {
+        set edge [expr {$JOINT_W($net) / 2}]
+        rect metal4 [expr {$JOINT_FROM($net) - $half}] [expr {$JOINT_Y($net) - $edge}] \
+            [expr {$JOINT_TO($net) + $half}] [expr {$JOINT_Y($net) + $edge}]
     }
 }
 
@@ -282,6 +351,7 @@ resistor_row $RN_ROW $RN_X $RES_TOP
 
 # tracks to their trunks, the series joints local
 tracks_to_trunks
+joint_tracks
 
 # TRUNKS AND PORTS
 trunks
