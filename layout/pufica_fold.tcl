@@ -71,12 +71,16 @@ set RN_ROW {{RND1 RN vss vss} {RN1A RN r1 qm1} {RN2A RN r2 qm2}
 set TRACKS_ABOVE {vss vdd sp1 sp2 r1 r2}
 set TRACKS_BELOW {}
 
-# The fold's current crosses vdd, the sp tracks and the pm joints, and 1 Ohm more on one
-# side is 0.07 uA at o1. vdd therefore comes down once, midway between RP1A and RP2A.
-# RP2B rises from its right end and RP1B from its left, so the sp tracks to their swapped
-# trunks are equally long.
+# The fold's current crosses vdd, the sp tracks and the pm joints, where 0.1 Ohm more on
+# one side moves o1 by about 6 nA. vdd therefore comes down once, midway between RP1A and
+# RP2A. RP2B rises from its right end and RP1B from its left, so the sp tracks to their
+# swapped trunks are equally long. sp2 keeps the longer stub and trunk, since its track and
+# source buses lie higher, so its track is 25 nm wider to take off those 0.4 Ohm. The trim
+# was set from the fold extracted with wire resistance and must be set again when these
+# tracks move.
 set MIDDLE_FEED {vdd}
 array set STUB_AT {RP2B right RP1B left}
+array set TRACK_TRIM {sp2 0.025}
 
 # Both pairs of each kind join alike, in a wide stub down to a Metal4 track of their own.
 # The outer pair spans three pitches and the inner one a single pitch, so the outer pair's
@@ -352,6 +356,12 @@ resistor_row $RN_ROW $RN_X $RES_TOP
 # tracks to their trunks, the series joints local
 tracks_to_trunks
 joint_tracks
+
+# track trims
+foreach net [array names TRACK_TRIM] {
+    set y [expr {[track_y top $net] + $TRACK_W / 2}]
+    rect metal4 [expr {$TRACK_FROM($net) - 0.3}] $y [expr {[trunk_x $net] + 0.3}] [expr {$y + $TRACK_TRIM($net)}]
+}
 
 # TRUNKS AND PORTS
 trunks
