@@ -256,6 +256,14 @@ The fold keeps the pairs' matching on its own devices.
   and the mirror MN1 and MN2 are ABBA rows with end dummies beside them.
 - RP1 and RP2 are each two 4 by 9.6 um units in one ABBA row with dummies, and
   RN1 and RN2 two 4 by 19 um units in another.
+- The balance at o1 rests on the wiring of the fold's current, where 0.1 Ohm
+  more on one side moves o1 by about 6 nA. Each pair's series joint (pm1 and
+  pm2 below RP, qm1 and qm2 below RN) therefore falls in a wide stub with a row
+  of cuts to a Metal4 track of its own, the outer pair's track nearer the row
+  so that its longer track is offset by shorter stubs. vdd comes down once,
+  midway between RP1A and RP2A. RP2B rises from its right end and RP1B from its
+  left, so the sp tracks to their trunks are equally long, and sp2's track is
+  25 nm wider than sp1's to offset its longer stub and trunk.
 - suma runs beside sumb and o1 beside nd, so each pair's wiring is alike. The
   PMOS sit in one n-well with a tie ring and two tie bars across it.
 
@@ -286,9 +294,10 @@ NMOS and one PMOS row with the gate and output risers between them, over a
 substrate tie bar and under an n-well tie bar.
 
 Each leaf has a configuration of kind analog in ``signoff/``: the kit's DRC
-deck, LVS against the schematic, extraction (capacitance only), rows on the
-block alone with its next stage as load, at tt, ss_hot and ff_cold, and a
-planted layout slip that its LVS must catch. The fold's and the bias's rows
+deck, LVS against the schematic, extraction (capacitance only, and wire
+resistance as well for the fold), rows on the block alone with its next stage
+as load, at tt, ss_hot and ff_cold, and a planted layout slip that its LVS
+must catch. The fold's and the bias's rows
 are tight enough to fail on a single unit out of place, and each of the two
 configurations plants a second slip that one of its rows must catch.
 
