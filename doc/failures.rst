@@ -175,6 +175,25 @@ Gain and zero-sense output moved by the core's wire resistance
    first attempt. The before figures come from commit d21faa0, the after
    figures from the commit that drew the force and sense tracks.
 
+Fold balance with wire resistance
+   With the fold extracted with wire resistance, o1 read -2.78 to -3.08 uA out
+   of balance against 0.09 uA allowed (fold_block bench at tt, ss_hot and
+   ff_cold), and out at zero sense sat 83 mV above ref at tt, 189 mV at ss_hot
+   and 20 V/V. The capacitance-only extraction, which keeps only the
+   connectivity at DC, had shown nothing. The outer pair of each resistor's
+   units (RP1A and RP1B, RN1A and RN1B) was joined through a Metal4 track with
+   a single cut at each via, 47.8 Ohm for pm1, while the inner pair was joined
+   by a short Metal2 strip of 6.2 Ohm, so MP1's source carried 41.6 Ohm more
+   than MP2's. Every joint now falls in a wide stub with a row of cuts to a
+   track of its own, the outer pair's track nearer the row to even the two
+   paths, vdd comes down once midway between RP1A and RP2A, and the sp tracks
+   are equally long. That left +0.021 uA (0.7 mV at out). sp2's stub and trunk
+   are longer than sp1's, and moving a stub along a head was a weak knob in the
+   extraction, so sp2's track is drawn 25 nm wider than sp1's. o1 now reads
+   -0.0018 to -0.0001 uA, and out at zero sense is within 0.08 mV of the
+   capacitance-only run at tt and ss_hot in both modes. The width is set from
+   this extraction and must be set again if those tracks move.
+
 Phase margin under 60 deg with the core extracted
    With 0.6 pF of Miller capacitance the extracted core gave 59.9 deg at ff_cold
    and 59.8 deg at the ff_hot_low crossing, against 60.6 and 60.5 deg on the
