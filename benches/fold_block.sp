@@ -6,8 +6,9 @@ PUFICA fold alone, current gain from the summing nodes into o1 with o1 held
 .csparam delta=0.25e-6
 
 vsup vdd 0 {vdd}
+vfold vdd vddf 0          ; the fold's own supply current, both sources
 xbias vdd 0 vbt vbp vbpc vbnc vbpo ena enb ldy pufica_bias
-xfold vdd 0 suma sumb o1 vbp vbpc vbnc pufica_fold
+xfold vddf 0 suma sumb o1 vbp vbpc vbnc pufica_fold
 xout vdd 0 o1 out vbpo g20b g20d enb ldy pufica_out
 
 * ENABLE AND MODE LINES THROUGH THE SOURCE IMPEDANCE
@@ -43,7 +44,7 @@ isb sumb 0 dc 0
 vo1 o1 0 dc {vo1}
 
 .control
-save v(vdd) v(suma) v(sumb) v(o1) v(vbt) v(vbp) v(xfold.nd) v(xfold.sp1) v(xfold.sp2) i(vo1) i(vsup)
+save v(vdd) v(suma) v(sumb) v(o1) v(vbt) v(vbp) v(xfold.nd) v(xfold.sp1) v(xfold.sp2) i(vo1) i(vsup) i(vfold)
 
 * STEP BOTH WAYS
 alter isa dc = -$&delta
@@ -67,6 +68,7 @@ let fold_drop = v(vdd) - v(suma)
 let o1_dc_ua = i(vo1) * 1e6
 let nd = v(xfold.nd)
 let idd_ua = -i(vsup) * 1e6
-print fold_drop o1_dc_ua nd idd_ua
+let source_ua = i(vfold) * 1e6 / 2
+print fold_drop o1_dc_ua nd idd_ua source_ua
 .endc
 .end

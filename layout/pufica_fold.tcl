@@ -68,19 +68,35 @@ set RP_ROW {{RPD1 RP vss vss} {RP1A RP vdd pm1} {RP2A RP vdd pm2}
             {RP2B RP sp2 pm2} {RP1B RP sp1 pm1} {RPD2 RP vss vss}}
 set RN_ROW {{RND1 RN vss vss} {RN1A RN r1 qm1} {RN2A RN r2 qm2}
             {RN2B RN vss qm2} {RN1B RN vss qm1} {RND2 RN vss vss}}
-set TRACKS_ABOVE {vss vdd sp1 sp2 r1 r2}
+set TRACK_SLOTS {vss vdd sp1 sp2 r1 r2}
+set TRACKS_ABOVE {vss r1 r2}   ;# the rest are drawn with the feed and sp paths
 set TRACKS_BELOW {}
 
 # The fold's current crosses vdd, the sp tracks and the pm joints, where 0.1 Ohm more on
-# one side moves o1 by about 6 nA. vdd therefore comes down once, midway between RP1A and
-# RP2A. RP2B rises from its right end and RP1B from its left, so the sp tracks to their
-# swapped trunks are equally long. sp2 keeps the longer stub and trunk, since its track and
-# source buses lie higher, so its track is 25 nm wider to take off those 0.4 Ohm. The trim
-# was set from the fold extracted with wire resistance and must be set again when these
-# tracks move.
-set MIDDLE_FEED {vdd}
-array set STUB_AT {RP2B right RP1B left}
-array set TRACK_TRIM {sp2 0.025}
+# one side moves o1 by about 6 nA, and every Ohm in series with RP costs about 0.075 uA
+# of source current. vdd therefore leaves its trunk in a Metal4 strap beside it, crosses
+# the mirror row in a Metal4 plate and falls onto the heads of RP1A and RP2A in a wide
+# Metal3 riser centred between them. The strap keeps clear of the top cell's landings on
+# vss and vbp.
+set FEED_PLATE {-2.9 10.0}      ;# y, Metal4 plate over the mirror row
+set FEED_STRAP {-0.9 0.9}       ;# x about the vdd trunk, Metal4 strap
+set FEED_WIDE -9.6              ;# x about the vdd trunk, strap beside the vss landing
+set FEED_NECK {14.5 16.2}       ;# y, strap narrowed past the vss landing
+set FEED_TIE 70.0               ;# y, strap to trunk and a Metal3 pad beside it, up to the port
+
+# The sp tracks share the slots of vdd, sp1 and sp2, since vdd no longer runs there. RP1B
+# and RP2B rise in wide stubs with rows of cuts at both ends, and Metal3 runs under each
+# sp track wherever no other stub crosses it, stitched to it by rows of cuts. Metal4
+# straps over the sp trunks, above the tracks, take over half their current. sp2's stub and
+# path lie further from its trunk, so its track is 25 nm wider. The trim was set from the
+# fold extracted with wire resistance and must be set again when these tracks move.
+set WIDE_STUB {RP1B RP2B}
+set STUB_W 3.4
+set SP_NETS {sp1 sp2}
+set SP_GAP 0.35
+set SP_STRAPS {sp2 {-0.87 0.48} sp1 {-0.78 0.57}}   ;# x about each trunk, clear of vbnc and suma
+set SP_STRAP_LOW -2.9
+array set TRACK_TRIM {sp2 0.8}
 
 # Both pairs of each kind join alike, in a wide stub down to a Metal4 track of their own.
 # The outer pair spans three pitches and the inner one a single pitch, so the outer pair's
@@ -107,9 +123,12 @@ proc ring {kind left low right high} {
 }
 
 proc track_y {side net} {
-    global TRACKS_ABOVE TRACKS_BELOW TRACK_PITCH RES_TOP RES_BOTTOM
+    global TRACK_SLOTS TRACKS_BELOW TRACK_PITCH RES_TOP RES_BOTTOM SP_SPAN
+    if {[info exists SP_SPAN($net)]} {
+        return [expr {([lindex $SP_SPAN($net) 0] + [lindex $SP_SPAN($net) 1]) / 2}]
+    }
     if {$side eq "top"} {
-        return [expr {$RES_TOP + 1.5 + [lsearch $TRACKS_ABOVE $net] * $TRACK_PITCH}]
+        return [expr {$RES_TOP + 1.5 + [lsearch $TRACK_SLOTS $net] * $TRACK_PITCH}]
     }
     return [expr {$RES_BOTTOM - 1.5 - [lsearch $TRACKS_BELOW $net] * $TRACK_PITCH}]
 }
@@ -121,7 +140,7 @@ proc track_y {side net} {
 # Returns the top of the gate bus.
 proc mos_row {name type pattern width length fingers buses y0} {
     global UNIT_GAP BUS_W BUS_FIRST BUS_PITCH_MAX GATE_RISE STRIPE_OFFSET STRIPE_GAP UNIT_NETS
-    global BUS_Y
+    global BUS_Y SP_NETS
 
     set unit_w [expr {$fingers * ($length + $STRIPE_GAP) + 0.3}]
     set pitch [expr {$unit_w + $UNIT_GAP}]
@@ -144,7 +163,15 @@ proc mos_row {name type pattern width length fingers buses y0} {
         }
         set start [expr {$first * $pitch - 0.5}]
         rect metal2 $start [expr {$y - $BUS_W / 2}] [expr {[trunk_x $net] + 0.3}] [expr {$y + $BUS_W / 2}]
-        via via2 [trunk_x $net] $y 0.3 0.3
+        if {[lsearch $SP_NETS $net] >= 0} {
+            # a column of four cuts, on a bus widened from the row to its trunk
+            set row_end [expr {[llength $pattern] * $pitch}]
+            rect metal2 $row_end [expr {$y - 0.7}] [expr {[trunk_x $net] + 0.3}] [expr {$y + 0.7}]
+            rect metal2 [expr {[trunk_x $net] - 0.3}] [expr {$y - 0.9}] [expr {[trunk_x $net] + 0.3}] [expr {$y + 0.9}]
+            via via2 [trunk_x $net] $y 0.4 1.6
+        } else {
+            via via2 [trunk_x $net] $y 0.3 0.3
+        }
         reach $net $y
     }
 
@@ -200,7 +227,7 @@ proc row_width {pattern length fingers} {
 # join in Metal2, joints fall to their own tracks, and the rest rise or fall to a Metal4
 # track in a Metal3 stub.
 proc resistor_row {units x0 y_top} {
-    global RES_GAP TRACKS_ABOVE TRACKS_BELOW TRACK_FROM TRACK_TO MIDDLE_FEED STUB_AT
+    global RES_GAP TRACKS_ABOVE TRACKS_BELOW TRACK_FROM TRACK_TO WIDE_STUB STUB_W FEED
     global JOINT_STUB JOINT_DEPTH JOINT_FROM JOINT_TO JOINT_Y
     set x $x0
     set previous {}
@@ -235,17 +262,18 @@ proc resistor_row {units x0 y_top} {
                 continue
             }
 
-            if {$side eq "top" && [lsearch $MIDDLE_FEED $net] >= 0} {
-                lappend feed($net) $centre
-                set feed_y $head(top)
+            if {$side eq "top" && $net eq "vdd"} {
+                lappend FEED(centres) $centre
+                set FEED(head) $head(top)
+                continue
+            }
+            if {$side eq "top" && [lsearch $WIDE_STUB $name] >= 0} {
+                wide_stub $net $centre $head(top)
                 continue
             }
             set tracks [expr {$side eq "top" ? $TRACKS_ABOVE : $TRACKS_BELOW}]
             if {[lsearch $tracks $net] < 0} continue
             set stub [expr {$side eq "top" ? $x + 0.55 : $x + $w - 0.55}]
-            if {$side eq "top" && [info exists STUB_AT($name)]} {
-                set stub [expr {$STUB_AT($name) eq "left" ? $centre - 1.75 : $centre + 1.75}]
-            }
             track_stub $net $side $stub $head($side)
         }
 
@@ -260,12 +288,95 @@ proc resistor_row {units x0 y_top} {
         set previous [list $x $top $bottom]
         set x [expr {$x + $w + $RES_GAP}]
     }
+}
 
-    # one feed midway along the Metal2 that joins the heads
-    foreach net [array names feed] {
-        set middle [expr {([lindex $feed($net) 0] + [lindex $feed($net) end]) / 2}]
-        track_stub $net top $middle $feed_y
+# A row of cuts down to the head and another up to the track, across the stub's width
+proc wide_stub {net centre head} {
+    global STUB_W TRACK_FROM TRACK_TO SP_SPAN
+    set track [track_y top $net]
+    set edge [expr {([lindex $SP_SPAN($net) 1] - [lindex $SP_SPAN($net) 0]) / 2 - 0.1}]
+    set x1 [expr {$centre - $STUB_W / 2}]
+    set x2 [expr {$centre + $STUB_W / 2}]
+    rect via2 [expr {$x1 + 0.1}] [expr {$head - 0.15}] [expr {$x2 - 0.1}] [expr {$head + 0.15}]
+    rect metal3 $x1 [expr {$head - 0.185}] $x2 [expr {$track + $edge + 0.1}]
+    rect via3 [expr {$x1 + 0.1}] [expr {$track - $edge}] [expr {$x2 - 0.1}] [expr {$track + $edge}]
+    set TRACK_FROM($net) $x1
+    set TRACK_TO($net) $x2
+}
+
+# VDD FEED
+# Riser over both heads, plate across the mirror row, strap up beside the trunk
+proc feed {} {
+    global FEED FEED_PLATE FEED_STRAP FEED_WIDE FEED_NECK FEED_TIE STUB_W TRUNK_HIGH
+    lassign $FEED_PLATE low high
+    set head $FEED(head)
+    set x1 [expr {[lindex $FEED(centres) 0] - $STUB_W / 2}]
+    set x2 [expr {[lindex $FEED(centres) end] + $STUB_W / 2}]
+    foreach centre $FEED(centres) {
+        rect via2 [expr {$centre - $STUB_W / 2 + 0.1}] [expr {$head - 0.15}] \
+            [expr {$centre + $STUB_W / 2 - 0.1}] [expr {$head + 0.15}]
     }
+    rect metal3 $x1 [expr {$head - 0.185}] $x2 $high
+    rect via3 [expr {$x1 + 0.1}] [expr {$low + 0.1}] [expr {$x2 - 0.1}] [expr {$high - 0.1}]
+
+    # the trunk keeps its old reach into the track slot
+    reach vdd [track_y top vdd]
+
+    set trunk [trunk_x vdd]
+    set top [expr {$TRUNK_HIGH(vdd) + 0.3}]
+    lassign $FEED_STRAP left right
+    lassign $FEED_NECK neck_low neck_high
+    rect metal4 $x1 $low [expr {$trunk + $right}] $high
+    rect metal4 [expr {$trunk + $left}] $low [expr {$trunk + $right}] $top
+    rect metal4 [expr {$trunk + $FEED_WIDE}] $low [expr {$trunk + $right}] $neck_low
+    rect metal4 [expr {$trunk + $FEED_WIDE}] $neck_high [expr {$trunk + $right}] $top
+    rect metal3 [expr {$trunk + $FEED_WIDE}] $FEED_TIE $trunk $top
+    rect via3 [expr {$trunk + $FEED_WIDE + 0.1}] [expr {$FEED_TIE + 0.1}] [expr {$trunk + 0.2}] [expr {$top - 0.1}]
+}
+
+# SP PATHS
+# Metal3 under each sp track between the stubs and trunks it must not touch, and a Metal4
+# strap over each sp trunk
+proc sp_paths {} {
+    global SP_NETS SP_SPAN SP_STRAPS SP_STRAP_LOW TRACK_FROM TRACK_TO TRACKS_ABOVE TRUNK_HIGH
+    global TRACK_TRIM
+    foreach net $SP_NETS {
+        lassign $SP_SPAN($net) low high
+        set y [track_y top $net]
+        set x [trunk_x $net]
+        rect metal4 $TRACK_FROM($net) $low [expr {$x + 0.3}] $high
+        reach $net $y
+        set trim [expr {[info exists TRACK_TRIM($net)] ? $TRACK_TRIM($net) : 0}]
+
+        set blocked {}
+        foreach other $TRACKS_ABOVE {
+            if {[track_y top $other] > $y} {
+                lappend blocked [list [expr {$TRACK_TO($other) - 0.25}] [expr {$TRACK_TO($other) + 0.25}]]
+            }
+        }
+        foreach other {vss vdd} {
+            lappend blocked [list [expr {[trunk_x $other] - 0.3}] [expr {[trunk_x $other] + 0.3}]]
+        }
+        set from $TRACK_FROM($net)
+        foreach span [lsort -real -index 0 $blocked] {
+            lassign $span left right
+            if {$right < $from} continue
+            under_strip $low $high $trim $from [expr {$left - 0.5}]
+            set from [expr {$right + 0.5}]
+        }
+        under_strip $low $high $trim $from [expr {$x + 0.3}]
+
+        set top [expr {$TRUNK_HIGH($net) + 0.3}]
+        lassign [dict get $SP_STRAPS $net] left right
+        rect metal4 [expr {$x + $left}] $SP_STRAP_LOW [expr {$x + $right}] $top
+        rect via3 [expr {$x - 0.2}] [expr {$SP_STRAP_LOW + 0.1}] [expr {$x + 0.2}] [expr {$top - 0.1}]
+    }
+}
+
+proc under_strip {low high trim from to} {
+    if {$to - $from < 1.0} return
+    rect metal3 $from $low $to [expr {$high + $trim}]
+    rect via3 [expr {$from + 0.1}] [expr {$low + 0.1}] [expr {$to - 0.1}] [expr {$high - 0.1}]
 }
 
 proc track_stub {net side stub head} {
@@ -346,7 +457,12 @@ foreach row {cascode sourceb sourcea} {
 
 # RESISTORS
 # Below the substrate ring, tops aligned, tracks between the ring and the heads
-set RES_TOP [expr {$NRING_LOW - 1.5 - ([llength $TRACKS_ABOVE] - 1) * $TRACK_PITCH - 1.5}]
+set RES_TOP [expr {$NRING_LOW - 1.5 - ([llength $TRACK_SLOTS] - 1) * $TRACK_PITCH - 1.5}]
+set low [expr {[track_y top vss] + $TRACK_W / 2 + $SP_GAP}]
+set high [expr {[track_y top r1] - $TRACK_W / 2 - $SP_GAP}]
+set width [expr {($high - $low - $SP_GAP) / 2}]
+set SP_SPAN(sp1) [list $low [expr {$low + $width}]]
+set SP_SPAN(sp2) [list [expr {$high - $width}] $high]
 set RES_BOTTOM [expr {$RES_TOP - max($RP_L, $RN_L) - 0.86}]
 set RN_X [expr {$TRUNK_X0 - 2.0 - [resistor_row_width $RN_ROW]}]
 set RP_X [expr {$RN_X - $ROW_GAP - [resistor_row_width $RP_ROW]}]
@@ -354,14 +470,10 @@ resistor_row $RP_ROW $RP_X $RES_TOP
 resistor_row $RN_ROW $RN_X $RES_TOP
 
 # tracks to their trunks, the series joints local
+feed
 tracks_to_trunks
 joint_tracks
-
-# track trims
-foreach net [array names TRACK_TRIM] {
-    set y [expr {[track_y top $net] + $TRACK_W / 2}]
-    rect metal4 [expr {$TRACK_FROM($net) - 0.3}] $y [expr {[trunk_x $net] + 0.3}] [expr {$y + $TRACK_TRIM($net)}]
-}
+sp_paths
 
 # TRUNKS AND PORTS
 trunks
