@@ -69,7 +69,7 @@ set RP_ROW {{RPD1 RP vss vss} {RP1A RP vdd pm1} {RP2A RP vdd pm2}
 set RN_ROW {{RND1 RN vss vss} {RN1A RN r1 qm1} {RN2A RN r2 qm2}
             {RN2B RN vss qm2} {RN1B RN vss qm1} {RND2 RN vss vss}}
 set TRACK_SLOTS {vss vdd sp1 sp2 r1 r2}
-set TRACKS_ABOVE {vss r1 r2}   ;# the rest are drawn with the feed and sp paths
+set TRACKS_ABOVE {vss r1 r2}   ;# vdd and sp rise in wide Metal3 and keep their slots empty
 set TRACKS_BELOW {}
 
 # The fold's current crosses vdd, the sp tracks and the pm joints, where 0.1 Ohm more on
@@ -84,19 +84,15 @@ set FEED_WIDE -9.6              ;# x about the vdd trunk, strap beside the vss l
 set FEED_NECK {14.5 16.2}       ;# y, strap narrowed past the vss landing
 set FEED_TIE 70.0               ;# y, strap to trunk and a Metal3 pad beside it, up to the port
 
-# The sp tracks share the slots of vdd, sp1 and sp2, since vdd no longer runs there. RP1B
-# and RP2B rise in wide stubs with rows of cuts at both ends, and Metal3 runs under each
-# sp track wherever no other stub crosses it, stitched to it by rows of cuts. Metal4
-# straps over the sp trunks, above the tracks, take over half their current. sp2's stub and
-# path lie further from its trunk, so its track is 25 nm wider. The trim was set from the
-# fold extracted with wire resistance and must be set again when these tracks move.
-set WIDE_STUB {RP1B RP2B}
+# RP1B and RP2B rise straight to the source rows in wide Metal3 risers, with rows of cuts
+# onto the head below and onto each row's sp bus, widened there. The sp trunks only join
+# the buses' far ends. sp2's riser sits nearer the vdd riser and its buses lie higher, so it
+# is 0.0 um wider, on its outer edge. The trim was set from the fold extracted with wire
+# resistance and must be set again when the risers move.
+set SP_RISERS {RP1B RP2B}
 set STUB_W 3.4
 set SP_NETS {sp1 sp2}
-set SP_GAP 0.35
-set SP_STRAPS {sp2 {-0.87 0.48} sp1 {-0.78 0.57}}   ;# x about each trunk, clear of vbnc and suma
-set SP_STRAP_LOW -2.9
-array set TRACK_TRIM {sp2 0.8}
+array set RISER_TRIM {sp2 {left 0.34}}
 
 # Both pairs of each kind join alike, in a wide stub down to a Metal4 track of their own.
 # The outer pair spans three pitches and the inner one a single pitch, so the outer pair's
@@ -123,10 +119,7 @@ proc ring {kind left low right high} {
 }
 
 proc track_y {side net} {
-    global TRACK_SLOTS TRACKS_BELOW TRACK_PITCH RES_TOP RES_BOTTOM SP_SPAN
-    if {[info exists SP_SPAN($net)]} {
-        return [expr {([lindex $SP_SPAN($net) 0] + [lindex $SP_SPAN($net) 1]) / 2}]
-    }
+    global TRACK_SLOTS TRACKS_BELOW TRACK_PITCH RES_TOP RES_BOTTOM
     if {$side eq "top"} {
         return [expr {$RES_TOP + 1.5 + [lsearch $TRACK_SLOTS $net] * $TRACK_PITCH}]
     }
@@ -227,7 +220,7 @@ proc row_width {pattern length fingers} {
 # join in Metal2, joints fall to their own tracks, and the rest rise or fall to a Metal4
 # track in a Metal3 stub.
 proc resistor_row {units x0 y_top} {
-    global RES_GAP TRACKS_ABOVE TRACKS_BELOW TRACK_FROM TRACK_TO WIDE_STUB STUB_W FEED
+    global RES_GAP TRACKS_ABOVE TRACKS_BELOW TRACK_FROM TRACK_TO SP_RISERS FEED
     global JOINT_STUB JOINT_DEPTH JOINT_FROM JOINT_TO JOINT_Y
     set x $x0
     set previous {}
@@ -267,8 +260,8 @@ proc resistor_row {units x0 y_top} {
                 set FEED(head) $head(top)
                 continue
             }
-            if {$side eq "top" && [lsearch $WIDE_STUB $name] >= 0} {
-                wide_stub $net $centre $head(top)
+            if {$side eq "top" && [lsearch $SP_RISERS $name] >= 0} {
+                sp_riser $net $centre $head(top)
                 continue
             }
             set tracks [expr {$side eq "top" ? $TRACKS_ABOVE : $TRACKS_BELOW}]
@@ -290,18 +283,23 @@ proc resistor_row {units x0 y_top} {
     }
 }
 
-# A row of cuts down to the head and another up to the track, across the stub's width
-proc wide_stub {net centre head} {
-    global STUB_W TRACK_FROM TRACK_TO SP_SPAN
-    set track [track_y top $net]
-    set edge [expr {([lindex $SP_SPAN($net) 1] - [lindex $SP_SPAN($net) 0]) / 2 - 0.1}]
+# Rows of cuts onto the head and onto both source rows' buses, across the riser's width
+proc sp_riser {net centre head} {
+    global STUB_W RISER_TRIM BUS_Y
     set x1 [expr {$centre - $STUB_W / 2}]
     set x2 [expr {$centre + $STUB_W / 2}]
     rect via2 [expr {$x1 + 0.1}] [expr {$head - 0.15}] [expr {$x2 - 0.1}] [expr {$head + 0.15}]
-    rect metal3 $x1 [expr {$head - 0.185}] $x2 [expr {$track + $edge + 0.1}]
-    rect via3 [expr {$x1 + 0.1}] [expr {$track - $edge}] [expr {$x2 - 0.1}] [expr {$track + $edge}]
-    set TRACK_FROM($net) $x1
-    set TRACK_TO($net) $x2
+    if {[info exists RISER_TRIM($net)]} {
+        lassign $RISER_TRIM($net) edge trim
+        if {$edge eq "left"} { set x1 [expr {$x1 - $trim}] } else { set x2 [expr {$x2 + $trim}] }
+    }
+    set top [expr {max($BUS_Y(sourcea,$net), $BUS_Y(sourceb,$net)) + 0.7}]
+    rect metal3 $x1 [expr {$head - 0.185}] $x2 $top
+    foreach row {sourceb sourcea} {
+        set y $BUS_Y($row,$net)
+        rect metal2 $x1 [expr {$y - 0.7}] $x2 [expr {$y + 0.7}]
+        rect via2 [expr {$x1 + 0.1}] [expr {$y - 0.6}] [expr {$x2 - 0.1}] [expr {$y + 0.6}]
+    }
 }
 
 # VDD FEED
@@ -332,51 +330,6 @@ proc feed {} {
     rect metal4 [expr {$trunk + $FEED_WIDE}] $neck_high [expr {$trunk + $right}] $top
     rect metal3 [expr {$trunk + $FEED_WIDE}] $FEED_TIE $trunk $top
     rect via3 [expr {$trunk + $FEED_WIDE + 0.1}] [expr {$FEED_TIE + 0.1}] [expr {$trunk + 0.2}] [expr {$top - 0.1}]
-}
-
-# SP PATHS
-# Metal3 under each sp track between the stubs and trunks it must not touch, and a Metal4
-# strap over each sp trunk
-proc sp_paths {} {
-    global SP_NETS SP_SPAN SP_STRAPS SP_STRAP_LOW TRACK_FROM TRACK_TO TRACKS_ABOVE TRUNK_HIGH
-    global TRACK_TRIM
-    foreach net $SP_NETS {
-        lassign $SP_SPAN($net) low high
-        set y [track_y top $net]
-        set x [trunk_x $net]
-        rect metal4 $TRACK_FROM($net) $low [expr {$x + 0.3}] $high
-        reach $net $y
-        set trim [expr {[info exists TRACK_TRIM($net)] ? $TRACK_TRIM($net) : 0}]
-
-        set blocked {}
-        foreach other $TRACKS_ABOVE {
-            if {[track_y top $other] > $y} {
-                lappend blocked [list [expr {$TRACK_TO($other) - 0.25}] [expr {$TRACK_TO($other) + 0.25}]]
-            }
-        }
-        foreach other {vss vdd} {
-            lappend blocked [list [expr {[trunk_x $other] - 0.3}] [expr {[trunk_x $other] + 0.3}]]
-        }
-        set from $TRACK_FROM($net)
-        foreach span [lsort -real -index 0 $blocked] {
-            lassign $span left right
-            if {$right < $from} continue
-            under_strip $low $high $trim $from [expr {$left - 0.5}]
-            set from [expr {$right + 0.5}]
-        }
-        under_strip $low $high $trim $from [expr {$x + 0.3}]
-
-        set top [expr {$TRUNK_HIGH($net) + 0.3}]
-        lassign [dict get $SP_STRAPS $net] left right
-        rect metal4 [expr {$x + $left}] $SP_STRAP_LOW [expr {$x + $right}] $top
-        rect via3 [expr {$x - 0.2}] [expr {$SP_STRAP_LOW + 0.1}] [expr {$x + 0.2}] [expr {$top - 0.1}]
-    }
-}
-
-proc under_strip {low high trim from to} {
-    if {$to - $from < 1.0} return
-    rect metal3 $from $low $to [expr {$high + $trim}]
-    rect via3 [expr {$from + 0.1}] [expr {$low + 0.1}] [expr {$to - 0.1}] [expr {$high - 0.1}]
 }
 
 proc track_stub {net side stub head} {
@@ -458,11 +411,6 @@ foreach row {cascode sourceb sourcea} {
 # RESISTORS
 # Below the substrate ring, tops aligned, tracks between the ring and the heads
 set RES_TOP [expr {$NRING_LOW - 1.5 - ([llength $TRACK_SLOTS] - 1) * $TRACK_PITCH - 1.5}]
-set low [expr {[track_y top vss] + $TRACK_W / 2 + $SP_GAP}]
-set high [expr {[track_y top r1] - $TRACK_W / 2 - $SP_GAP}]
-set width [expr {($high - $low - $SP_GAP) / 2}]
-set SP_SPAN(sp1) [list $low [expr {$low + $width}]]
-set SP_SPAN(sp2) [list [expr {$high - $width}] $high]
 set RES_BOTTOM [expr {$RES_TOP - max($RP_L, $RN_L) - 0.86}]
 set RN_X [expr {$TRUNK_X0 - 2.0 - [resistor_row_width $RN_ROW]}]
 set RP_X [expr {$RN_X - $ROW_GAP - [resistor_row_width $RP_ROW]}]
@@ -473,7 +421,6 @@ resistor_row $RN_ROW $RN_X $RES_TOP
 feed
 tracks_to_trunks
 joint_tracks
-sp_paths
 
 # TRUNKS AND PORTS
 trunks
