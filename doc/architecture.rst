@@ -314,10 +314,17 @@ The fold keeps the pairs' matching on its own devices.
   more on one side moves o1 by about 6 nA. Each pair's series joint (pm1 and
   pm2 below RP, qm1 and qm2 below RN) therefore falls in a wide stub with a row
   of cuts to a Metal4 track of its own, the outer pair's track nearer the row
-  so that its longer track is offset by shorter stubs. vdd comes down once,
-  midway between RP1A and RP2A. RP2B rises from its right end and RP1B from its
-  left, so the sp tracks to their trunks are equally long, and sp2's track is
-  25 nm wider than sp1's to offset its longer stub and trunk.
+  so that its longer track is offset by shorter stubs.
+- The source current rests on the wiring in series with RP, which costs about
+  0.075 uA per Ohm. vdd leaves its trunk near the port through a Metal3 pad and
+  a block of cuts into a Metal4 strap, which crosses the mirror row as a plate
+  and falls onto the heads of RP1A and RP2A in one Metal3 riser centred between
+  them. RP2B and RP1B rise in Metal3 risers of their own straight to the source
+  rows, with rows of cuts onto the heads and onto each row's sp bus. sp2's
+  riser is 0.34 um wider than sp1's, on its outer edge, to offset its higher
+  buses and its place beside the vdd riser. The wiring now adds about 6 Ohm
+  (vdd, counted twice since it carries both sources), 8.6 Ohm (pm) and 6.9 Ohm
+  (sp) to each source's 1.25 kOhm, against 97, 8.6 and 56 Ohm before.
 - suma runs beside sumb and o1 beside nd, so each pair's wiring is alike. The
   PMOS sit in one n-well with a tie ring and two tie bars across it.
 

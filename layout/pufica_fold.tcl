@@ -72,9 +72,9 @@ set TRACK_SLOTS {vss vdd sp1 sp2 r1 r2}
 set TRACKS_ABOVE {vss r1 r2}   ;# vdd and sp rise in wide Metal3 and keep their slots empty
 set TRACKS_BELOW {}
 
-# The fold's current crosses vdd, the sp tracks and the pm joints, where 0.1 Ohm more on
-# one side moves o1 by about 6 nA, and every Ohm in series with RP costs about 0.075 uA
-# of source current. vdd therefore leaves its trunk in a Metal4 strap beside it, crosses
+# The fold's current crosses the vdd feed, the sp risers and the pm joints, where 0.1 Ohm
+# more on one side moves o1 by about 6 nA, and every Ohm in series with RP costs about
+# 0.075 uA of source current. vdd therefore leaves its trunk in a Metal4 strap beside it, crosses
 # the mirror row in a Metal4 plate and falls onto the heads of RP1A and RP2A in a wide
 # Metal3 riser centred between them. The strap keeps clear of the top cell's landings on
 # vss and vbp.
@@ -87,7 +87,7 @@ set FEED_TIE 70.0               ;# y, strap to trunk and a Metal3 pad beside it,
 # RP1B and RP2B rise straight to the source rows in wide Metal3 risers, with rows of cuts
 # onto the head below and onto each row's sp bus, widened there. The sp trunks only join
 # the buses' far ends. sp2's riser sits nearer the vdd riser and its buses lie higher, so it
-# is 0.0 um wider, on its outer edge. The trim was set from the fold extracted with wire
+# is 0.34 um wider, on its outer edge. The trim was set from the fold extracted with wire
 # resistance and must be set again when the risers move.
 set SP_RISERS {RP1B RP2B}
 set STUB_W 3.4
@@ -217,8 +217,8 @@ proc row_width {pattern length fingers} {
 
 # RESISTOR ROW
 # Each rppd unit has Metal2 on both heads, its top head at y_top. Neighbours on one net
-# join in Metal2, joints fall to their own tracks, and the rest rise or fall to a Metal4
-# track in a Metal3 stub.
+# join in Metal2, joints fall to their own tracks, vdd and sp rise in wide Metal3, and the
+# rest rise or fall to a Metal4 track in a Metal3 stub.
 proc resistor_row {units x0 y_top} {
     global RES_GAP TRACKS_ABOVE TRACKS_BELOW TRACK_FROM TRACK_TO SP_RISERS FEED
     global JOINT_STUB JOINT_DEPTH JOINT_FROM JOINT_TO JOINT_Y
@@ -317,7 +317,7 @@ proc feed {} {
     rect metal3 $x1 [expr {$head - 0.185}] $x2 $high
     rect via3 [expr {$x1 + 0.1}] [expr {$low + 0.1}] [expr {$x2 - 0.1}] [expr {$high - 0.1}]
 
-    # the trunk keeps its old reach into the track slot
+    # the trunk keeps its reach into the empty slot, which the top cell is drawn against
     reach vdd [track_y top vdd]
 
     set trunk [trunk_x vdd]
@@ -417,7 +417,7 @@ set RP_X [expr {$RN_X - $ROW_GAP - [resistor_row_width $RP_ROW]}]
 resistor_row $RP_ROW $RP_X $RES_TOP
 resistor_row $RN_ROW $RN_X $RES_TOP
 
-# tracks to their trunks, the series joints local
+# vdd feed, tracks to their trunks, the series joints local
 feed
 tracks_to_trunks
 joint_tracks

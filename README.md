@@ -105,8 +105,8 @@ the sign-off run of each configuration (`signoff run signoff/<block>.toml`, as
 | Configuration | Row | Limit | Figures over the three corners, sign-off run |
 |---|---|---|---|
 | `signoff/core.toml` | core_gain, core_gain_g20, gain over common mode | 9.6 to 10.4 V/V (19.2 to 20.8) | 9.87 to 10.18 (19.75 to 20.38) |
-| `signoff/fold.toml` | fold_current_gain, o1 current over the summing-current difference | 0.97 to 1.00 | 0.980 to 0.989 |
-| | fold_balance, DC current into o1 held at 0.96 V | -0.09 to 0.09 uA | -0.0018 to -0.0001 uA |
+| `signoff/fold.toml` | fold_current_gain, o1 current over the summing-current difference | 0.97 to 1.00 | 0.983 to 0.989 |
+| | fold_balance, DC current into o1 held at 0.96 V | -0.09 to 0.09 uA | -0.0022 to 0.0015 uA |
 | `signoff/out.toml` | out_top_gain, gain at ref + 1 V over gain at ref + 0.5 V, vdd = 3.0 V | at least 0.5 | 0.873 to 0.893 |
 | `signoff/bias.toml` | tail_supply, tail current change from 3.0 to 3.6 V | at most 2 % | 0.34 to 0.52 % |
 | | tail_current, one tail at the corner's supply | 46 to 87 uA | 60.7 to 66.7 uA |
