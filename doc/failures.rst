@@ -110,6 +110,19 @@ Supply rejection at 1 MHz lost to the mode inverters and the cascode line
    1.58 us (ss_hot), both against 2 us. Tying the capacitors to vpg instead kept the wake-up at
    1.19 us at tt but gave only 57.3 dB, so vdd was kept.
 
+   With the core and the fold extracted with wire resistance the psrr bench
+   gives 60.6 dB at tt and 59.5 dB at ss_cold (61.2 dB at 20 V/V), so the
+   stretch row psrr_1mhz stays unmet at ss_cold. A third attempt in a copy
+   added an ideal 2 pF to vq and, separately, to vpc at ss_cold: 2 pF more on
+   vq gained 0.6 dB and 2 pF more on vpc lost 0.2 dB. The review of this
+   change worked the path through the switch gate to -75.6 dB with the filter,
+   so removing it entirely would gain at most 1.2 dB. What remains comes
+   through the bias lines, whose mirrors gain little loop rejection at 1 MHz.
+   More rejection there needs either more capacitance on every bias line
+   (which the start-up, at 1.32 us of its 2 us, cannot afford) or more
+   current in the multiplier to speed it, which the budget of 0.65 mA does not
+   leave. The row stays in the pending list with its figure.
+
 Layout and extraction
 ---------------------
 
