@@ -116,12 +116,12 @@ Supply rejection at 1 MHz lost to the mode inverters and the cascode line
    added an ideal 2 pF to vq and, separately, to vpc at ss_cold: 2 pF more on
    vq gained 0.6 dB and 2 pF more on vpc lost 0.2 dB. The review of this
    change worked the path through the switch gate to -75.6 dB with the filter,
-   so removing it entirely would gain at most 1.2 dB. What remains comes
-   through the bias lines, whose mirrors gain little loop rejection at 1 MHz.
-   More rejection there needs either more capacitance on every bias line
-   (which the start-up, at 1.32 us of its 2 us, cannot afford) or more
-   current in the multiplier to speed it, which the budget of 0.65 mA does not
-   leave. The row stays in the pending list with its figure.
+   so removing it entirely would gain at most 1.2 dB. The rest comes by other
+   paths, which we did not split further. Capacitance on the bias lines is
+   what closed most of the gap, and more of it slows the start-up, already at
+   1.32 us of its 2 us, unless the multiplier runs more current, which the
+   budget of 0.65 mA does not leave. The row stays in the pending list with
+   its figure.
 
 Layout and extraction
 ---------------------
