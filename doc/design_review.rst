@@ -24,7 +24,15 @@ and worked by arithmetic and single-device ngspice runs of its own.
 That review found the switch on-resistance (589 Ohm at ss_hot), the tap ceiling,
 one unit's gain mismatch at 20 V/V (3 sigma 0.53 %), the noise of the switch,
 the detectors' thresholds under mismatch (about 1.3 % sigma against a 15 %
-margin), the supply current and the power-down paths sound. Figures in the last
+margin), the supply current and the power-down paths sound. R3-S1 and R3-S2 come from a review of the
+Architecture note as changed for supply rejection (the g20 inverters on a
+filtered supply in pufica_sel, the cascode line tied to vdd in the bias), read
+with the specification alone and worked by hand and by the reviewer's own
+ngspice decks. That review also found the supply ramps, the mode change
+(break before make holds, vq dips 42 to 67 mV an edge), power-down, a fast
+supply step, the spread of RQ and CQ, rejection at 100 kHz and 10 MHz and RQ's
+noise sound, and left start-up at ss_cold open, which the sign-off run
+settles (0.95 us on a 1 us ramp). Figures in the last
 column come from the sign-off run of 2026-12-25 (``signoff run
 signoff/pufica.toml``, core extracted, 30 samples a corner) unless another run
 is named.
@@ -394,3 +402,23 @@ is named.
        with s1 to s4 printed by the function bench.
      - The same run as B2-1, with s1 - s2 and s3 - s4 at zero sense: -6.3 and
        -7.6 uV before, -5.6 and -6.5 uV after, at tt.
+   * - R3-S1
+     - low
+     - One n-well held the PMOS of all four inverters in pufica_sel while the
+       g20 inverters' sources moved to vq. With the well on vdd, a droop from
+       3.6 to 3.0 V in 100 ns left vq 0.55 V above the well (0.75 uA at ff and
+       125 C, 5.1 uA on supply removal in 1 us).
+     - The g20 inverters' PMOS sit in an n-well of their own tied to vq, with
+       their bulks on vq in the schematic.
+     - lvs in ``signoff/sel.toml``, which fails if the two wells merge
+       (vq would short to vdd); the reviewer's droop deck with the split well
+       gave 0.77 nA.
+   * - R3-S2
+     - low
+     - psrr_1mhz was quoted at 59.2 to 62.4 dB over the corners without
+       saying that it misses 60 dB at ss_cold, and more filtering of vq gains
+       at most 0.6 dB.
+     - The row is printed as unmet with its figure and stands in
+       ``signoff/pending``; the attempts are in Design failures.
+     - Rows psrr_1mhz and psrr_1mhz_g20 at the four corners of the sign-off
+       run (stretch).
