@@ -4,7 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG  := signoff/pufica.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/pufica_*.tcl))
+LEAVES  := $(patsubst layout/%.tcl,%,$(wildcard layout/pufica_*.tcl))
+DRAWN   := $(LEAVES) pufica
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 BENCH   ?= function
 CORNER  ?= tt
@@ -18,7 +19,7 @@ CROSSING_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
 all: netlist layout
 
-netlist: $(CELLS:%=$(NETLIST)/%.spice)
+netlist: $(CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/pufica.spice
 
 # xschem exits 10 on a dangling pin and still writes a netlist, so any non-zero exit
 # removes the file and fails
@@ -28,9 +29,28 @@ $(NETLIST)/%.spice: xschem/%.sch
 	    -o $(NETLIST) -N $*.spice $< || { rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# The top cell's netlist for LVS: ip/pufica.spice without the wiring between the leaves.
+# Its capacitors are the xw lines and its trunk resistors the rw lines, each from NET to
+# NET_w, so NET_w is joined back to NET.
+$(NETLIST)/pufica.spice: ip/pufica.spice $(CELLS:%=$(NETLIST)/%.spice)
+	@mkdir -p $(NETLIST)
+	sed -e 's|\.\./build/netlist/||' -e '/^[xr]w/d' -e 's/\b\([a-z0-9]*\)_w\b/\1/g' $< > $@
+
 # Each block's script runs in a folder of its own, since Magic writes its cells into the
 # folder it runs in and the generators' cell names would clash between blocks
 layout: $(LAYOUTS)
+
+# The top cell reads the leaves' GDS as they are (gds readonly), so their EXTBlock stays,
+# and Magic writes its LEF abstract beside it
+build/layout/pufica.gds: layout/pufica.tcl layout/paint.tcl $(LEAVES:%=build/layout/%.gds)
+	rm -rf build/layout/pufica $@ build/layout/pufica.lef
+	@mkdir -p build/layout/pufica
+	cd build/layout/pufica && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pufica.tcl \
+	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/layout/pufica/pufica.gds || { echo "$@: Magic wrote no GDS"; cat build/layout/pufica/magic.log; exit 1; }
+	@test -s build/layout/pufica/pufica.lef || { echo "$@: Magic wrote no LEF"; cat build/layout/pufica/magic.log; exit 1; }
+	mv build/layout/pufica/pufica.gds $@
+	mv build/layout/pufica/pufica.lef build/layout/pufica.lef
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/extblock.py
 	rm -rf build/layout/$* $@
