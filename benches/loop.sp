@@ -8,22 +8,36 @@ vsup vdd 0 {vdd}
 
 * LEAVES WIRED AS THE TOP LEVEL, LOOP BROKEN AT OUT
 xbias vdd 0 vbt vbp vbpc vbnc vbpo ena enb ldy pufica_bias
-xcore inp inn ref out suma sumb vbt 0 tap10 tap20 fbg pufica_core
+xcore inp inn ref_w out_w suma sumb vbt 0 tap10 tap20 fbg pufica_core
 xsel vdd 0 g20 en tap10 tap20 fbg g20b g20d enb ena pufica_sel
 xfold vdd 0 suma sumb o1 vbp vbpc vbnc pufica_fold
-xout vdd 0 o1 x vbpo g20b g20d enb ldy pufica_out
+xout vdd 0 o1_w x vbpo g20b g20d enb ldy pufica_out
 vi x out dc 0 ac 0
 ii 0 x dc 0 ac 0
-xwa suma 0 cparasitic C=10f
-xwb sumb 0 cparasitic C=10f
-xwt vbt 0 cparasitic C=10f
-xw10 tap10 0 cparasitic C=5f
-xw20 tap20 0 cparasitic C=5f
-xwfb fbg 0 cparasitic C=5f
-xwg g20b 0 cparasitic C=10f
-xwd g20d 0 cparasitic C=10f
-xwe ena 0 cparasitic C=10f
-xwf enb 0 cparasitic C=10f
+
+* WIRING OF IP/PUFICA.SPICE
+xwa suma 0 cparasitic C=8.2f
+xwb sumb 0 cparasitic C=8.3f
+xwt vbt 0 cparasitic C=13.2f
+xw10 tap10 0 cparasitic C=7.8f
+xw20 tap20 0 cparasitic C=10.2f
+xwfb fbg 0 cparasitic C=2.4f
+xwg g20b 0 cparasitic C=32.0f
+xwd g20d 0 cparasitic C=31.3f
+xwe ena 0 cparasitic C=21.3f
+xwf enb 0 cparasitic C=31.9f
+xwp vbp 0 cparasitic C=33.1f
+xwpc vbpc 0 cparasitic C=26.7f
+xwnc vbnc 0 cparasitic C=24.9f
+xwpo vbpo 0 cparasitic C=15.0f
+xwl ldy 0 cparasitic C=9.4f
+xwo1a o1 0 cparasitic C=9.8f
+xwo1b o1_w 0 cparasitic C=9.8f
+xwouta out 0 cparasitic C=22.9f
+xwoutb out_w 0 cparasitic C=22.9f
+rwo1 o1 o1_w 21.7
+rwout out out_w 8.8
+rwref ref ref_w 3.1
 
 vp psrc 0 {vdd}
 vd psrc nsrc dc 0

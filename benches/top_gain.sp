@@ -17,6 +17,7 @@ vp psrc 0 {vdd}
 vd psrc nsrc pwl(0 0 2u 0 2.001u {fs/5} 4u {fs/5} 4.001u {fs})
 
 .tran 2n 6u
+.meas tran vo0 avg par('v(out)-v(ref)') from=1.5u to=2u
 .meas tran vo20 avg par('v(out)-v(ref)') from=3.5u to=4u
 .meas tran vo100 avg par('v(out)-v(ref)') from=5.5u to=6u
 .meas tran vi20 avg par('v(inp)-v(inn)') from=3.5u to=4u

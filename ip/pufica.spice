@@ -7,20 +7,36 @@
 
 .subckt pufica vdd vss inp inn ref out g20 en
 xbias vdd vss vbt vbp vbpc vbnc vbpo ena enb ldy pufica_bias
-xcore inp inn ref out suma sumb vbt vss tap10 tap20 fbg pufica_core
+xcore inp inn ref_w out_w suma sumb vbt vss tap10 tap20 fbg pufica_core
 xsel vdd vss g20 en tap10 tap20 fbg g20b g20d enb ena pufica_sel
 xfold vdd vss suma sumb o1 vbp vbpc vbnc pufica_fold
-xout vdd vss o1 out vbpo g20b g20d enb ldy pufica_out
+xout vdd vss o1_w out vbpo g20b g20d enb ldy pufica_out
 
 * WIRING BETWEEN THE BLOCKS
-xwa suma vss cparasitic C=10f
-xwb sumb vss cparasitic C=10f
-xwt vbt vss cparasitic C=10f
-xw10 tap10 vss cparasitic C=5f
-xw20 tap20 vss cparasitic C=5f
-xwfb fbg vss cparasitic C=5f
-xwg g20b vss cparasitic C=10f
-xwd g20d vss cparasitic C=10f
-xwe ena vss cparasitic C=10f
-xwf enb vss cparasitic C=10f
+* From the drawn top cell: capacitance from the extraction in the sign-off run of
+* signoff/top.toml of 2026-12-25, each net's flat total less the leaves' own, and trunk
+* resistance from Magic's RC extraction of the same layout, between the leaves'
+* terminals, less the leaves' own. A trunk's capacitance is split between its ends.
+xwa suma vss cparasitic C=8.2f
+xwb sumb vss cparasitic C=8.3f
+xwt vbt vss cparasitic C=13.2f
+xw10 tap10 vss cparasitic C=7.8f
+xw20 tap20 vss cparasitic C=10.2f
+xwfb fbg vss cparasitic C=2.4f
+xwg g20b vss cparasitic C=32.0f
+xwd g20d vss cparasitic C=31.3f
+xwe ena vss cparasitic C=21.3f
+xwf enb vss cparasitic C=31.9f
+xwp vbp vss cparasitic C=33.1f
+xwpc vbpc vss cparasitic C=26.7f
+xwnc vbnc vss cparasitic C=24.9f
+xwpo vbpo vss cparasitic C=15.0f
+xwl ldy vss cparasitic C=9.4f
+xwo1a o1 vss cparasitic C=9.8f
+xwo1b o1_w vss cparasitic C=9.8f
+xwouta out vss cparasitic C=22.9f
+xwoutb out_w vss cparasitic C=22.9f
+rwo1 o1 o1_w 21.7
+rwout out out_w 8.8
+rwref ref ref_w 3.1
 .ends pufica
