@@ -308,8 +308,8 @@ foreach x [list [expr {$INP_X - $pitch}] [expr {$INP_X + $pitch}] [expr {$inn_x 
 set ref_x [expr {$inn_x + $pitch + 2.7}]
 route [list {core.ref core.ref metal4} {metal5 2.0} [list $ref_x core.ref] {metal5 2.0} \
     [list $ref_x $INPUT_TOP] {metal4 2.0} [list $ref_x $TOP]]
-joint [coordinate core.ref 0] [coordinate core.ref 1] via4 1.2
-joint $ref_x $INPUT_TOP via4 1.2
+joint [coordinate core.ref 0] [coordinate core.ref 1] via4 1.8
+joint $ref_x $INPUT_TOP via4 1.8
 
 foreach net {g20 en} {
     route [list [list sel.$net sel.$net metal3] {metal5 0.6} [list sel.$net $INPUT_TOP] {metal4 0.6} \
