@@ -136,12 +136,13 @@ of their schematics.
      - none
 
 The leaves' schematics carry no wire loads, because their wiring comes from
-the extraction of their layouts. The top level carries the estimate of the
-wiring between the leaves: 10 fF on each of suma, sumb and vbt, 5 fF on each
-tap and on fbg, and 10 fF on each of the four control lines from pufica_sel
-(the loop bench, which wires the leaves itself, carries the same). The MOS
-wrapper computes junction areas from ``w`` and ``ng`` where a schematic is
-simulated.
+the extraction of their layouts. The top level carries the wiring between the
+leaves as the drawn top cell gives it: each net's capacitance (the flat
+extraction less the leaves' own, from 2.4 fF on fbg to 33 fF on vbp), and the
+resistance of the o1, out and ref trunks (21.7, 8.8 and 3.1 Ohm), with half of a
+trunk's capacitance at each end. The loop bench, which wires the leaves itself,
+carries the same. The MOS wrapper computes junction areas from ``w`` and ``ng``
+where a schematic is simulated.
 
 The plan's fold and bias had a line ``vbn`` between them. The fold's NMOS
 mirror takes its gate from its own diode node and its cascodes from vbnc, so
@@ -325,9 +326,83 @@ configurations plants a second slip that one of its rows must catch.
        1 kOhm
      - sel_slip, the second mode inverter fed from g20
 
+Top cell
+~~~~~~~~
+
+``layout/pufica.tcl`` places the five leaves from their own GDS and joins them
+by straight trunks between fixed positions, 364 x 309 um in all. The core, with
+its ports facing right, pufica_sel (mirrored in y, so fbg is 22 um long) and the
+fold (mirrored in x, with suma and sumb running above pufica_sel, 94.4 um each) form
+the upper row. The bias, turned so that its port lines run along its top edge,
+and the output stage with the room for pufica_cmp below it form the lower row.
+The bias's lines carry on along their own tracks and rise on Metal5, and every
+line that crosses out or o1 in the channel between the rows does so over a
+grounded Metal4 shield. inp and inn rise side by side to the top edge, of equal
+length on each metal and each between two grounded lines. out is taken from the
+foot of the output stage's trunk to the right edge, below o1's trunk, so out and
+o1 never cross. vdd and vss are rings (Metal5 along the top and bottom,
+TopMetal1 up the sides) with TopMetal1 straps into each leaf, and a substrate tie
+ring surrounds the core and another the output stage and the pufica_cmp room.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - x (um)
+     - y (um)
+     - Metal
+   * - vdd
+     - top
+     - 40.0
+     - 309
+     - Metal4, 2 um
+   * - vss
+     - top
+     - 30.0
+     - 309
+     - Metal4, 2 um
+   * - inp
+     - top
+     - 173.6
+     - 309
+     - Metal4
+   * - inn
+     - top
+     - 181.0
+     - 309
+     - Metal4
+   * - ref
+     - top
+     - 187.4
+     - 309
+     - Metal4, 2 um
+   * - out
+     - right
+     - 364
+     - 84.0
+     - Metal4, 1 um
+   * - g20
+     - top
+     - 216.34
+     - 309
+     - Metal4
+   * - en
+     - top
+     - 217.84
+     - 309
+     - Metal4
+
+``signoff/top.toml`` signs the whole IP off as one flat cell: the kit's DRC,
+LVS against ``build/netlist/pufica.spice`` (the top level without its wiring
+figures), extraction (capacitance only), the LEF abstract that Magic writes,
+and one row on pins alone, the gain's error against the selected gain
+(top_gain_error, within 4 % in both modes at the four corners of the locked
+file). Its planted slip, top_slip, exchanges suma and sumb at the fold.
+
 ``make rules`` runs the project's own measurement of LU.b and of the wide-line
 spacings of Metal1 to Metal5 and TopMetal2 (``layout/rules.py``) on every drawn
-leaf, and ``signoff/pufica.toml`` gives every leaf its layout key.
+leaf and the top cell, and ``signoff/pufica.toml`` gives every leaf its layout key.
 
 Magic extracts each rppd body as a net that only capacitors touch. Such nets
 leave the DC matrix singular, so every configuration sets ``rshunt=1e12``

@@ -41,8 +41,10 @@ design is described in `doc/architecture.rst`.
 
 ![Core layout](doc/layout/pufica_core.png)
 
-Every block is drawn. The core is above; the fold, output stage, bias and
-pufica_sel are in `doc/layout/` and the datasheet. The pictures are made by
+Every block is drawn, and so is the whole IP: `layout/pufica.tcl` places the
+five leaves and joins them by straight trunks, 364 x 309 um with its LEF
+abstract (`doc/layout/pufica.png`). The core is above; the fold, output stage,
+bias and pufica_sel are in `doc/layout/` and the datasheet. The pictures are made by
 `make picture` (`layout/picture.py`) from the GDS that `make layout` writes,
 and are committed with their generator.
 
@@ -100,7 +102,7 @@ carry a second slip, which their balance and ratio rows catch. The figures come 
 the sign-off run of each configuration (`signoff run signoff/<block>.toml`, as
 `make check` runs it) of 2026-12-25.
 
-| Configuration | Row | Limit | Figures over the three corners, sign-off run |
+| Configuration | Row | Limit | Figures over the corners, sign-off run |
 |---|---|---|---|
 | `signoff/core.toml` | core_gain, core_gain_g20, gain over common mode | 9.6 to 10.4 V/V (19.2 to 20.8) | 9.87 to 10.18 (19.75 to 20.38) |
 | `signoff/fold.toml` | fold_current_gain, o1 current over the summing-current difference | 0.97 to 1.00 | 0.983 to 0.989 |
@@ -110,6 +112,7 @@ the sign-off run of each configuration (`signoff run signoff/<block>.toml`, as
 | | tail_current, one tail at the corner's supply | 46 to 87 uA | 60.7 to 66.7 uA |
 | | fold_tail_ratio, fold sources' current over the tails' | 1.20 to 1.40 | 1.305 to 1.332 |
 | `signoff/sel.toml` | sel_ron, closed tap switch at fbg = 1.6 V | at most 1 kOhm | 111 to 588 Ohm |
+| `signoff/top.toml` | top_gain_error, gain against the selected gain, whole IP flat, both modes at the four corners of the locked file | -4 to 4 % | 0.88 to 1.92 % |
 
 `make rules` measures LU.b and the wide-line spacings on each GDS and finds no
 violation. The three crossings of the specification's ranges are recorded in
@@ -138,8 +141,9 @@ the behavioural model's 200 mismatch samples a corner beside the transistors'
 the gain spread over common mode, at every corner. `make crossings` runs the
 function, ac, loop, settle, startup, op, powerdown, wakeup, mode and mismatch
 benches at the crossings (`crossings/crossings.toml`, outside CI).
-`make layout` draws the five blocks into `build/layout/`, `make rules` checks
-each and `make picture` redraws their pictures.
+`make layout` draws the five blocks and the top cell, with its LEF abstract
+`build/layout/pufica.lef`, into `build/layout/`, `make rules` checks each and
+`make picture` redraws their pictures.
 
 ## Tools
 
@@ -149,7 +153,8 @@ with numpy, scipy, matplotlib and pytest (`requirements.txt`), and the sign-off 
 `signoff run signoff/pufica.toml` holds every figure to the specification at
 every corner with the five leaves extracted, and `signoff/core.toml`,
 `fold.toml`, `out.toml`, `bias.toml` and `sel.toml` sign off each drawn block
-with its own row.
+with its own row. `signoff/top.toml` signs off the whole IP as one flat cell
+(DRC, LVS, extraction, the LEF abstract and the gain error on pins alone).
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
