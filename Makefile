@@ -14,8 +14,8 @@ PYTHON_EXE ?= python3
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: all netlist layout rules picture plots sim spread crossings distributions test signoff check \
-    clean
+.PHONY: all netlist layout rules picture wiring plots sim spread crossings distributions test signoff \
+    check clean
 
 all: netlist layout
 
@@ -75,6 +75,25 @@ picture: $(LAYOUTS)
 	for cell in $(DRAWN); do \
 	    $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/layout/$$cell.png || exit 1; \
 	done
+
+# The wiring figures of ip/pufica.spice: each net's capacitance in the top cell's
+# extraction less the leaves' own, and the o1, out and ref trunks' resistance from RC
+# extractions of the same layouts. The rc copies of top.toml and out.toml are made in
+# build/ because parasitics is a key of a whole cell.
+WIRING := build/wiring
+wiring: netlist layout
+	rm -rf $(WIRING)
+	@mkdir -p $(WIRING)
+	sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/top.toml > $(WIRING)/top_rc.toml
+	sed '/^schematic = /a parasitics = "rc"' signoff/out.toml > $(WIRING)/out_rc.toml
+	signoff extract signoff/top.toml --out $(WIRING)/log/top --to $(WIRING)/c
+	for leaf in core fold out bias sel; do \
+	    signoff extract signoff/$$leaf.toml --out $(WIRING)/log/$$leaf --to $(WIRING)/c || exit 1; \
+	done
+	signoff extract $(WIRING)/top_rc.toml --out $(WIRING)/log/top_rc --to $(WIRING)/rc
+	signoff extract $(CONFIG) pufica_core pufica_fold --out $(WIRING)/log/leaves_rc --to $(WIRING)/rc
+	signoff extract $(WIRING)/out_rc.toml --out $(WIRING)/log/out_rc --to $(WIRING)/rc
+	$(PYTHON_EXE) layout/wiring.py $(WIRING)
 
 # The datasheet's curves and tables are committed too, and are redrawn by hand from a
 # finished sign-off run and a schematic run

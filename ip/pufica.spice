@@ -13,10 +13,11 @@ xfold vdd vss suma sumb o1 vbp vbpc vbnc pufica_fold
 xout vdd vss o1_w out vbpo g20b g20d enb ldy pufica_out
 
 * WIRING BETWEEN THE BLOCKS
-* From the drawn top cell: capacitance from the extraction in the sign-off run of
-* signoff/top.toml of 2026-12-25, each net's flat total less the leaves' own, and trunk
-* resistance from Magic's RC extraction of the same layout, between the leaves'
-* terminals, less the leaves' own. A trunk's capacitance is split between its ends.
+* From the drawn top cell as make wiring gives them, on the layout of the sign-off run
+* of signoff/top.toml of 2026-12-25: each net's capacitance is the flat extraction's
+* less the leaves' own, and each trunk's resistance the same difference in Magic's RC
+* extraction, between the leaves' terminals. A trunk's capacitance is split between its
+* ends.
 xwa suma vss cparasitic C=8.2f
 xwb sumb vss cparasitic C=8.3f
 xwt vbt vss cparasitic C=13.2f

@@ -143,7 +143,8 @@ function, ac, loop, settle, startup, op, powerdown, wakeup, mode and mismatch
 benches at the crossings (`crossings/crossings.toml`, outside CI).
 `make layout` draws the five blocks and the top cell, with its LEF abstract
 `build/layout/pufica.lef`, into `build/layout/`, `make rules` checks each and
-`make picture` redraws their pictures.
+`make picture` redraws their pictures. `make wiring` prints the wiring between the leaves that
+`ip/pufica.spice` carries, from the top cell's extraction.
 
 ## Tools
 
