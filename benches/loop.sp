@@ -31,10 +31,10 @@ xwpc vbpc 0 cparasitic C=26.7f
 xwnc vbnc 0 cparasitic C=24.9f
 xwpo vbpo 0 cparasitic C=15.0f
 xwl ldy 0 cparasitic C=9.4f
-xwo1a o1 0 cparasitic C=9.8f
-xwo1b o1_w 0 cparasitic C=9.8f
-xwouta out 0 cparasitic C=22.9f
-xwoutb out_w 0 cparasitic C=22.9f
+xwo1a o1 0 cparasitic C=10.1f
+xwo1b o1_w 0 cparasitic C=10.1f
+xwouta out 0 cparasitic C=23.6f
+xwoutb out_w 0 cparasitic C=23.6f
 rwo1 o1 o1_w 21.7
 rwout out out_w 8.8
 rwref ref ref_w 3.1

@@ -138,7 +138,7 @@ of their schematics.
 The leaves' schematics carry no wire loads, because their wiring comes from
 the extraction of their layouts. The top level carries the wiring between the
 leaves as the drawn top cell gives it: each net's capacitance (the flat
-extraction less the leaves' own, from 2.4 fF on fbg to 33 fF on vbp), and the
+extraction less the leaves' own, from 2.4 fF on fbg to 47 fF on out), and the
 resistance of the o1, out and ref trunks (21.7, 8.8 and 3.1 Ohm), with half of a
 trunk's capacitance at each end. The loop bench, which wires the leaves itself,
 carries the same. The MOS wrapper computes junction areas from ``w`` and ``ng``

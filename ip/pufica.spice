@@ -33,10 +33,10 @@ xwpc vbpc vss cparasitic C=26.7f
 xwnc vbnc vss cparasitic C=24.9f
 xwpo vbpo vss cparasitic C=15.0f
 xwl ldy vss cparasitic C=9.4f
-xwo1a o1 vss cparasitic C=9.8f
-xwo1b o1_w vss cparasitic C=9.8f
-xwouta out vss cparasitic C=22.9f
-xwoutb out_w vss cparasitic C=22.9f
+xwo1a o1 vss cparasitic C=10.1f
+xwo1b o1_w vss cparasitic C=10.1f
+xwouta out vss cparasitic C=23.6f
+xwoutb out_w vss cparasitic C=23.6f
 rwo1 o1 o1_w 21.7
 rwout out out_w 8.8
 rwref ref ref_w 3.1

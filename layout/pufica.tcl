@@ -79,6 +79,10 @@ set SHIELDS {
 }
 set SHIELD_TIE {226.0 139.48 145.5}
 
+# Grounded Metal4 under the output stage's vdd strap where it crosses the o1 and out
+# drops, tied to the stage's tie ring, x1 y1 x2 y2 and the tie's x
+set STRAP_SHIELD {322.0 134.0 332.0 140.6 327.5}
+
 # HELPERS
 source [file join [file dirname [info script]] paint.tcl]
 
@@ -291,6 +295,9 @@ foreach shield $SHIELDS {
 }
 lassign $SHIELD_TIE x y1 y2
 rect metal4 [expr {$x - 0.5}] [expr {$y1 - 0.15}] [expr {$x + 0.5}] $y2
+lassign $STRAP_SHIELD x1 y1 x2 y2 x
+rect metal4 $x1 $y1 $x2 $y2
+stack $x [expr {[lindex $out_ring 3] - 0.5}] 0 3
 
 # INPUTS
 # inp and inn rise side by side to the top edge, each between two grounded lines, and
