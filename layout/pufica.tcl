@@ -15,10 +15,9 @@ set LEAVES {
     {pufica_bias xbias  12.65  16.12 270h}
 }
 
-# Substrate tie rings, outer corners. The output stage's ring holds the room for
-# pufica_cmp below the stage.
+# Substrate tie rings, outer corners. The output stage's ring also holds the room for
+# pufica_cmp below the stage, 45 x 60 um from (270, 17), which is left empty.
 set TIE_RINGS {{31.3 150.05 191.05 273.13} {265.4 13.5 350.98 140.7}}
-set CMP_ROOM {270.0 17.0 315.0 77.0}
 
 # Leaf ports in the leaf's own coordinates, where the top cell meets them. A bias port is
 # the end of its Metal4 line, which the top cell carries on along the same track.
