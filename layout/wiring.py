@@ -54,7 +54,8 @@ class Netlist:
             if tokens[0].lower() == ".subckt":
                 self.ports = tokens[2:]
             elif kind == "C" and len(tokens) >= 4:
-                first, second = tokens[1:3]
+                # by net, so that the pieces of a net extracted with resistance add up
+                first, second = base(tokens[1]), base(tokens[2])
                 if first != second:
                     farads = value(tokens[3])
                     self.capacitance[first] += farads

@@ -93,6 +93,12 @@ def test_wiring_capacitance_is_the_flat_total_less_the_leaves(folder):
     assert result["o1"] == pytest.approx(10e-15)
 
 
+def test_pieces_of_a_net_add_up(tmp_path):
+    path = tmp_path / "leaf.spice"
+    path.write_text(".subckt leaf o1\nC0 o1__n0 vss 1f\nC1 o1__n1 vss 2f\nC2 o1__n0 o1__n1 5f\n.ends leaf\n")
+    assert wiring.Netlist(path).capacitance["o1"] == pytest.approx(3e-15)
+
+
 def test_trunk_is_the_flat_path_less_the_leaves(folder):
     flat = wiring.Netlist(folder / "rc" / "pufica.spice")
     leaves = {cell: wiring.Netlist(folder / "rc" / f"{cell}.spice")
