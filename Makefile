@@ -4,7 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG  := signoff/pufica.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN   := $(patsubst layout/%.tcl,%,$(wildcard layout/pufica_*.tcl))
+LEAVES  := $(patsubst layout/%.tcl,%,$(wildcard layout/pufica_*.tcl))
+DRAWN   := $(LEAVES) pufica
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 BENCH   ?= function
 CORNER  ?= tt
@@ -13,12 +14,12 @@ PYTHON_EXE ?= python3
 CROSSINGS := crossings/crossings.toml
 CROSSING_CORNERS := ff_hot_low,ss_hot_bcs,ff_cold_wcs
 
-.PHONY: all netlist layout rules picture plots sim spread crossings distributions test signoff check \
-    clean
+.PHONY: all netlist layout rules picture wiring plots sim spread crossings distributions test signoff \
+    check clean
 
 all: netlist layout
 
-netlist: $(CELLS:%=$(NETLIST)/%.spice)
+netlist: $(CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/pufica.spice
 
 # xschem exits 10 on a dangling pin and still writes a netlist, so any non-zero exit
 # removes the file and fails
@@ -28,9 +29,28 @@ $(NETLIST)/%.spice: xschem/%.sch
 	    -o $(NETLIST) -N $*.spice $< || { rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
+# The top cell's netlist for LVS: ip/pufica.spice without the wiring between the leaves.
+# Its capacitors are the xw lines and its trunk resistors the rw lines, each from NET to
+# NET_w, so NET_w is joined back to NET.
+$(NETLIST)/pufica.spice: ip/pufica.spice $(CELLS:%=$(NETLIST)/%.spice)
+	@mkdir -p $(NETLIST)
+	sed -e 's|\.\./build/netlist/||' -e '/^[xr]w/d' -e 's/\b\([a-z0-9]*\)_w\b/\1/g' $< > $@
+
 # Each block's script runs in a folder of its own, since Magic writes its cells into the
 # folder it runs in and the generators' cell names would clash between blocks
 layout: $(LAYOUTS)
+
+# The top cell reads the leaves' GDS as they are (gds readonly), so their EXTBlock stays,
+# and Magic writes its LEF abstract beside it
+build/layout/pufica.gds: layout/pufica.tcl layout/paint.tcl $(LEAVES:%=build/layout/%.gds)
+	rm -rf build/layout/pufica $@ build/layout/pufica.lef
+	@mkdir -p build/layout/pufica
+	cd build/layout/pufica && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/pufica.tcl \
+	    < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/layout/pufica/pufica.gds || { echo "$@: Magic wrote no GDS"; cat build/layout/pufica/magic.log; exit 1; }
+	@test -s build/layout/pufica/pufica.lef || { echo "$@: Magic wrote no LEF"; cat build/layout/pufica/magic.log; exit 1; }
+	mv build/layout/pufica/pufica.gds $@
+	mv build/layout/pufica/pufica.lef build/layout/pufica.lef
 
 build/layout/%.gds: layout/%.tcl layout/paint.tcl layout/extblock.py
 	rm -rf build/layout/$* $@
@@ -55,6 +75,25 @@ picture: $(LAYOUTS)
 	for cell in $(DRAWN); do \
 	    $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds doc/layout/$$cell.png || exit 1; \
 	done
+
+# The wiring figures of ip/pufica.spice: each net's capacitance in the top cell's
+# extraction less the leaves' own, and the o1, out and ref trunks' resistance from RC
+# extractions of the same layouts. The rc copies of top.toml and out.toml are made in
+# build/ because parasitics is a key of a whole cell.
+WIRING := build/wiring
+wiring: netlist layout
+	rm -rf $(WIRING)
+	@mkdir -p $(WIRING)
+	sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/top.toml > $(WIRING)/top_rc.toml
+	sed '/^schematic = /a parasitics = "rc"' signoff/out.toml > $(WIRING)/out_rc.toml
+	signoff extract signoff/top.toml --out $(WIRING)/log/top --to $(WIRING)/c
+	for leaf in core fold out bias sel; do \
+	    signoff extract signoff/$$leaf.toml --out $(WIRING)/log/$$leaf --to $(WIRING)/c || exit 1; \
+	done
+	signoff extract $(WIRING)/top_rc.toml --out $(WIRING)/log/top_rc --to $(WIRING)/rc
+	signoff extract $(CONFIG) pufica_core pufica_fold --out $(WIRING)/log/leaves_rc --to $(WIRING)/rc
+	signoff extract $(WIRING)/out_rc.toml --out $(WIRING)/log/out_rc --to $(WIRING)/rc
+	$(PYTHON_EXE) layout/wiring.py $(WIRING)
 
 # The datasheet's curves and tables are committed too, and are redrawn by hand from a
 # finished sign-off run and a schematic run
