@@ -34,7 +34,7 @@ set PORTS {
     sel.g20d   25.44 10.65 metal3   sel.enb    26.94  13.95 metal3
     sel.ena    28.44 15.05 metal3   sel.vdd    19.44  24.0  metal3
     sel.vss    17.94 -1.0  metal3
-    fold.vss   68.12 15.0  metal3   fold.vdd   69.62  75.8  metal3
+    fold.vss   68.12 15.0  metal3   fold.vdd   69.62  75.8  metal4
     fold.vbp   71.12 71.5  metal3   fold.vbpc  72.62  46.2  metal3
     fold.vbnc  74.12 25.15 metal3   fold.suma  78.62  57.0  metal3
     fold.sumb  80.12 59.5  metal3   fold.o1    81.62  17.0  metal3
@@ -329,7 +329,7 @@ foreach stops [subst {
     {{$SEL_VSS_X $VSS_TOP metal5} {metal6 2.0} {$SEL_VSS_X sel.vss} {metal5 0.6} {sel.vss sel.vss metal3}}
     {{sel.vdd $VDD_TOP metal5} {metal6 2.0} {sel.vdd sel.vdd metal3}}
     {{$FOLD_VSS_X $VSS_TOP metal5} {metal6 2.0} {$FOLD_VSS_X fold.vss} {metal5 0.6} {fold.vss fold.vss metal3}}
-    {{$FOLD_VDD_X $VDD_TOP metal5} {metal6 2.0} {$FOLD_VDD_X fold.vdd} {metal5 0.6} {fold.vdd fold.vdd metal3}}
+    {{$FOLD_VDD_X $VDD_TOP metal5} {metal6 2.0} {$FOLD_VDD_X fold.vdd} {metal5 0.6} {fold.vdd fold.vdd metal4}}
     {{$VDD_RIGHT out.vdd} {metal6 2.0} {out.vdd out.vdd metal1}}
     {{$VSS_RIGHT out.vss metal6} {metal5 2.0} {$OUT_RING_RIGHT out.vss metal1} {metal5 2.0} {out.vss out.vss metal1}}
     {{$VDD_LEFT bias.vdd metal6} {metal5 2.0} {[expr {[coordinate bias.vdd 0] + 10.0}] bias.vdd}}
