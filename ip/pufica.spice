@@ -18,8 +18,8 @@ xout vdd vss o1_w out vbpo g20b g20d enb ldy pufica_out
 * less the leaves' own, and each trunk's resistance the same difference in Magic's RC
 * extraction, between the leaves' terminals. A trunk's capacitance is split between its
 * ends.
-xwa suma vss cparasitic C=8.2f
-xwb sumb vss cparasitic C=8.3f
+xwa suma vss cparasitic C=8.1f
+xwb sumb vss cparasitic C=8.2f
 xwt vbt vss cparasitic C=13.2f
 xw10 tap10 vss cparasitic C=7.8f
 xw20 tap20 vss cparasitic C=10.2f
@@ -28,13 +28,13 @@ xwg g20b vss cparasitic C=32.0f
 xwd g20d vss cparasitic C=31.3f
 xwe ena vss cparasitic C=21.3f
 xwf enb vss cparasitic C=31.9f
-xwp vbp vss cparasitic C=33.1f
-xwpc vbpc vss cparasitic C=26.7f
-xwnc vbnc vss cparasitic C=24.9f
+xwp vbp vss cparasitic C=34.5f
+xwpc vbpc vss cparasitic C=26.5f
+xwnc vbnc vss cparasitic C=24.6f
 xwpo vbpo vss cparasitic C=15.0f
 xwl ldy vss cparasitic C=9.4f
-xwo1a o1 vss cparasitic C=10.1f
-xwo1b o1_w vss cparasitic C=10.1f
+xwo1a o1 vss cparasitic C=10.2f
+xwo1b o1_w vss cparasitic C=10.2f
 xwouta out vss cparasitic C=23.6f
 xwoutb out_w vss cparasitic C=23.6f
 rwo1 o1 o1_w 21.7
