@@ -204,8 +204,73 @@ note).
 Layout
 ------
 
-Every block is drawn, and every figure of this datasheet from the sign-off run
-simulates the five extracted layouts.
+The IP is one drawn cell of 364 x 309 um (0.112 mm2), ``pufica`` in
+``build/layout/pufica.gds``, with its LEF abstract in
+``build/layout/pufica.lef``. The pins lie on the boundary on Metal4, one a
+net. The origin is the cell's lower left corner, and each position is the
+pin's centre on its edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - x (um)
+     - y (um)
+     - Width (um)
+   * - vss
+     - top
+     - 30.0
+     - 309
+     - 2.0
+   * - vdd
+     - top
+     - 40.0
+     - 309
+     - 2.0
+   * - inp
+     - top
+     - 173.6
+     - 309
+     - 0.6
+   * - inn
+     - top
+     - 181.0
+     - 309
+     - 0.6
+   * - ref
+     - top
+     - 187.4
+     - 309
+     - 2.0
+   * - g20
+     - top
+     - 216.34
+     - 309
+     - 0.6
+   * - en
+     - top
+     - 217.84
+     - 309
+     - 0.6
+   * - out
+     - right
+     - 364
+     - 84.0
+     - 1.0
+
+inp and inn run side by side to the core with equal lengths between grounded
+Metal4 lines. The output stage sits in the far corner from the inputs, inside
+its own substrate-tie ring, with room for a comparator beside it. The bias
+lines cross o1 and out over a grounded Metal4 shield. vdd and vss form a ring
+of 3 um lines with straps into each leaf.
+
+.. image:: layout/pufica.png
+
+Every figure of this datasheet from the sign-off run simulates the five
+leaves' extracted layouts, the core and the fold with wire resistance and the
+others with capacitance only, joined by the wiring that the top cell's
+extraction gives (``make wiring``).
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +279,7 @@ simulates the five extracted layouts.
      - Size (um)
      - Matching
    * - pufica_core
-     - 153 x 115
+     - 153 x 116
      - pairs and tails as two-row common centroids of two-finger units with
        end dummies, R_in and R_fb interleaved, the divider as one row of
        equal units with dummies
@@ -227,12 +292,14 @@ simulates the five extracted layouts.
      - load and driver as unit fingers with dummies, CC1 and CC2 side by side
        with the mode switch, hold and replica beside them
    * - pufica_bias
-     - 127 x 217
+     - 127 x 250
      - multiplier NMOS as one common centroid of unit devices, PMOS mirrors
        interleaved, resistor copies interleaved with dummies
    * - pufica_sel
-     - 31 x 25
-     - tap switches mirrored about fbg, inverters between tie bars
+     - 63 x 63
+     - tap switches mirrored about fbg, inverters between tie bars with the
+       g20 pair in an n-well of its own, RQ as one meander, CQ1 and CQ2 side
+       by side
 
 .. image:: layout/pufica_core.png
 
@@ -246,8 +313,10 @@ simulates the five extracted layouts.
 
 Each block passes the kit's DRC deck and LVS against its schematic in its own
 configuration (``signoff run signoff/core.toml``, ``fold.toml``, ``out.toml``,
-``bias.toml`` and ``sel.toml``), and ``make rules`` measures LU.b and the
-wide-line spacings on each. The pictures are made by ``make picture``.
+``bias.toml`` and ``sel.toml``), and the whole IP passes DRC, LVS of the flat
+cell against the top-level netlist, and the LEF check in
+``signoff/top.toml``. ``make rules`` measures LU.b and the wide-line spacings
+on each block and on the whole IP. The pictures are made by ``make picture``.
 
 Limitations
 -----------

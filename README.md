@@ -21,13 +21,23 @@ rppd and cap_cmim only.
                    bias (constant gm, start-up, power-down) feeds every block
 ```
 
+![Whole IP layout](doc/layout/pufica.png)
+
+The whole IP is drawn as one cell of 364 x 309 um (`layout/pufica.tcl`), which
+places the five leaves and joins them by straight trunks inside a vss and vdd
+ring. The inputs, ref, g20, en and the supplies have their pins on the top
+edge and out on the right edge, all on Metal4. `make layout` writes its GDS to
+`build/layout/pufica.gds` and its LEF abstract to `build/layout/pufica.lef`, a
+CLASS BLOCK macro with the size, the eight pins on their metal and every other
+shape as an obstruction, for placing the IP in a larger layout.
+
 The five leaf cells are xschem schematics in `xschem/` (`pufica_core`,
 `pufica_fold`, `pufica_out`, `pufica_bias`, `pufica_sel`), and the top level
 is `ip/pufica.spice`. `xschem/pufica.sym` is the top level's symbol, whose
-netlist line instances `pufica` from that file. The core (both
-transconductors, their tails, R_in, R_fb and the gain divider) is also drawn,
-by the Magic script `layout/pufica_core.tcl`, as one common centroid. The
-design is described in `doc/architecture.rst`.
+netlist line instances `pufica` from that file. Each leaf is also drawn by its
+own Magic script, the core (both transconductors, their tails, R_in, R_fb and
+the gain divider) as one common centroid. The design is described in
+`doc/architecture.rst`.
 
 | Pin | Direction | Notes |
 |---|---|---|
@@ -39,14 +49,9 @@ design is described in `doc/architecture.rst`.
 | g20 | input | 0 or vdd: low 10 V/V, high 20 V/V, may change while the IP runs |
 | en | input | 0 or vdd: high on, low power-down with every current off |
 
-![Core layout](doc/layout/pufica_core.png)
-
-Every block is drawn, and so is the whole IP: `layout/pufica.tcl` places the
-five leaves and joins them by straight trunks, 364 x 309 um with its LEF
-abstract (`doc/layout/pufica.png`). The core is above; the fold, output stage,
-bias and pufica_sel are in `doc/layout/` and the datasheet. The pictures are made by
-`make picture` (`layout/picture.py`) from the GDS that `make layout` writes,
-and are committed with their generator.
+The pictures of the leaves are in `doc/layout/` and the datasheet. They are
+made by `make picture` (`layout/picture.py`) from the GDS that `make layout`
+writes, and are committed with their generator.
 
 ## Results
 
