@@ -207,6 +207,47 @@ Fold balance with wire resistance
    capacitance-only run at tt and ss_hot in both modes. The width is set from
    this extraction and must be set again if those tracks move.
 
+Fold source current lost in its feed
+   With the fold's balance mended, each fold source still carried 146.5 uA at
+   tt against 158.6 uA with capacitance only (-7.6 %, and -6.9 % at ss_hot
+   and -8.5 % at ff_cold, fold_block bench), and the branch into o1 fell from
+   about 35 to 23 uA. The design puts the sources at about 1.3 times the
+   tails, and the bias's replica of the fold, which sets rdy, does not see the
+   fold's wiring. About 160 Ohm of wiring sat in series with each source's
+   1.25 kOhm. The vdd feed (trunk, track and three single cuts) was 49 Ohm and
+   carried both sources, and each sp path (single cuts at the head, the track
+   and the trunk, and 0.6 um track and trunk) was 56 Ohm. vdd now leaves its
+   trunk at the port through a block of cuts into a Metal4 strap and plate and
+   falls onto RP1A and RP2A in one wide Metal3 riser, and RP1B and RP2B rise in
+   wide Metal3 straight to the source rows' sp buses, with rows of cuts at
+   both ends. A Metal4 strap laid over a Metal3 trunk did not lower the
+   extracted resistance, so each path is one wide run. The wiring now adds
+   21.5 Ohm, the source current is within 1.0 % of the capacitance-only figure
+   at every corner (fourth attempt, the third already within 2 %), and
+   fold_balance reads -0.0022 to 0.0015 uA with sp2's riser 0.34 um wider than
+   sp1's in place of the track trim above.
+
+Top cell drawn from a stale floorplan
+   The first cut of the top cell was laid out before the bias grew to 127 x
+   250 um and pufica_sel to 63 x 63 um for supply rejection, and before the
+   core's force and sense tracks moved where ref and out meet their trunks. It
+   placed the fold over pufica_sel and took ports at coordinates that no longer
+   held. The kit's DRC failed 35 rule checks at the overlaps, and LVS found vdd
+   shorted to vss through the substrate net and ref shorted to out. The
+   floorplan was redrawn from the leaves' present extents and from the port
+   shapes read out of their GDS, and each port is met where its leaf's script
+   says the top cell meets it. After the fold's feed was widened, the top
+   cell's vdd landing put its own Via3 beside the fold's new block of cuts
+   (V3.b, 0.22 um), so the strap now lands on the fold's Metal4.
+
+Resistance of the ref trunk's joints
+   The first extraction of the top cell gave 4.0 Ohm from the ref pin to RB1's
+   head, 1.2 Ohm of it in two Metal4 to Metal5 joints of 1.2 um via arrays.
+   The pin's current, up to about 80 uA on a supply ramp, flows there and
+   moves the core's ref against the pin. Both joints are now 1.8 um arrays,
+   which gives 3.1 Ohm (about 0.3 Ohm in the joints), 0.13 mV at the 41 uA of
+   full scale.
+
 Phase margin under 60 deg with the core extracted
    With 0.6 pF of Miller capacitance the extracted core gave 59.9 deg at ff_cold
    and 59.8 deg at the ff_hot_low crossing, against 60.6 and 60.5 deg on the
