@@ -50,8 +50,12 @@ because CI runs every configuration there.
 Run
 ---
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-25,
-with all five leaves extracted from their drawn layouts (``build/layout/``). The target calls
+Every figure below comes from one run of ``make crossings`` on 2026-12-25, at
+commit c4c518b, with all five leaves extracted from their drawn layouts
+(``build/layout/``) with capacitance only. It was not rerun after the core and
+the fold were rewired for wire resistance, the bias and pufica_sel gained
+their supply-rejection parts and the wiring between the leaves came from the
+top cell, so these figures are of that earlier layout. The target calls
 ``signoff sim`` twice. The function, ac, loop, settle, startup, op, powerdown,
 wakeup and mode benches run once at each crossing, and the mismatch bench runs
 30 fixed-seed samples (seeds 1 to 30) at each crossing. Every row that the
