@@ -50,8 +50,8 @@ because CI runs every configuration there.
 Run
 ---
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-25, at
-commit c4c518b, with all five leaves extracted from their drawn layouts
+Every figure below comes from one run of ``make crossings`` on 2026-12-25,
+recorded in commit c4c518b, with all five leaves extracted from their drawn layouts
 (``build/layout/``) with capacitance only. It was not rerun after the core and
 the fold were rewired for wire resistance, the bias and pufica_sel gained
 their supply-rejection parts and the wiring between the leaves came from the
