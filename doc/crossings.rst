@@ -6,7 +6,7 @@ the closed-loop gain rests on the match of R_in and R_fb. The four sign-off
 corners pair slow MOS with wcs passives and fast MOS with bcs passives, and
 none sets fast transistors against slow resistors or the reverse. Such a
 crossing moves the bias current away from its design value of 20 uA, and with
-it the fold drop, the input headroom and the loop. We run three crossings
+it the fold drop, the input headroom and the loop. Three crossings are run
 beside the sign-off corners. Slow and cold is the sign-off corner ss_cold
 already, so it is not repeated.
 

@@ -390,6 +390,24 @@ is named.
        as Mref, tail current 17.7 to 19.7 uA; one MP6 unit drawn as MPX,
        fold-to-tail ratio 1.62 to 1.66. Planted faults fold_source_slip and
        bias_source_slip keep two of these in the sign-off.
+   * - R3-2
+     - high
+     - Listing the flat ``pufica`` in ``signoff/pufica.toml`` in place of the
+       leaves breaks the loop bench (its break sits between the output
+       stage's drain and out, which a flat cell does not have), the model
+       (characterised leaf by leaf), every bench that probes inside the bias,
+       and the datasheet records; and ``parasitics`` is a key of a whole
+       cell, so wire resistance on the core alone cannot be set on a flat top.
+     - ``signoff/top.toml`` signs off the flat IP: DRC, LVS, extraction, the
+       LEF and one row, top_gain_error, whose bench probes pins and nets
+       labelled in the top cell only. ``signoff/pufica.toml`` keeps the
+       leaves, extracts the core and the fold with wire resistance, and
+       takes the wiring between the leaves from the top cell's extraction
+       (``make wiring``).
+     - ``signoff/top.toml``: top_gain_error 0.88 to 1.92 % in both modes at
+       the four corners, and the planted top_slip caught by its LVS.
+       ``signoff/pufica.toml`` with the leaves and the extracted wiring:
+       every row met (README, Results).
    * - R3-4
      - medium
      - The wiring fix's first acceptance (0.3 mV at out) could not be met by

@@ -90,7 +90,7 @@ Supply rejection at 1 MHz lost to the mode inverters and the cascode line
    The psrr bench gave 55.0 dB at 1 MHz at tt (57.7 dB at 20 V/V) with every
    leaf extracted, where the first release, rerun from its commit 94c8312 with
    its core extracted, gave 64.5 dB. The schematic of the second release gave
-   57.9 dB. We split the supply of each block in throwaway decks (ideal
+   57.9 dB. The supply of each block was split in throwaway decks (ideal
    sources and capacitors, not kept). With the supply of pufica_sel held quiet
    the schematic came back to 65.5 dB, so the closed tap switch, whose gate
    sits at the mode inverter's supply, was coupling the ripple into fbg, and
@@ -117,7 +117,7 @@ Supply rejection at 1 MHz lost to the mode inverters and the cascode line
    vq gained 0.6 dB and 2 pF more on vpc lost 0.2 dB. The review of this
    change worked the path through the switch gate to -75.6 dB with the filter,
    so removing it entirely would gain at most 1.2 dB. The rest comes by other
-   paths, which we did not split further. Capacitance on the bias lines is
+   paths, which were not split further. Capacitance on the bias lines is
    what closed most of the gap, and more of it slows the start-up, already at
    1.32 us of its 2 us, unless the multiplier runs more current, which the
    budget of 0.65 mA does not leave. The row stays in the pending list with
@@ -252,7 +252,7 @@ Phase margin under 60 deg with the core extracted
    With 0.6 pF of Miller capacitance the extracted core gave 59.9 deg at ff_cold
    and 59.8 deg at the ff_hot_low crossing, against 60.6 and 60.5 deg on the
    schematic, because the drawn buses add capacitance at suma and sumb and lower
-   the fold's pole. We tried three changes with ``signoff sim
+   the fold's pole. Three changes were tried with ``signoff sim
    crossings/crossings.toml loop ac`` at tt, ss_hot, ff_cold, ff_hot_low and
    ff_cold_wcs. Rz from 8 to 12 um gave 60.7 deg at ff_cold. Cc of 0.69 pF
    (20 by 23 um) gave 63.2 deg at ff_cold, 63.1 deg at ff_hot_low and 8.8 MHz
@@ -289,7 +289,7 @@ Common-mode input into the tails' bias
    tap10, tap20 and out below the ring. That left 0.60 fF from inn and 0.79 fF
    from inp to fbg and nothing to the taps or out, yet at ss_hot without
    mismatch the extracted core still gave 70.2 dB against 72.5 dB on the
-   schematic. We then took groups of capacitors out of copies of the extracted
+   schematic. Groups of capacitors were then taken out of copies of the extracted
    netlist. Without any coupling of inp or inn it gave 70.0 dB, and without
    the capacitance of s1 to s4 to vss and vbt it gave 74.4 dB. The drain buses
    of the tail rows crossed every tail gate, so s1 and s2 each had 12 fF to vbt,
@@ -307,7 +307,7 @@ rppd bodies left floating in the extraction
    Magic extracts each rppd body as a node of its own, 28 of them in the
    redrawn core, and puts 7.9 fF between the body of a 4 by 19.2 um divider
    unit and the substrate (87 aF/um2 of area and 45 aF/um of edge in the kit's
-   Magic rules). We leave the bodies floating rather than join them to vss,
+   Magic rules). The bodies are left floating rather than joined to vss,
    because the kit's rppd model already carries that capacitance between each
    end and its body terminal (ca of 90 aF/um2 and cp of 25 aF/um, 8.4 fF for
    the same unit in an AC run). Joined bodies would count it twice. What a
@@ -335,8 +335,8 @@ Operating point by ngspice's transient fallback
    with the release-1 design. Changing itl1, itl2, gmin, gminsteps, srcsteps,
    pivtol, pivrel or rshunt only moved the failure between benches. The benches
    then drove g20 and en from behavioural sources that followed v(vdd). With
-   plain voltage sources in their place source stepping succeeds, although we
-   have not traced why. Voltage sources at ``{g20*vdd}`` and ``{vdd}`` now
+   plain voltage sources in their place source stepping succeeds; why has
+   not been traced. Voltage sources at ``{g20*vdd}`` and ``{vdd}`` now
    drive the two pins wherever the supply is constant
    (every bench but startup and psrr, where en must follow vdd), and the
    function, settle, supply, mode, ac, loop, noise, op, wakeup and powerdown
@@ -344,8 +344,8 @@ Operating point by ngspice's transient fallback
    stepping still fail there, and source stepping finds the point. One mismatch
    sample (tt, sample 18) still falls back on one of its operating points. With
    the rdy detector taken out of the loop the function bench converged by gmin
-   stepping alone, so the detectors' high-gain nodes are the likely cause; we
-   have not changed them. The supply bench now also reads the tail reference
+   stepping alone, so the detectors' high-gain nodes are the likely cause; they
+   have not been changed. The supply bench now also reads the tail reference
    Mref on its transient, as every other bench reads it on its own analysis.
 
 pufica_sel: Metal2 area and notch
@@ -538,7 +538,7 @@ xschem netlists with commented subcircuit lines
 
 Tap switch noise
    A pass switch that is fully on can read negative thermal noise in some
-   kits. We ran the noise bench with MS10 as it is, with an rppd of its
+   kits. The noise bench was run with MS10 as it is, with an rppd of its
    on-resistance (2 by 2.5 um, about 360 Ohm) in its place, and with a noiseless
    1 mOhm resistor, at tt and ss_hot (a patched copy, schematic). The switch
    adds 1.8 nV/rtHz in RSS at tt against 2.3 for the rppd, and more at ss_hot
