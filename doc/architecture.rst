@@ -224,9 +224,13 @@ the loop there.
   3 dB less.
 
 The own stretch rows psrr_1mhz and psrr_1mhz_g20 ask for 60 dB at 1 MHz,
-input-referred. The psrr bench gives 60.2 dB at tt (61.7 dB at 20 V/V) and
-59.2 to 62.4 dB over the four corners (signoff sim of the psrr bench on
-signoff/pufica.toml with every leaf extracted, capacitance only, 2026-12-25).
+input-referred. With every leaf extracted with capacitance only the psrr bench
+gave 60.2 dB at tt (61.7 dB at 20 V/V) and 59.2 to 62.4 dB over the four
+corners (signoff sim of the psrr bench, 2026-12-25). The sign-off run, with
+the core and the fold extracted with wire resistance, the fold's vdd fed
+through its Metal4 strap and the wiring between the leaves from the top
+cell, gives 60.72 to 61.75 dB (62.64 to 64.21 dB at 20 V/V), worst at
+ss_cold (sign-off run of 2026-12-25 on commit 0cb29c8).
 The cost is in the start-up, because the multiplier's own small current now
 pulls 2 pF on vpc: the start-up bench at ss_hot on a 1 us ramp takes 1.32 us
 and the worst wake-up 1.58 us, against 2 us. More filtering would buy

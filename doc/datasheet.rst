@@ -101,7 +101,8 @@ Figures
 
 The tables below are written by ``doc/datasheet_tables.py`` (``make plots``)
 from a finished sign-off run (``signoff run signoff/pufica.toml``), in which
-every leaf is its extracted layout (capacitance only), and from a schematic run
+every leaf is its extracted layout, the core and the fold with wire
+resistance and the other three with capacitance only, and from a schematic run
 of the noise bench (``signoff sim signoff/pufica.toml noise --schematic``),
 which gives the noise row a second line because the specification takes noise
 on the schematic. The first line of the tables names
@@ -150,7 +151,8 @@ Input-referred noise density from ``.noise`` at 10 V/V, inp at vdd.
 .. image:: plots/psrr.png
 
 Supply rejection referred to the input, at 10 V/V (solid) and 20 V/V (dashed),
-with inp at vdd. The psrr rows are judged at 1 kHz, the left end of the sweep.
+with inp at vdd. The psrr rows are judged at 1 kHz, the left end of the sweep,
+and the psrr_1mhz rows at 1 MHz, near the converter's switching frequency.
 
 .. image:: plots/startup.png
 

@@ -1,7 +1,8 @@
 .. Written by doc/datasheet_tables.py from build/signoff/pufica/spec and build/schematic/spec.
 
-The figures below come from the sign-off run of 2026-12-25, and the second line
-of the noise row from the schematic run of 2026-12-25.
+The figures below come from the sign-off run of 2026-12-25, core and fold
+extracted with wire resistance, and the second line of the noise row from the
+schematic run of 2026-12-25.
 
 Specification
 ~~~~~~~~~~~~~
@@ -32,153 +33,153 @@ Specification
    * - function_tt
      - 9.6 to 10.4
      - V/V
-     - 10.13
-     - 10.13
-     - 10.13
+     - 10.15
+     - 10.15
+     - 10.15
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - function
      - 9.6 to 10.4 (19.2 to 20.8 at 20 V/V)
      - V/V
-     - 10.09
-     - 10.13
-     - 10.19
-     - 20.2
-     - 20.28
-     - 20.38
-     - extracted leaves, the sign-off run of 2026-12-25
+     - 10.1
+     - 10.15
+     - 10.2
+     - 20.22
+     - 20.31
+     - 20.41
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - bw
      - at least 4
      - MHz
-     - 9.508
-     - 12.33
-     - 15.95
-     - 7.528
-     - 9.779
-     - 12.75
-     - extracted leaves, the sign-off run of 2026-12-25
+     - 9.131
+     - 11.82
+     - 15.27
+     - 7.253
+     - 9.398
+     - 12.21
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - bw_stretch (stretch)
      - at least 8
      - MHz
-     - 9.508
-     - 12.33
-     - 15.95
+     - 9.131
+     - 11.82
+     - 15.27
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - settle
      - at most 250
      - ns
-     - 74.27
-     - 89.29
-     - 104.9
-     - 79.92
-     - 100.3
-     - 106.7
-     - extracted leaves, the sign-off run of 2026-12-25
+     - 76.24
+     - 90.94
+     - 105.4
+     - 83.94
+     - 101.7
+     - 103
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - pm
      - at least 55
      - deg
-     - 60.92
-     - 63.9
-     - 66.27
-     - 63.96
-     - 66.69
-     - 68.76
-     - extracted leaves, the sign-off run of 2026-12-25
+     - 61.96
+     - 64.8
+     - 67.07
+     - 64.77
+     - 67.39
+     - 69.36
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - startup
      - at most 2
      - us
      - 0
-     - 0.5489
-     - 0.7296
+     - 0.9662
+     - 1.319
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - gain_error
      - -4 to 4
      - %
-     - -1.915
-     - 0.3458
-     - 2.459
-     - -1.987
-     - 0.4686
-     - 2.584
-     - extracted leaves, the sign-off run of 2026-12-25
+     - -1.588
+     - 0.5183
+     - 2.582
+     - -1.619
+     - 0.5797
+     - 2.588
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - offset
      - at most 3
      - mV
-     - 1.239
-     - 1.333
-     - 1.521
-     - 1.238
-     - 1.332
-     - 1.52
-     - extracted leaves, the sign-off run of 2026-12-25
+     - 1.201
+     - 1.29
+     - 1.473
+     - 1.2
+     - 1.289
+     - 1.471
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - cmrr
      - at least 60
      - dB
-     - 84.24
-     - 95.05
-     - 119.8
-     - 84.55
-     - 95.19
-     - 121.4
-     - extracted leaves, the sign-off run of 2026-12-25
+     - 82.28
+     - 100.8
+     - 126.5
+     - 82.62
+     - 101.1
+     - 130.4
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - cmrr_1mhz (stretch)
      - at least 40
      - dB
-     - 71.06
-     - 74.92
-     - 81.78
+     - 73.1
+     - 76.42
+     - 81.42
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - noise
      - at most 40
      - nV/rtHz
-     - 18.76
-     - 22.8
-     - 28.44
-     - 18.38
-     - 22.36
-     - 27.93
-     - extracted leaves, the sign-off run of 2026-12-25
+     - 18.98
+     - 23.04
+     - 28.7
+     - 18.6
+     - 22.6
+     - 28.2
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - noise
      - at most 40
      - nV/rtHz
-     - 18.93
+     - 18.55
      - 22.99
      - 28.65
      - 18.55
-     - 22.55
-     - 28.15
+     - 22.99
+     - 28.65
      - schematic, the schematic run of 2026-12-25
    * - idd
      - at most 1.2
      - mA
-     - 0.6356
-     - 0.6379
-     - 0.6379
-     - 0.6356
-     - 0.6379
-     - 0.6379
-     - extracted leaves, the sign-off run of 2026-12-25
+     - 0.6328
+     - 0.635
+     - 0.635
+     - 0.6327
+     - 0.635
+     - 0.635
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - model_bw
      - at most 15
      - %
-     - 0.0433
-     - 0.1821
-     - 0.3317
-     - 0.2035
-     - 0.2286
-     - 0.2297
-     - model against the extracted leaves, the sign-off run of 2026-12-25
+     - 0.2261
+     - 0.3285
+     - 0.4136
+     - 0.2822
+     - 0.3844
+     - 0.5045
+     - model against the extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
 
 Power-down, wake-up, mode change and the ref pin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -209,63 +210,73 @@ Power-down, wake-up, mode change and the ref pin
    * - pd_idd
      - at most 1
      - uA
-     - 0.001941
-     - 0.002164
-     - 0.007426
+     - 0.002512
+     - 0.002812
+     - 0.008311
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - ref_powerdown
      - at most 100
      - uA
-     - 0.0001141
-     - 0.0001141
-     - 0.002809
+     - 0.0002447
+     - 0.0002447
+     - 0.002678
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - ref_ramp
      - at most 100
      - uA
-     - 52.65
-     - 74.49
-     - 76.55
+     - 52.5
+     - 69.68
+     - 80.6
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - wakeup
      - at most 2
      - us
-     - 1.11
-     - 1.194
-     - 1.368
+     - 1.161
+     - 1.328
+     - 1.607
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - mode_change
      - at most 1
      - us
-     - 0.08505
-     - 0.09923
-     - 0.1027
+     - 0.08618
+     - 0.09941
+     - 0.1041
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
    * - psrr (stretch)
      - at least 60
      - dB
      - 65.21
-     - 72.33
-     - 79.08
+     - 72.32
+     - 79
      - 70.67
-     - 78.07
-     - 85.01
-     - extracted leaves, the sign-off run of 2026-12-25
+     - 78.05
+     - 84.94
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+   * - psrr_1mhz (stretch)
+     - at least 60
+     - dB
+     - 60.72
+     - 61.67
+     - 61.75
+     - 62.64
+     - 63.51
+     - 64.21
+     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
 
 Start-up on supply ramps
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -293,33 +304,33 @@ figure of each ramp is timed from the start of the ramp (vdd at 0 V).
      - from 3.0 V (us)
      - from 0 V (us)
    * - tt
-     - 0.549
-     - 1.46
+     - 0.966
+     - 1.88
      - 0
-     - 6.15
+     - 6.58
      - 0
      - 60.7
    * - ss_hot
-     - 0.73
-     - 1.73
+     - 1.32
+     - 2.32
      - 0
-     - 7.02
+     - 7.49
      - 0
      - 69.7
    * - ss_cold
-     - 0.525
-     - 1.52
+     - 0.954
+     - 1.95
      - 0
-     - 6.98
+     - 7.48
      - 0
-     - 69.2
+     - 69.3
    * - ff_cold
-     - 0.436
-     - 1.27
+     - 0.733
+     - 1.57
      - 0
-     - 5.44
+     - 5.83
      - 0
-     - 53.3
+     - 53.4
 
 Wake-up and mode change by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -333,35 +344,35 @@ Wake-up and mode change by corner
      - ss_cold
      - ff_cold
    * - Wake-up, bias (us)
-     - 0.538
-     - 0.842
-     - 0.604
-     - 0.421
+     - 0.889
+     - 1.43
+     - 1
+     - 0.558
    * - Wake-up, out (us)
-     - 1.19
-     - 1.34
-     - 1.37
-     - 1.11
+     - 1.33
+     - 1.61
+     - 1.56
+     - 1.16
    * - Wake-up, out above its final value (% of span)
-     - 1.13
-     - 0.5
-     - 0.364
-     - 1.53
+     - 0.794
+     - 0.421
+     - 0.19
+     - 0.87
    * - Mode change to 20 V/V (us)
-     - 0.0992
-     - 0.0783
-     - 0.0733
-     - 0.0851
+     - 0.0994
+     - 0.0818
+     - 0.0766
+     - 0.0862
    * - Mode change to 10 V/V (us)
-     - 0.0879
-     - 0.103
-     - 0.0972
-     - 0.0735
+     - 0.0902
+     - 0.104
+     - 0.0979
+     - 0.0762
    * - Mode change, peak excursion (mV)
-     - 15.9
-     - 8.61
-     - 8.14
-     - 28.7
+     - 13.6
+     - 7.47
+     - 6.9
+     - 25.1
 
 Supply rejection by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -378,32 +389,32 @@ Supply rejection by corner
      - 1 MHz, 20 V/V (dB)
    * - tt
      - 72.3
-     - 71.1
-     - 55
+     - 72
+     - 61.7
      - 78.1
-     - 76.4
-     - 57.7
+     - 77.4
+     - 63.5
    * - ss_hot
      - 65.2
-     - 64.9
-     - 54.3
+     - 65.4
+     - 61.7
      - 70.7
-     - 70.1
-     - 56.4
+     - 70.6
+     - 62.8
    * - ss_cold
-     - 75.6
-     - 72.9
-     - 54.1
+     - 75.5
+     - 74.4
+     - 60.7
      - 81.3
-     - 78
-     - 56.7
+     - 79.7
+     - 62.6
    * - ff_cold
-     - 79.1
-     - 75.4
-     - 55.9
-     - 85
-     - 80.7
-     - 59
+     - 79
+     - 76.8
+     - 61.7
+     - 84.9
+     - 82.4
+     - 64.2
 
 Model against transistors, 10 V/V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -417,45 +428,45 @@ Model against transistors, 10 V/V
      - ss_cold
      - ff_cold
    * - Closed-loop -3 dB, inp at vdd (MHz)
-     - 12.3 / 12.3
-     - 9.51 / 9.51
-     - 9.95 / 9.94
-     - 15.9 / 15.9
+     - 11.9 / 11.8
+     - 9.17 / 9.13
+     - 9.58 / 9.54
+     - 15.3 / 15.3
    * - Closed-loop -3 dB, inp at 1.8 V (MHz)
-     - 12.3 / 12.3
-     - 9.53 / 9.53
-     - 9.95 / 9.95
-     - 15.9 / 16
+     - 11.9 / 11.8
+     - 9.19 / 9.16
+     - 9.58 / 9.55
+     - 15.3 / 15.3
    * - Loop crossover (MHz)
-     - 6.83 / 6.81
-     - 5.48 / 5.46
-     - 5.75 / 5.74
-     - 8.47 / 8.45
+     - 6.74 / 6.7
+     - 5.42 / 5.38
+     - 5.68 / 5.65
+     - 8.34 / 8.3
    * - Phase margin (deg)
-     - 64.2 / 63.9
-     - 66.4 / 66.2
-     - 66.5 / 66.3
-     - 61.2 / 60.9
+     - 65.2 / 65.1
+     - 67.3 / 67.3
+     - 67.5 / 67.4
+     - 62.4 / 62.2
    * - Gain error, inp at vdd (%)
-     - 1.46 / 1.36
-     - 1.04 / 0.923
-     - 1.35 / 1.24
-     - 2.01 / 1.91
+     - 1.36 / 1.49
+     - 0.946 / 1.04
+     - 1.25 / 1.36
+     - 1.89 / 2.06
    * - Gain error, inp at 1.8 V (%)
-     - -1.14 / -1.34
-     - -1.09 / -1.29
-     - -1.1 / -1.31
-     - -1.17 / -1.38
+     - -1.26 / -1.22
+     - -1.2 / -1.19
+     - -1.21 / -1.2
+     - -1.3 / -1.25
    * - Noise at 100 kHz (nV/rtHz)
-     - 19.9 / 22.8
-     - 24.8 / 28.4
-     - 18.4 / 21
-     - 16.4 / 18.8
+     - 20.1 / 23
+     - 25 / 28.7
+     - 18.6 / 21.2
+     - 16.5 / 19
    * - Difference of the -3 dB bandwidths, worst of both (%)
-     - 0.18
-     - 0.04
-     - 0.06
      - 0.33
+     - 0.40
+     - 0.41
+     - 0.23
 
 Model against transistors, 20 V/V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -469,42 +480,42 @@ Model against transistors, 20 V/V
      - ss_cold
      - ff_cold
    * - Closed-loop -3 dB, inp at vdd (MHz)
-     - 9.76 / 9.78
-     - 7.52 / 7.53
-     - 7.91 / 7.92
-     - 12.7 / 12.7
+     - 9.43 / 9.4
+     - 7.27 / 7.25
+     - 7.65 / 7.63
+     - 12.3 / 12.2
    * - Closed-loop -3 dB, inp at 1.8 V (MHz)
-     - 9.77 / 9.79
-     - 7.53 / 7.55
-     - 7.91 / 7.92
-     - 12.7 / 12.8
+     - 9.44 / 9.41
+     - 7.29 / 7.27
+     - 7.65 / 7.63
+     - 12.3 / 12.2
    * - Loop crossover (MHz)
-     - 5.86 / 5.85
-     - 4.69 / 4.68
-     - 4.95 / 4.94
-     - 7.28 / 7.27
+     - 5.8 / 5.75
+     - 4.65 / 4.61
+     - 4.9 / 4.87
+     - 7.19 / 7.14
    * - Phase margin (deg)
-     - 67.4 / 67.1
-     - 69.3 / 69
-     - 69.4 / 69.1
-     - 64.8 / 64.4
+     - 68.3 / 68.1
+     - 70.1 / 70
+     - 70.2 / 70.1
+     - 65.8 / 65.6
    * - Gain error, inp at vdd (%)
-     - 1.49 / 1.42
-     - 1.08 / 1.01
-     - 1.37 / 1.3
-     - 2.03 / 1.94
+     - 1.21 / 1.56
+     - 0.834 / 1.13
+     - 1.11 / 1.42
+     - 1.72 / 2.09
    * - Gain error, inp at 1.8 V (%)
-     - -1.09 / -1.19
-     - -1.02 / -1.13
-     - -1.06 / -1.16
-     - -1.12 / -1.25
+     - -1.37 / -1.08
+     - -1.28 / -1.03
+     - -1.32 / -1.05
+     - -1.44 / -1.12
    * - Noise at 100 kHz (nV/rtHz)
-     - 19.5 / 22.4
-     - 24.3 / 27.9
-     - 18.1 / 20.6
-     - 16 / 18.4
+     - 19.7 / 22.6
+     - 24.5 / 28.2
+     - 18.2 / 20.8
+     - 16.2 / 18.6
    * - Difference of the -3 dB bandwidths, worst of both (%)
-     - 0.23
-     - 0.22
-     - 0.20
-     - 0.23
+     - 0.38
+     - 0.28
+     - 0.28
+     - 0.50

@@ -436,7 +436,11 @@ is named.
      - psrr_1mhz was quoted at 59.2 to 62.4 dB over the corners without
        saying that it misses 60 dB at ss_cold, and more filtering of vq gains
        at most 0.6 dB.
-     - The row is printed as unmet with its figure and stands in
-       ``signoff/pending``; the attempts are in Design failures.
+     - The row was printed as unmet with its figure (59.5 dB at ss_cold with
+       wire resistance) and stood in ``signoff/pending`` through three
+       recorded attempts (Design failures). The fold's vdd feed, redrawn
+       through a Metal4 strap for its balance, brought it to 60.5 dB, and
+       the extracted wiring between the leaves to 60.7 dB.
      - Rows psrr_1mhz and psrr_1mhz_g20 at the four corners of the sign-off
-       run (stretch).
+       run (stretch): 60.72 and 62.64 dB at ss_cold, the worst corner, on
+       commit 0cb29c8.

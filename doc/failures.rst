@@ -111,17 +111,25 @@ Supply rejection at 1 MHz lost to the mode inverters and the cascode line
    1.19 us at tt but gave only 57.3 dB, so vdd was kept.
 
    With the core and the fold extracted with wire resistance the psrr bench
-   gives 60.6 dB at tt and 59.5 dB at ss_cold (61.2 dB at 20 V/V), so the
-   stretch row psrr_1mhz stays unmet at ss_cold. A third attempt in a copy
-   added an ideal 2 pF to vq and, separately, to vpc at ss_cold: 2 pF more on
-   vq gained 0.6 dB and 2 pF more on vpc lost 0.2 dB. The review of this
-   change worked the path through the switch gate to -75.6 dB with the filter,
-   so removing it entirely would gain at most 1.2 dB. The rest comes by other
-   paths, which were not split further. Capacitance on the bias lines is
-   what closed most of the gap, and more of it slows the start-up, already at
-   1.32 us of its 2 us, unless the multiplier runs more current, which the
-   budget of 0.65 mA does not leave. The row stays in the pending list with
-   its figure.
+   gave 60.6 dB at tt and 59.5 dB at ss_cold (61.2 dB at 20 V/V) on commit
+   c7f78f3, so the stretch row psrr_1mhz missed at ss_cold. A third attempt in
+   a copy added an ideal 2 pF to vq and, separately, to vpc at ss_cold: 2 pF
+   more on vq gained 0.6 dB and 2 pF more on vpc lost 0.2 dB. The review of
+   this change worked the path through the switch gate to -75.6 dB with the
+   filter, so removing it entirely would gain at most 1.2 dB. The rest comes
+   by other paths, which were not split further.
+
+   What closed it was the fold's vdd feed. The fold's second rewiring, drawn
+   for its o1 balance (a Metal4 strap and a wide riser for vdd, sp rising
+   straight to the source rows' buses), lowered the resistance that both
+   source branches share with the supply, and the psrr bench at ss_cold went
+   from 59.49 to 60.50 dB (``signoff sim signoff/pufica.toml psrr --corner
+   ss_cold`` on commits c7f78f3 and a36e5be). The wiring between the leaves
+   from the top cell's extraction gave 60.71 dB (commit 074ac8f), and the
+   sign-off run on commit 0cb29c8 gives 60.72 dB at ss_cold, its worst corner
+   (62.64 dB at 20 V/V), so both stretch rows are met, with 0.7 dB to spare.
+   Commit a36e5be still listed the row as pending with 59.5 dB, the figure of
+   the run before the fold's second rewiring.
 
 Layout and extraction
 ---------------------

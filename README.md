@@ -60,45 +60,57 @@ over the corners in both modes with the run that made it, the pins and the
 main curves. The table below keeps the worst figure of each row and its corner.
 
 The figures are from the sign-off run `signoff run signoff/pufica.toml` of
-2026-12-25, as `make check` runs it in CI, in which all five leaves are their
-extracted layouts (capacitance only), with 30 mismatch samples a corner. The
-last column repeats the worst 10 V/V figure of the sign-off run of the same day
-before the fold, output stage, bias and pufica_sel were drawn (commit b675570:
-the core extracted, the other leaves schematics with estimated wire loads).
-The 20 V/V column holds the row of the same name with `_g20` appended.
+2026-12-25 on commit 0cb29c8, as `make check` runs it in CI, with 30 mismatch
+samples a corner. Every leaf is its extracted layout: the core and the fold
+with wire resistance (`parasitics = "rc"`), the other three with capacitance
+only, and the wiring between the leaves is the top cell's extraction (`make
+wiring`). The last two columns repeat the worst figures of the sign-off run
+recorded at commit c4c518b, with every leaf extracted with capacitance only and
+the wiring between leaves estimated. That run came before the core was wired
+as force and sense and before the supply-rejection change (vpc tied to vdd by
+2 pF, the mode inverters on a filtered supply), which is what moved startup
+from 0.73 to 1.32 us and wakeup from 1.37 to 1.61 us.
+The 20 V/V columns hold the row of the same name with `_g20` appended.
 pd_idd and the rows below it, and model_bw_g20, are the project's own rows in
 `signoff/pufica.toml`.
 
-| Row | Limit | 10 V/V, sign-off run, all extracted | At | 20 V/V, sign-off run, all extracted | At | 10 V/V, sign-off run of b675570, schematic leaves | Status |
-|---|---|---|---|---|---|---|---|
-| function_tt, gain at tt | 9.6 to 10.4 V/V | 10.13 | tt | no row | | 10.13 | met |
-| function, gain at every corner | 9.6 to 10.4 V/V (19.2 to 20.8) | 10.19 | ff_cold | 20.38 | ff_cold | 10.19 | met |
-| bw, -3 dB into 2 pF | at least 4 MHz | 9.51 | ss_hot | 7.53 | ss_hot | 9.28 | met |
-| bw_stretch | at least 8 MHz | 9.51 | ss_hot | no row | | 9.28 | met (stretch) |
-| settle, 1 % after a full-scale step | at most 250 ns | 104.9 | ss_hot | 106.7 | ss_cold | 113.5 | met |
-| pm, into 2 pF | at least 55 deg | 60.9 | ff_cold | 64.0 | ff_cold | 61.1 | met |
-| startup, ramps 1 to 100 us | at most 2 us | 0.73 | ss_hot, 1 us ramp | no row | | 0.70 | met |
-| gain_error, every sample | -4 to 4 % | 2.46 | ff_cold | 2.58 | ff_cold | 2.45 | met |
-| offset, sigma | at most 3 mV | 1.52 | ss_hot | 1.52 | ss_hot | 1.51 | met |
-| cmrr, DC, every sample | at least 60 dB | 84.2 | ss_hot | 84.6 | ss_hot | 85.3 | met |
-| cmrr_1mhz, every sample | at least 40 dB | 71.1 | ss_hot | no row | | 71.1 | met (stretch) |
-| noise at 100 kHz | at most 40 nV/rtHz | 28.4 | ss_hot | 27.9 | ss_hot | 28.6 | met |
-| idd, idle and full scale | at most 1.2 mA | 0.638 | tt | 0.638 | tt | 0.641 | met |
-| model_bw, model against transistors | at most 15 % | 0.33 | ff_cold | 0.23 | ff_cold | 0.36 | met |
-| pd_idd, power-down | at most 1 uA | 0.0074 | ss_hot | no row | | 0.0060 | met |
-| ref_powerdown, ref current in power-down | at most 100 uA | 0.0028 | ss_hot | no row | | 0.0028 | met |
-| ref_ramp, ref current on a supply ramp | at most 100 uA | 76.5 | ff_cold, 1 us ramp | no row | | 73.5 | met |
-| wakeup, bias and out after en rises | at most 2 us | 1.37 | ss_cold | no row | | 1.17 | met |
-| mode_change, 1 % after g20 changes either way | at most 1 us | 0.103 | ss_hot | no row | | 0.119 | met |
-| psrr, at 1 kHz | at least 60 dB | 65.2 | ss_hot | 70.7 | ss_hot | 65.4 | met (stretch) |
+| Row | Limit | 10 V/V, wire resistance | At | 20 V/V, wire resistance | At | 10 V/V, capacitance only, c4c518b | 20 V/V, capacitance only, c4c518b | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt, gain at tt | 9.6 to 10.4 V/V | 10.15 | tt | no row |  | 10.13 | no row | met |
+| function, gain at every corner | 9.6 to 10.4 V/V (19.2 to 20.8) | 10.20 | ff_cold | 20.41 | ff_cold | 10.19 | 20.38 | met |
+| bw, -3 dB into 2 pF | at least 4 MHz | 9.13 | ss_hot | 7.25 | ss_hot | 9.51 | 7.53 | met |
+| bw_stretch | at least 8 MHz | 9.13 | ss_hot | no row |  | 9.51 | no row | met (stretch) |
+| settle, 1 % after a full-scale step | at most 250 ns | 105.4 | ss_hot | 103.0 | ss_cold | 104.9 | 106.7 | met |
+| pm, into 2 pF | at least 55 deg | 62.0 | ff_cold | 64.8 | ff_cold | 60.9 | 64.0 | met |
+| startup, ramps 1 to 100 us | at most 2 us | 1.32 | ss_hot, 1 us ramp | no row |  | 0.73 | no row | met |
+| gain_error, every sample | -4 to 4 % | 2.58 | ff_cold sample 11 | 2.59 | ff_cold sample 11 | 2.46 | 2.58 | met |
+| offset, sigma | at most 3 mV | 1.47 | ss_hot | 1.47 | ss_hot | 1.52 | 1.52 | met |
+| cmrr, DC, every sample | at least 60 dB | 82.3 | ss_hot sample 15 | 82.6 | ss_hot sample 15 | 84.2 | 84.6 | met |
+| cmrr_1mhz, every sample | at least 40 dB | 73.1 | ss_hot sample 21 | no row |  | 71.1 | no row | met (stretch) |
+| noise at 100 kHz | at most 40 nV/rtHz | 28.7 | ss_hot | 28.2 | ss_hot | 28.4 | 27.9 | met |
+| idd, idle and full scale | at most 1.2 mA | 0.635 | tt | 0.635 | tt | 0.638 | 0.638 | met |
+| model_bw, model against transistors | at most 15 % | 0.414 | ss_cold | 0.504 | ff_cold | 0.33 | 0.23 | met |
+| pd_idd, power-down | at most 1 uA | 0.0083 | ss_hot | no row |  | 0.0074 | no row | met |
+| ref_powerdown, ref current in power-down | at most 100 uA | 0.0027 | ss_hot | no row |  | 0.0028 | no row | met |
+| ref_ramp, ref current on a supply ramp | at most 100 uA | 80.6 | ff_cold, 1 us ramp | no row |  | 76.5 | no row | met |
+| wakeup, bias and out after en rises | at most 2 us | 1.61 | ss_hot | no row |  | 1.37 | no row | met |
+| mode_change, 1 % after g20 changes either way | at most 1 us | 0.104 | ss_hot | no row |  | 0.103 | no row | met |
+| psrr, at 1 kHz | at least 60 dB | 65.2 | ss_hot | 70.7 | ss_hot | 65.2 | 70.7 | met (stretch) |
+| psrr_1mhz, at 1 MHz | at least 60 dB | 60.7 | ss_cold | 62.6 | ss_cold | no row | no row | met (stretch) |
 
 The startup row reads 0 on the 10 and 100 us ramps, because the bias has
 settled before vdd reaches 3.0 V, and the datasheet gives the time from the
 ramp's start as well. The power-down currents are nanoamps, printed in uA
 against the uA limits. signoff labels every row "met", since every leaf is
-simulated from its layout. No bench of this run needed ngspice's transient
-fallback for its first operating point; the run before the leaves were drawn
-still had one mismatch sample (tt, sample 18) that did (Design failures).
+simulated from its layout. At ss_cold, gmin and source stepping both failed
+on the first operating point of the ac, mode, noise and psrr benches and of
+four of the 30 mismatch samples at 20 V/V (2, 20, 21 and 29), and ngspice's
+transient fallback found it, which signoff notes. Those four samples give the
+offset of the same seeds at 10 V/V, which converged by source stepping, within
+1.3 uV, as the other samples do, and the four benches read 81.941 mV across
+the multiplier resistor RS, as the function bench at ss_cold does, which
+converged by source stepping. The fallback found the running operating point
+(Design failures).
 
 Each drawn block has its own configuration of kind analog: zero DRC errors in
 the kit's deck, an LVS match, its rows on the block alone at tt, ss_hot and
