@@ -150,15 +150,18 @@ Operating point lost with the core extracted
    after gmin stepping fails, with no fallback.
 
    With the core and the fold extracted with wire resistance, source stepping
-   fails too at ss_cold in the ac, mode, noise and psrr benches at 10 V/V and
-   in four of the 30 mismatch samples at 20 V/V, and ngspice's transient
-   fallback finds the point (sign-off run of 2026-12-25 on commit 0cb29c8;
-   the kit's rppd model warns that V(i1,c) passes its vmax in four core
-   resistors during the stepping). Each of those benches reads 81.941 mV
-   across RS, as the function bench at ss_cold does by source stepping, and
-   the four samples' offsets agree with the same seeds at 10 V/V within
-   1.3 uV, as the other samples do. The fallback is kept as a note of the
-   run; the stepping itself has not been traced further.
+   sometimes fails too at ss_cold, and ngspice's transient fallback finds the
+   point; the kit's rppd model warns that V(i1,c) passes its vmax in four
+   core resistors during the stepping. Which benches need it changes between
+   runs of the same netlists and seeds: the ac, mode, noise and psrr benches
+   at 10 V/V and four mismatch samples at 20 V/V in the sign-off run of
+   2026-12-25 on commit 0cb29c8, and the function bench, the settle bench at
+   20 V/V and three mismatch samples in the CI run on a clean clone of
+   c32a26a. Each of those benches reads 81.941 mV across RS, as the benches
+   that converged by source stepping do, and each of those samples reads the
+   bias of the same seed in the other mode within 0.3 uV and its offset
+   within 1.3 uV, as the other samples do. The fallback is kept as a note of the run; neither the stepping nor
+   why it changes between runs has been traced further.
 
 Gain and zero-sense output moved by the core's wire resistance
    With the core extracted with wire resistance (``parasitics = "rc"``) against

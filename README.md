@@ -102,15 +102,18 @@ The startup row reads 0 on the 10 and 100 us ramps, because the bias has
 settled before vdd reaches 3.0 V, and the datasheet gives the time from the
 ramp's start as well. The power-down currents are nanoamps, printed in uA
 against the uA limits. signoff labels every row "met", since every leaf is
-simulated from its layout. At ss_cold, gmin and source stepping both failed
-on the first operating point of the ac, mode, noise and psrr benches and of
-four of the 30 mismatch samples at 20 V/V (2, 20, 21 and 29), and ngspice's
-transient fallback found it, which signoff notes. Those four samples give the
-offset of the same seeds at 10 V/V, which converged by source stepping, within
-1.3 uV, as the other samples do, and the four benches read 81.941 mV across
-the multiplier resistor RS, as the function bench at ss_cold does, which
-converged by source stepping. The fallback found the running operating point
-(Design failures).
+simulated from its layout. At ss_cold, gmin and source stepping sometimes
+both fail on the first operating point and ngspice's transient fallback finds
+it, which signoff notes. Which benches need it changes between runs of the
+same netlists and seeds: in the sign-off run on 0cb29c8 the ac, mode, noise
+and psrr benches at 10 V/V and mismatch samples 2, 20, 21 and 29 at 20 V/V; in
+the CI run on a clean clone of c32a26a the function bench, the settle bench at
+20 V/V and mismatch samples 2 and 20 at 20 V/V and 18 at 10 V/V. Each of
+those benches reads 81.941 mV across the multiplier resistor RS, as the
+benches that converged by source stepping do, and each of those samples reads
+the bias of the same seed in the other mode within 0.3 uV and its offset
+within 1.3 uV, as the other samples do. The fallback found the running
+operating point (Design failures).
 
 Each drawn block has its own configuration of kind analog: zero DRC errors in
 the kit's deck, an LVS match, its rows on the block alone at tt, ss_hot and
