@@ -29,12 +29,13 @@ $(NETLIST)/%.spice: xschem/%.sch
 	    -o $(NETLIST) -N $*.spice $< || { rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 
-# The top cell's netlist for LVS: ip/pufica.spice without the wiring between the leaves.
-# Its capacitors are the xw lines and its trunk resistors the rw lines, each from NET to
-# NET_w, so NET_w is joined back to NET.
+# The top cell's netlist for LVS: ip/pufica.spice without the wiring between the leaves,
+# the subcircuit pufica_wiring and its instance. Its trunks run from NET to NET_w, so
+# NET_w is joined back to NET.
 $(NETLIST)/pufica.spice: ip/pufica.spice $(CELLS:%=$(NETLIST)/%.spice)
 	@mkdir -p $(NETLIST)
-	sed -e 's|\.\./build/netlist/||' -e '/^[xr]w/d' -e 's/\b\([a-z0-9]*\)_w\b/\1/g' $< > $@
+	sed -e 's|\.\./build/netlist/||' -e '/^xwiring /d' -e '/^\.subckt pufica_wiring /,/^\.ends pufica_wiring/d' \
+	    -e 's/\b\([a-z0-9]*\)_w\b/\1/g' $< > $@
 
 # Each block's script runs in a folder of its own, since Magic writes its cells into the
 # folder it runs in and the generators' cell names would clash between blocks

@@ -15,29 +15,9 @@ xout vdd 0 o1_w x vbpo g20b g20d enb ldy pufica_out
 vi x out dc 0 ac 0
 ii 0 x dc 0 ac 0
 
-* WIRING OF IP/PUFICA.SPICE
-xwa suma 0 cparasitic C=8.1f
-xwb sumb 0 cparasitic C=8.2f
-xwt vbt 0 cparasitic C=13.2f
-xw10 tap10 0 cparasitic C=7.8f
-xw20 tap20 0 cparasitic C=10.2f
-xwfb fbg 0 cparasitic C=2.4f
-xwg g20b 0 cparasitic C=32.0f
-xwd g20d 0 cparasitic C=31.3f
-xwe ena 0 cparasitic C=21.3f
-xwf enb 0 cparasitic C=31.9f
-xwp vbp 0 cparasitic C=34.5f
-xwpc vbpc 0 cparasitic C=26.5f
-xwnc vbnc 0 cparasitic C=24.6f
-xwpo vbpo 0 cparasitic C=15.0f
-xwl ldy 0 cparasitic C=9.4f
-xwo1a o1 0 cparasitic C=10.2f
-xwo1b o1_w 0 cparasitic C=10.2f
-xwouta out 0 cparasitic C=23.6f
-xwoutb out_w 0 cparasitic C=23.6f
-rwo1 o1 o1_w 21.7
-rwout out out_w 8.8
-rwref ref ref_w 3.1
+* WIRING OF IP/PUFICA.SPICE; the break sits between the output stage and out's trunk
+xwiring 0 suma sumb vbt tap10 tap20 fbg g20b g20d ena enb vbp vbpc vbnc vbpo ldy o1 o1_w out out_w
++ ref ref_w pufica_wiring
 
 vp psrc 0 {vdd}
 vd psrc nsrc dc 0

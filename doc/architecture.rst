@@ -142,8 +142,9 @@ the extraction of their layouts. The top level carries the wiring between the
 leaves as the drawn top cell gives it: each net's capacitance (the flat
 extraction less the leaves' own, from 2.4 fF on fbg to 47 fF on out), and the
 resistance of the o1, out and ref trunks (21.7, 8.8 and 3.1 Ohm), with half of a
-trunk's capacitance at each end. The loop bench, which wires the leaves itself,
-carries the same. The MOS wrapper computes junction areas from ``w`` and ``ng``
+trunk's capacitance at each end. These figures stand once, in the subcircuit
+``pufica_wiring`` of ``ip/pufica.spice``, which the top level and the loop bench
+(which wires the leaves itself to break the loop) both instance. The MOS wrapper computes junction areas from ``w`` and ``ng``
 where a schematic is simulated.
 
 The plan's fold and bias had a line ``vbn`` between them. The fold's NMOS

@@ -12,12 +12,17 @@ xsel vdd vss g20 en tap10 tap20 fbg g20b g20d enb ena pufica_sel
 xfold vdd vss suma sumb o1 vbp vbpc vbnc pufica_fold
 xout vdd vss o1_w out vbpo g20b g20d enb ldy pufica_out
 
+xwiring vss suma sumb vbt tap10 tap20 fbg g20b g20d ena enb vbp vbpc vbnc vbpo ldy o1 o1_w out out_w ref ref_w pufica_wiring
+.ends pufica
+
 * WIRING BETWEEN THE BLOCKS
 * From the drawn top cell as make wiring gives them, on the layout of the sign-off run
 * of signoff/top.toml of 2026-12-25: each net's capacitance is the flat extraction's
 * less the leaves' own, and each trunk's resistance the same difference in Magic's RC
 * extraction, between the leaves' terminals. A trunk's capacitance is split between its
 * ends.
+* A trunk's two ends are NET and NET_w; the loop bench instances the same subcircuit.
+.subckt pufica_wiring vss suma sumb vbt tap10 tap20 fbg g20b g20d ena enb vbp vbpc vbnc vbpo ldy o1 o1_w out out_w ref ref_w
 xwa suma vss cparasitic C=8.1f
 xwb sumb vss cparasitic C=8.2f
 xwt vbt vss cparasitic C=13.2f
@@ -40,4 +45,4 @@ xwoutb out_w vss cparasitic C=23.6f
 rwo1 o1 o1_w 21.7
 rwout out out_w 8.8
 rwref ref ref_w 3.1
-.ends pufica
+.ends pufica_wiring

@@ -7,9 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
+# The package lives beside layout/, and the script runs by path from the project root
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from pufica.netlist import net as base, value  # noqa: E402
+
 TOP = "pufica"
+WIRING = "pufica_wiring"  # the subcircuit of the wiring between the leaves
 SUPPLIES = ("vdd", "vss")
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def cascode(device):
@@ -71,19 +75,6 @@ class Netlist:
                 for node in device.nodes if base(node) == net}
 
 
-def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if not match:
-        raise ValueError(f"not a value: {text}")
-    scale = UNITS.get(match.group(2)[:1].lower(), 1.0)
-    return float(match.group(1)) * scale
-
-
-def base(node):
-    """Net of a node, without the piece that RC extraction appends."""
-    return node.split("__")[0]
-
-
 def effective_resistance(resistors, net, first, second):
     """Resistance between two groups of nodes of net, each group shorted in itself."""
     def group(node):
@@ -122,7 +113,7 @@ def instances(top_level):
             inside = True
         elif tokens[0].lower() == ".ends":
             inside = False
-        elif inside and tokens[0].lower().startswith("x") and not tokens[0].lower().startswith("xw"):
+        elif inside and tokens[0].lower().startswith("x") and tokens[-1] != WIRING:
             found.append((tokens[-1], [re.sub(r"_w$", "", net) for net in tokens[1:-1]]))
     return found
 

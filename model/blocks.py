@@ -5,13 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from pufica import raw
+from pufica import netlist, raw
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 RUN_MINUTES = 10  # per deck; a longer run is a hung one
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = netlist.NUMBER
 PRINTED = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
 PLACEHOLDER = re.compile(r"@([A-Z_0-9]+)@")
 QUANTITIES = ("ids", "gm", "gmb", "gds")
@@ -43,11 +43,10 @@ def subckt_lines(text, name):
 
 
 def _value(token):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(rf"({NUMBER})([fpnumk]?)", token.lower())
-    if not match:
-        raise BlockError(f"cannot read the value '{token}'")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    try:
+        return netlist.value(token)
+    except ValueError as error:
+        raise BlockError(str(error)) from None
 
 
 def _parameters(tokens):
@@ -57,15 +56,6 @@ def _parameters(tokens):
             key, value = token.split("=", 1)
             result[key.lower()] = value
     return result
-
-
-def net(token):
-    """Return the net that a terminal token names.
-
-    With wire resistance the extraction splits a net into pieces named NET__PIECE, so a
-    device may end on a piece rather than on the net itself.
-    """
-    return token.lower().split("__")[0]
 
 
 def core_devices(text):
@@ -83,7 +73,7 @@ def core_devices(text):
         tokens = line.split()
         instance = tokens[0].lower()
         if "sg13_hv_nmos" in tokens:
-            drain, gate, source = (net(token) for token in tokens[1:4])
+            drain, gate, source = (netlist.net(token) for token in tokens[1:4])
             parameters = _parameters(tokens[5:])
             unit = (instance, _value(parameters["w"]), _value(parameters["l"]))
             if gate in gates:
@@ -96,7 +86,7 @@ def core_devices(text):
             elif gate != "vss":
                 raise BlockError(f"core device {instance} has an unknown gate net {gate}")
         elif "rppd" in tokens:
-            ends = {net(token) for token in tokens[1:3]}
+            ends = {netlist.net(token) for token in tokens[1:3]}
             parameters = _parameters(tokens[4:])
             unit = (instance, _value(parameters["w"]), _value(parameters["l"]))
             if ends == {"vss"}:
@@ -123,7 +113,7 @@ def core_devices(text):
 
 
 def _signature(tokens):
-    drain, gate, source = (net(token) for token in tokens[1:4])
+    drain, gate, source = (netlist.net(token) for token in tokens[1:4])
     return tokens[5].lower(), gate, frozenset((drain, source))
 
 

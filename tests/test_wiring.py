@@ -10,9 +10,13 @@ TOP_LEVEL = """\
 .subckt pufica vdd vss a b
 xleft vdd vss a o1 pufica_fold
 xright vdd vss o1_w b pufica_out
+xwiring vss o1 o1_w pufica_wiring
+.ends pufica
+
+.subckt pufica_wiring vss o1 o1_w
 xwo1 o1 vss cparasitic C=5f
 rwo1 o1 o1_w 10
-.ends pufica
+.ends pufica_wiring
 """
 
 # A 10 fF wire on o1 between the leaves; each leaf adds 3 fF of its own, and the top
@@ -82,6 +86,12 @@ def test_instances_drop_the_trunk_suffix_and_the_estimates(folder):
     placed = wiring.instances(folder / "top.spice")
     assert placed == [("pufica_fold", ["vdd", "vss", "a", "o1"]),
                       ("pufica_out", ["vdd", "vss", "o1", "b"])]
+
+
+def test_top_level_places_the_five_leaves():
+    placed = wiring.instances(Path(__file__).parents[1] / "ip" / "pufica.spice")
+    assert sorted(cell for cell, _ in placed) == [
+        "pufica_bias", "pufica_core", "pufica_fold", "pufica_out", "pufica_sel"]
 
 
 def test_wiring_capacitance_is_the_flat_total_less_the_leaves(folder):

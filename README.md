@@ -166,7 +166,7 @@ benches at the crossings (`crossings/crossings.toml`, outside CI).
 `make layout` draws the five blocks and the top cell, with its LEF abstract
 `build/layout/pufica.lef`, into `build/layout/`, `make rules` checks each and
 `make picture` redraws their pictures. `make wiring` prints the wiring between the leaves that
-`ip/pufica.spice` carries, from the top cell's extraction.
+`ip/pufica.spice` carries in its subcircuit `pufica_wiring`, from the top cell's extraction.
 
 ## Tools
 
