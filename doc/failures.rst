@@ -131,6 +131,17 @@ Supply rejection at 1 MHz lost to the mode inverters and the cascode line
    Commit a36e5be still listed the row as pending with 59.5 dB, the figure of
    the run before the fold's second rewiring.
 
+Mode inverters' sources above their n-well
+   Moving the g20 inverters' sources to the filtered supply vq left their
+   PMOS in the one n-well of pufica_sel, tied to vdd. The review of that
+   change ran a droop of vdd from 3.6 to 3.0 V in 100 ns in its own deck: vq,
+   held by CQ1 and CQ2 through RQ, stayed 0.55 V above the well, and the
+   source junctions conducted 0.75 uA at ff and 125 C (5.1 uA when the supply
+   is removed in 1 us). The g20 inverters' PMOS now sit in an n-well of their
+   own tied to vq, with their bulks on vq in the schematic; the same deck
+   then gave 0.77 nA. LVS in signoff/sel.toml fails if the two wells merge,
+   since vq would then short to vdd.
+
 Layout and extraction
 ---------------------
 
@@ -148,20 +159,6 @@ Operating point lost with the core extracted
    shunt is kept at 1 TOhm. With the renamed nets of the labelled layout, the
    first operating point at tt and ss_cold is now found by source stepping
    after gmin stepping fails, with no fallback.
-
-   With the core and the fold extracted with wire resistance, source stepping
-   sometimes fails too at ss_cold, and ngspice's transient fallback finds the
-   point; the kit's rppd model warns that V(i1,c) passes its vmax in four
-   core resistors during the stepping. Which benches need it changes between
-   runs of the same netlists and seeds: the ac, mode, noise and psrr benches
-   at 10 V/V and four mismatch samples at 20 V/V in the sign-off run of
-   2026-12-25 on commit 0cb29c8, and the function bench, the settle bench at
-   20 V/V and three mismatch samples in the CI run on a clean clone of
-   c32a26a. Each of those benches reads 81.941 mV across RS, as the benches
-   that converged by source stepping do, and each of those samples reads the
-   bias of the same seed in the other mode within 0.3 uV and its offset
-   within 1.3 uV, as the other samples do. The fallback is kept as a note of the run; neither the stepping nor
-   why it changes between runs has been traced further.
 
 Gain and zero-sense output moved by the core's wire resistance
    With the core extracted with wire resistance (``parasitics = "rc"``) against
@@ -369,6 +366,21 @@ Operating point by ngspice's transient fallback
    stepping alone, so the detectors' high-gain nodes are the likely cause; they
    have not been changed. The supply bench now also reads the tail reference
    Mref on its transient, as every other bench reads it on its own analysis.
+
+   With the core and the fold extracted with wire resistance, source stepping
+   sometimes fails too at ss_cold, and the transient fallback finds the point
+   again; the kit's rppd model warns that V(i1,c) passes its vmax in four core
+   resistors during the stepping. Which benches need it changes between runs
+   of the same netlists and seeds: the ac, mode, noise and psrr benches at
+   10 V/V and four mismatch samples at 20 V/V in the sign-off run of
+   2026-12-25 on commit 0cb29c8, and the function bench, the settle bench at
+   20 V/V and three mismatch samples in the CI run on a clean clone of
+   c32a26a. Each of those benches reads 81.941 mV across RS, as the benches
+   that converged by source stepping do, and each of those samples reads the
+   bias of the same seed in the other mode within 0.3 uV and its offset within
+   1.3 uV, as the other samples do. The fallback stays a note of the run;
+   neither the stepping nor why it changes between runs has been traced
+   further.
 
 pufica_sel: Metal2 area and notch
    The first GDS of pufica_sel failed the kit's DRC in 11 places. Ten were

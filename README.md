@@ -74,7 +74,7 @@ The 20 V/V columns hold the row of the same name with `_g20` appended.
 pd_idd and the rows below it, and model_bw_g20, are the project's own rows in
 `signoff/pufica.toml`.
 
-| Row | Limit | 10 V/V, wire resistance | At | 20 V/V, wire resistance | At | 10 V/V, capacitance only, c4c518b | 20 V/V, capacitance only, c4c518b | Status |
+| Row | Limit | 10 V/V, sign-off run on 0cb29c8, core and fold with wire resistance | At | 20 V/V, same run | At | 10 V/V, sign-off run recorded at c4c518b, capacitance only | 20 V/V, same run | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_tt, gain at tt | 9.6 to 10.4 V/V | 10.15 | tt | no row |  | 10.13 | no row | met |
 | function, gain at every corner | 9.6 to 10.4 V/V (19.2 to 20.8) | 10.20 | ff_cold | 20.41 | ff_cold | 10.19 | 20.38 | met |
@@ -122,9 +122,9 @@ carry a second slip, which their balance and ratio rows catch. The fold's
 configuration extracts it with wire resistance, since its balance rests on the
 wiring of its current. The figures come from
 the sign-off run of each configuration (`signoff run signoff/<block>.toml`, as
-`make check` runs it) of 2026-12-25.
+`make check` runs it) of 2026-12-25 on commit 2195c9f.
 
-| Configuration | Row | Limit | Figures over the corners, sign-off run |
+| Configuration | Row | Limit | Figures over the corners, sign-off run on 2195c9f |
 |---|---|---|---|
 | `signoff/core.toml` | core_gain, core_gain_g20, gain over common mode | 9.6 to 10.4 V/V (19.2 to 20.8) | 9.87 to 10.18 (19.75 to 20.38) |
 | `signoff/fold.toml` | fold_current_gain, o1 current over the summing-current difference | 0.97 to 1.00 | 0.983 to 0.989 |
@@ -136,8 +136,8 @@ the sign-off run of each configuration (`signoff run signoff/<block>.toml`, as
 | `signoff/sel.toml` | sel_ron, closed tap switch at fbg = 1.6 V | at most 1 kOhm | 111 to 588 Ohm |
 | `signoff/top.toml` | top_gain_error, gain against the selected gain, whole IP flat, both modes at the four corners of the locked file | -4 to 4 % | 0.88 to 1.92 % |
 
-`make rules` measures LU.b and the wide-line spacings on each GDS and finds no
-violation. The three crossings of the specification's ranges are recorded in
+`make rules` measures LU.b and the wide-line spacings on each GDS, the top cell's
+too, and found no violation in the CI run on a clean clone of c32a26a. The three crossings of the specification's ranges are recorded in
 `doc/crossings.rst`. `signoff/pending` lists what is still open.
 
 ## Using it
