@@ -49,6 +49,28 @@ proc place {kind x y args} {
     }
 }
 
+# CAPACITOR PAIR
+# Two square cap_cmim of side w side by side, their bottom plates bridged in Metal5, and
+# a TopMetal1 lead of PLATE_STRIP up from each top plate's centre to 2 um above the pair,
+# where the caller draws their bar. Returns the second's x, the side of each with its
+# rim, and the leads' y.
+proc cap_pair {kind names w x1 y gap} {
+    global PLATE_STRIP
+    set size [expr {$w + 1.2}]
+    set x2 [expr {$x1 + $size + $gap}]
+    set lead_y [expr {$y + $size + 2.0}]
+    foreach x [list $x1 $x2] name $names {
+        place $kind $x $y sg13g2::cap_cmim $name w $w l $w
+    }
+    rect metal5 [expr {$x1 + $size - 0.5}] $y [expr {$x2 + 0.5}] [expr {$y + $size}]
+    set half [expr {$PLATE_STRIP / 2}]
+    foreach x [list $x1 $x2] {
+        set lead_x [expr {$x + $size / 2}]
+        rect metal6 [expr {$lead_x - $half}] [expr {$y + $size - 1.0}] [expr {$lead_x + $half}] [expr {$lead_y + 0.9}]
+    }
+    return [list $x2 $size $lead_y]
+}
+
 # TRACKS AND TRUNKS
 # Each Metal4 track runs from its first stub to its trunk, or to its last stub where the
 # net has no trunk. Uses the script's track_y and trunk_x.

@@ -403,16 +403,11 @@ foreach net $TRUNKS {
 # rise in Metal4 to meet them, past the others' tops.
 set trunks_top 0.0
 foreach net $TRUNKS { set trunks_top [tcl::mathfunc::max $trunks_top {*}$trunk_y($net)] }
-set cap_size [expr {$CPC_W + 1.2}]
-set cap_x2 [expr {$TRUNK_X0 - 2.0 - $cap_size}]
-set cap_x1 [expr {$cap_x2 - $CAP_GAP - $cap_size}]
+set cap_x1 [expr {$TRUNK_X0 - 2.0 - 2 * ($CPC_W + 1.2) - $CAP_GAP}]
 set cap_y [expr {$trunks_top + 3.0}]
-place CPC $cap_x1 $cap_y sg13g2::cap_cmim CPC1 w $CPC_W l $CPC_W
-place CPC $cap_x2 $cap_y sg13g2::cap_cmim CPC2 w $CPC_W l $CPC_W
-rect metal5 [expr {$cap_x1 + $cap_size - 0.5}] $cap_y [expr {$cap_x2 + 0.5}] [expr {$cap_y + $cap_size}]
-
 set plate_y [expr {$cap_y + 3.0}]
-set lead_y [expr {$cap_y + $cap_size + 2.0}]
+lassign [cap_pair CPC {CPC1 CPC2} $CPC_W $cap_x1 $cap_y $CAP_GAP] cap_x2 cap_size lead_y
+
 foreach net {vdd vpc} y [list $plate_y $lead_y] {
     set x [trunk_x $net]
     rect metal4 [expr {$x - $TRUNK_W / 2}] [expr {[tcl::mathfunc::max {*}$trunk_y($net)] - 0.15}] \
@@ -422,10 +417,6 @@ foreach net {vdd vpc} y [list $plate_y $lead_y] {
 rect metal5 [expr {$cap_x2 + $cap_size - 0.5}] [expr {$plate_y - 0.5}] [expr {[trunk_x vdd] + 0.5}] [expr {$plate_y + 0.5}]
 
 set half [expr {$PLATE_STRIP / 2}]
-foreach x [list $cap_x1 $cap_x2] {
-    set lead_x [expr {$x + $cap_size / 2}]
-    rect metal6 [expr {$lead_x - $half}] [expr {$cap_y + $cap_size - 1.0}] [expr {$lead_x + $half}] [expr {$lead_y + 0.9}]
-}
 set pad_x [expr {$cap_x2 + $cap_size + 1.0}]
 rect metal6 [expr {$cap_x1 + $cap_size / 2 - $half}] [expr {$lead_y - 0.9}] [expr {$pad_x + $half}] [expr {$lead_y + 0.9}]
 via via5 $pad_x $lead_y 1.0 1.0

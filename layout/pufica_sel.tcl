@@ -223,13 +223,9 @@ rect metal2 [expr {[trunk_x vdd] - 0.15}] [expr {$vdd_y - 0.15}] [expr {$last + 
 via via2 [trunk_x vdd] $vdd_y 0.3 0.3
 reach vdd $vdd_y
 
-set cap_size [expr {$CQ_W + 1.2}]
 set cap_y [expr {$vdd_y + 3.0}]
 set cap_x1 $tie_left
-set cap_x2 [expr {$cap_x1 + $cap_size + $CAP_GAP}]
-place CQ $cap_x1 $cap_y sg13g2::cap_cmim CQ1 w $CQ_W l $CQ_W
-place CQ $cap_x2 $cap_y sg13g2::cap_cmim CQ2 w $CQ_W l $CQ_W
-rect metal5 [expr {$cap_x1 + $cap_size - 0.5}] $cap_y [expr {$cap_x2 + 0.5}] [expr {$cap_y + $cap_size}]
+lassign [cap_pair CQ {CQ1 CQ2} $CQ_W $cap_x1 $cap_y $CAP_GAP] cap_x2 cap_size lead_y
 set drop_y [expr {$cap_y - 1.0}]
 rect metal5 [expr {[trunk_x vss] - 0.5}] [expr {$drop_y - 0.5}] [expr {[trunk_x vss] + 0.5}] [expr {$cap_y + 0.5}]
 via via4 [trunk_x vss] [expr {$drop_y + 0.35}] 0.3 0.3
@@ -238,11 +234,6 @@ via via3 [trunk_x vss] [expr {$drop_y - 0.35}] 0.3 0.3
 reach vss [expr {$drop_y - 0.35}]
 
 set half [expr {$PLATE_STRIP / 2}]
-set lead_y [expr {$cap_y + $cap_size + 2.0}]
-foreach x [list $cap_x1 $cap_x2] {
-    set lead_x [expr {$x + $cap_size / 2}]
-    rect metal6 [expr {$lead_x - $half}] [expr {$cap_y + $cap_size - 1.0}] [expr {$lead_x + $half}] [expr {$lead_y + 0.9}]
-}
 rect metal6 [expr {$cap_x1 + $cap_size / 2 - $half}] [expr {$lead_y - 0.9}] [expr {$cap_x2 + $cap_size / 2 + $half}] [expr {$lead_y + 0.9}]
 via via5 $riser $lead_y 1.0 1.0
 rect metal5 [expr {$riser - 0.7}] [expr {$lead_y - 0.7}] [expr {$riser + 0.7}] [expr {$lead_y + 0.7}]
