@@ -1,8 +1,8 @@
 .. Written by doc/datasheet_tables.py from build/signoff/pufica/spec and build/schematic/spec.
 
-The figures below come from the sign-off run of 2026-12-25, core and fold
-extracted with wire resistance, and the second line of the noise row from the
-schematic run of 2026-12-25.
+The figures below come from the sign-off run of 2026-12-25 on commit 0cb29c8,
+core and fold extracted with wire resistance, and the second line of the noise
+row from the schematic run of 2026-12-25 on commit 0cb29c8.
 
 Specification
 ~~~~~~~~~~~~~
@@ -39,7 +39,7 @@ Specification
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - function
      - 9.6 to 10.4 (19.2 to 20.8 at 20 V/V)
      - V/V
@@ -49,7 +49,7 @@ Specification
      - 20.22
      - 20.31
      - 20.41
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - bw
      - at least 4
      - MHz
@@ -59,7 +59,7 @@ Specification
      - 7.253
      - 9.398
      - 12.21
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - bw_stretch (stretch)
      - at least 8
      - MHz
@@ -69,7 +69,7 @@ Specification
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - settle
      - at most 250
      - ns
@@ -79,7 +79,7 @@ Specification
      - 83.94
      - 101.7
      - 103
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - pm
      - at least 55
      - deg
@@ -89,7 +89,7 @@ Specification
      - 64.77
      - 67.39
      - 69.36
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - startup
      - at most 2
      - us
@@ -99,7 +99,7 @@ Specification
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - gain_error
      - -4 to 4
      - %
@@ -109,7 +109,7 @@ Specification
      - -1.619
      - 0.5797
      - 2.588
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - offset
      - at most 3
      - mV
@@ -119,7 +119,7 @@ Specification
      - 1.2
      - 1.289
      - 1.471
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - cmrr
      - at least 60
      - dB
@@ -129,7 +129,7 @@ Specification
      - 82.62
      - 101.1
      - 130.4
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - cmrr_1mhz (stretch)
      - at least 40
      - dB
@@ -139,7 +139,7 @@ Specification
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - noise
      - at most 40
      - nV/rtHz
@@ -149,7 +149,7 @@ Specification
      - 18.6
      - 22.6
      - 28.2
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - noise
      - at most 40
      - nV/rtHz
@@ -159,7 +159,7 @@ Specification
      - 18.55
      - 22.99
      - 28.65
-     - schematic, the schematic run of 2026-12-25
+     - schematic, the schematic run of 2026-12-25 on commit 0cb29c8
    * - idd
      - at most 1.2
      - mA
@@ -169,7 +169,7 @@ Specification
      - 0.6327
      - 0.635
      - 0.635
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - model_bw
      - at most 15
      - %
@@ -179,7 +179,7 @@ Specification
      - 0.2822
      - 0.3844
      - 0.5045
-     - model against the extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - model against the extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
 
 Power-down, wake-up, mode change and the ref pin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -216,7 +216,7 @@ Power-down, wake-up, mode change and the ref pin
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - ref_powerdown
      - at most 100
      - uA
@@ -226,7 +226,7 @@ Power-down, wake-up, mode change and the ref pin
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - ref_ramp
      - at most 100
      - uA
@@ -236,7 +236,7 @@ Power-down, wake-up, mode change and the ref pin
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - wakeup
      - at most 2
      - us
@@ -246,7 +246,7 @@ Power-down, wake-up, mode change and the ref pin
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - mode_change
      - at most 1
      - us
@@ -256,7 +256,7 @@ Power-down, wake-up, mode change and the ref pin
      - no row
      - no row
      - no row
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - psrr (stretch)
      - at least 60
      - dB
@@ -266,7 +266,7 @@ Power-down, wake-up, mode change and the ref pin
      - 70.67
      - 78.05
      - 84.94
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
    * - psrr_1mhz (stretch)
      - at least 60
      - dB
@@ -276,7 +276,7 @@ Power-down, wake-up, mode change and the ref pin
      - 62.64
      - 63.51
      - 64.21
-     - extracted leaves, the sign-off run of 2026-12-25, core and fold extracted with wire resistance
+     - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
 
 Start-up on supply ramps
 ~~~~~~~~~~~~~~~~~~~~~~~~
