@@ -39,7 +39,8 @@ Pins
      - input
      - 1.5 V
      - output reference; sinks the divider current, 41 uA at full scale with
-       typical rppd and 46 uA at bcs
+       typical rppd and 46 uA at bcs, and sources it while the driver holds
+       out low on a supply ramp and on wake-up from en
    * - out
      - output
      - 1.5 to 2.5 V
@@ -196,8 +197,10 @@ that drives out to its ceiling. Two detectors order the wake-up:
 - ldy compares a 1/20 copy of the load (MPL on vbpo) with the same 8.5 uA.
   Until it rises, two series PMOS in pufica_out hold o1 at vdd, so the driver
   holds out low while the load comes on. The loop then brings out up from
-  below under its own control, and the overshoot is at most 1.7 % of the span
-  (wakeup bench, sign-off run of 2026-12-25).
+  below under its own control. At 10 V/V with full-scale sense and inp at
+  vdd the overshoot is at most 1.7 % of the span (wakeup bench, sign-off run
+  of 2026-12-25). At 20 V/V or with inp at 1.8 V out overshoots by more, up
+  to several percent of the span when fast and hot.
 
 The same order applies on a supply ramp. While the driver is held on, out sits
 near 0 V and ref sources the divider current, about 61 uA at tt, which the
@@ -225,13 +228,15 @@ the loop there.
   3 dB less.
 
 The own stretch rows psrr_1mhz and psrr_1mhz_g20 ask for 60 dB at 1 MHz,
-input-referred. With every leaf extracted with capacitance only the psrr bench
-gave 60.2 dB at tt (61.7 dB at 20 V/V) and 59.2 to 62.4 dB over the four
-corners (signoff sim of the psrr bench, 2026-12-25). The sign-off run, with
+input-referred, and the psrr bench takes them with inp at vdd. With every
+leaf extracted with capacitance only the psrr bench gave 60.2 dB at tt
+(61.7 dB at 20 V/V) and 59.2 to 62.4 dB over the four corners (signoff sim of
+the psrr bench, 2026-12-25). The sign-off run, with
 the core and the fold extracted with wire resistance, the fold's vdd fed
 through its Metal4 strap and the wiring between the leaves from the top
 cell, gives 60.72 to 61.75 dB (62.64 to 64.21 dB at 20 V/V), worst at
-ss_cold (sign-off run of 2026-12-25 on commit 0cb29c8).
+ss_cold (sign-off run of 2026-12-25 on commit 0cb29c8). With inp at 1.8 V the
+rejection at 10 V/V falls below 60 dB at 1 MHz at ss_hot and ss_cold.
 The cost is in the start-up, because the multiplier's own small current now
 pulls 2 pF on vpc: the start-up bench at ss_hot on a 1 us ramp takes 1.32 us
 and the worst wake-up 1.58 us, against 2 us. More filtering would buy

@@ -193,13 +193,15 @@ Every row is met at every crossing, in both modes, and so is the bw_stretch row
 (at least 8 MHz at 10 V/V). The tightest case is still ff_cold_wcs, where the
 worst sample reaches 2.83 % of gain error at 10 V/V and 2.93 % at 20 V/V against
 the limit of 4 %, and the 20 V/V bandwidth is lowest (8.11 MHz). The phase
-margin is lowest at ff_hot_low (60.4 deg). The largest wake-up overshoot is
-1.45 % of the span at ff_hot_low. With the leaves as schematics ss_hot_bcs
-overshot by 4.7 %, and with the drawn bias and output stage the release of the
-output load most likely comes later (Design failures, rows that moved with
-every leaf extracted), and out overshoots by 1.37 % there. On the 10 and 100 us ramps the
-bias is already within 5 % of its final value when the supply passes 3.0 V, so
-those ramps read 0.
+margin is lowest at ff_hot_low (60.4 deg). At 10 V/V with full-scale sense
+and inp at vdd, the largest wake-up overshoot is 1.45 % of the span at
+ff_hot_low. At 20 V/V or with inp at 1.8 V out overshoots by more, up to
+several percent of the span when fast and hot. With the leaves as schematics
+ss_hot_bcs overshot by 4.7 %, and with the drawn bias and output stage the
+release of the output load most likely comes later (Design failures, rows that
+moved with every leaf extracted), and out overshoots by 1.37 % there. On the
+10 and 100 us ramps the bias is already within 5 % of its final value when the
+supply passes 3.0 V, so those ramps read 0.
 
 Operating point
 ---------------

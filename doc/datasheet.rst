@@ -53,8 +53,9 @@ Pins
      - input
      - 1.5 V
      - sinks the divider current ``(out - ref) / 24.7 kOhm``, about 41 uA at
-       full scale, and up to about 80 uA on a supply ramp while the bias
-       starts (row ref_ramp). Only leakage flows in power-down.
+       full scale. While the driver holds out low on a supply ramp and on
+       wake-up from en, ref sources that current, up to about 80 uA on a
+       supply ramp (row ref_ramp). Only leakage flows in power-down.
    * - out
      - output
      - ref to ref + 1 V
@@ -90,7 +91,9 @@ Operating conditions
    * - Sense (inp - inn)
      - 0 to 100 mV at 10 V/V, 0 to 50 mV at 20 V/V
    * - Reference (ref)
-     - 1.5 V from a source that sinks up to 100 uA, held before vdd rises
+     - 1.5 V, held before vdd rises, from a low-impedance source that sinks
+       and sources up to 100 uA. Its resistance R adds R / 24.7 kOhm to the
+       gain error.
    * - Load on out
      - 2 pF
    * - g20, en
@@ -178,8 +181,9 @@ the table of wake-up by corner also gives how far out overshoots.
 
 .. image:: plots/wakeup.png
 
-Wake-up from en rising at each corner, at 10 V/V with full-scale sense. out
-drops to vss while the driver is held on, and then settles from below.
+Wake-up from en rising at each corner, at 10 V/V with full-scale sense and inp
+at vdd. out drops to vss while the driver is held on, and then settles from
+below.
 
 Mode change
 -----------
@@ -323,6 +327,8 @@ on each block and on the whole IP. The pictures are made by ``make picture``.
 Limitations
 -----------
 
-- The ref source must sink up to 100 uA, the ref_ramp row's limit, and must
-  hold 1.5 V from before vdd rises.
+- The ref source must sink and source up to 100 uA, the ref_ramp row's
+  limit, and must hold 1.5 V from before vdd rises. It sources the divider
+  current while the driver holds out low on a supply ramp and on wake-up from
+  en.
 - Offset and gain are untrimmed.

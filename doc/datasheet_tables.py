@@ -36,11 +36,19 @@ DYNAMICS = [  # (label, figure of the wakeup or mode bench)
     ("Mode change, peak excursion (mV)", "excursion_mv"),
 ]
 REJECTION = [("1 kHz", "psrr_dc_db"), ("100 kHz", "psrr_100k_db"), ("1 MHz", "psrr_1mhz_db")]
+CONDITIONS = {"psrr": "inp at vdd", "psrr_1mhz": "inp at vdd"}  # beside the row's name
 STARTUP_NOTE = (
     "The startup row times the bias (the voltage across the multiplier resistor RS) from the "
     "moment vdd rises through 3.0 V. On a slow ramp the bias is already within 5 % of its "
     "operating point by then, and the row reads 0. The second figure "
     "of each ramp is timed from the start of the ramp (vdd at 0 V).")
+DYNAMICS_NOTE = (
+    "The wake-up figures are taken at 10 V/V with full-scale sense and inp at vdd, and the "
+    "mode change at 50 mV of sense with inp at vdd. At 20 V/V or with inp at 1.8 V out "
+    "overshoots by more on wake-up, up to several percent of the span when fast and hot.")
+REJECTION_NOTE = (
+    "Supply rejection is taken with inp at vdd. With inp at 1.8 V the rejection at 10 V/V "
+    "falls below 60 dB at 1 MHz at ss_hot and ss_cold.")
 
 
 class Run:
@@ -141,7 +149,9 @@ def spec_table(specs, names, runs, partial=False):
         limit = limit_text(spec)
         if twin is not None and limit_text(twin) != limit:
             limit += f" ({limit_text(twin)} at {MODES[1]})"
-        label = name + (" (stretch)" if spec.get("stretch") else "")
+        notes = [note for note in ("stretch" if spec.get("stretch") else None, CONDITIONS.get(name))
+                 if note]
+        label = name + (f" ({', '.join(notes)})" if notes else "")
         for run, taken in runs:
             if taken is not None and name not in taken:
                 continue
@@ -202,7 +212,7 @@ def dynamics_table(specs, corners, run):
                for corner in corners}
     rows = [[label] + [f"{figures[corner][figure]:.3g}" for corner in corners]
             for label, figure in DYNAMICS]
-    return list_table([["Figure"] + corners], rows)
+    return [textwrap.fill(DYNAMICS_NOTE, 79), ""] + list_table([["Figure"] + corners], rows)
 
 
 def rejection_table(specs, corners, run):
@@ -215,7 +225,7 @@ def rejection_table(specs, corners, run):
         rows.append(cells)
     header = [["Corner"] + [f"{frequency}, {mode} (dB)" for mode in MODES
                             for frequency, _ in REJECTION]]
-    return list_table(header, rows)
+    return [textwrap.fill(REJECTION_NOTE, 79), ""] + list_table(header, rows)
 
 
 def model_table(run, corners, suffix):

@@ -257,7 +257,7 @@ Power-down, wake-up, mode change and the ref pin
      - no row
      - no row
      - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
-   * - psrr (stretch)
+   * - psrr (stretch, inp at vdd)
      - at least 60
      - dB
      - 65.21
@@ -267,7 +267,7 @@ Power-down, wake-up, mode change and the ref pin
      - 78.05
      - 84.94
      - extracted leaves, the sign-off run of 2026-12-25 on commit 0cb29c8, core and fold extracted with wire resistance
-   * - psrr_1mhz (stretch)
+   * - psrr_1mhz (stretch, inp at vdd)
      - at least 60
      - dB
      - 60.72
@@ -335,6 +335,11 @@ figure of each ramp is timed from the start of the ramp (vdd at 0 V).
 Wake-up and mode change by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The wake-up figures are taken at 10 V/V with full-scale sense and inp at vdd,
+and the mode change at 50 mV of sense with inp at vdd. At 20 V/V or with inp at
+1.8 V out overshoots by more on wake-up, up to several percent of the span when
+fast and hot.
+
 .. list-table::
    :header-rows: 1
 
@@ -376,6 +381,9 @@ Wake-up and mode change by corner
 
 Supply rejection by corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Supply rejection is taken with inp at vdd. With inp at 1.8 V the rejection at
+10 V/V falls below 60 dB at 1 MHz at ss_hot and ss_cold.
 
 .. list-table::
    :header-rows: 1

@@ -44,7 +44,7 @@ the gain divider) as one common centroid. The design is described in
 | vdd | supply | 3.0 to 3.6 V |
 | vss | ground | substrate, every NMOS bulk |
 | inp, inn | input | shunt high and low side, gates only, inp from 1.8 V to vdd |
-| ref | input | 1.5 V, sinks the divider current (about 41 uA at full scale, up to about 80 uA on a supply ramp while the bias starts) |
+| ref | input | 1.5 V from a source that sinks and sources up to 100 uA at low impedance, since a source resistance R adds R / 24.7 kOhm to the gain error. ref sinks the divider current (about 41 uA at full scale), and sources it while the driver holds out low on a supply ramp (up to about 80 uA) and on wake-up from en |
 | out | output | ref to ref + 1 V into 2 pF, rests at ref in power-down |
 | g20 | input | 0 or vdd: low 10 V/V, high 20 V/V, may change while the IP runs |
 | en | input | 0 or vdd: high on, low power-down with every current off |
@@ -95,8 +95,11 @@ pd_idd and the rows below it, and model_bw_g20, are the project's own rows in
 | ref_ramp, ref current on a supply ramp | at most 100 uA | 80.6 | ff_cold, 1 us ramp | no row |  | 76.5 | no row | met |
 | wakeup, bias and out after en rises | at most 2 us | 1.61 | ss_hot | no row |  | 1.37 | no row | met |
 | mode_change, 1 % after g20 changes either way | at most 1 us | 0.104 | ss_hot | no row |  | 0.103 | no row | met |
-| psrr, at 1 kHz | at least 60 dB | 65.2 | ss_hot | 70.7 | ss_hot | 65.2 | 70.7 | met (stretch) |
-| psrr_1mhz, at 1 MHz | at least 60 dB | 60.7 | ss_cold | 62.6 | ss_cold | no row | no row | met (stretch) |
+| psrr, at 1 kHz, inp at vdd | at least 60 dB | 65.2 | ss_hot | 70.7 | ss_hot | 65.2 | 70.7 | met (stretch) |
+| psrr_1mhz, at 1 MHz, inp at vdd | at least 60 dB | 60.7 | ss_cold | 62.6 | ss_cold | no row | no row | met (stretch) |
+
+The psrr bench holds inp at vdd. With inp at 1.8 V the rejection at 10 V/V
+falls below 60 dB at 1 MHz at ss_hot and ss_cold.
 
 The startup row reads 0 on the 10 and 100 us ramps, because the bias has
 settled before vdd reaches 3.0 V, and the datasheet gives the time from the
