@@ -36,7 +36,7 @@ DYNAMICS = [  # (label, figure of the wakeup or mode bench)
     ("Mode change, peak excursion (mV)", "excursion_mv"),
 ]
 REJECTION = [("1 kHz", "psrr_dc_db"), ("100 kHz", "psrr_100k_db"), ("1 MHz", "psrr_1mhz_db")]
-CONDITIONS = {"psrr": "inp at vdd", "psrr_1mhz": "inp at vdd"}  # beside the row's name
+CONDITIONS = {"psrr": "inp at vdd"}  # by bench, beside the name of each row it measures
 STARTUP_NOTE = (
     "The startup row times the bias (the voltage across the multiplier resistor RS) from the "
     "moment vdd rises through 3.0 V. On a slow ramp the bias is already within 5 % of its "
@@ -149,8 +149,10 @@ def spec_table(specs, names, runs, partial=False):
         limit = limit_text(spec)
         if twin is not None and limit_text(twin) != limit:
             limit += f" ({limit_text(twin)} at {MODES[1]})"
-        notes = [note for note in ("stretch" if spec.get("stretch") else None, CONDITIONS.get(name))
-                 if note]
+        notes = ["stretch"] if spec.get("stretch") else []
+        bench = spec.get("figure", "").split(".")[0]
+        if bench in CONDITIONS:
+            notes.append(CONDITIONS[bench])
         label = name + (f" ({', '.join(notes)})" if notes else "")
         for run, taken in runs:
             if taken is not None and name not in taken:

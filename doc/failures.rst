@@ -503,6 +503,17 @@ Records that called the extracted core a schematic
    tables took it from there ("every cell as its schematic"). Both now name the
    core's netlist from the netlists folder that signoff writes beside the run.
 
+Figures quoted without their benches' conditions
+   The psrr and wakeup benches hold inp at vdd, and the wakeup bench runs at
+   10 V/V with full-scale sense. Their figures were quoted as holding
+   throughout, although with inp at 1.8 V the rejection at 1 MHz falls below
+   60 dB at ss_hot and ss_cold, and at 20 V/V or inp at 1.8 V the wake-up
+   overshoot is larger. The ref pin was described as sinking only, although it
+   sources the divider current while the driver holds out low. The datasheet,
+   README, architecture and crossings notes now give each figure with its
+   conditions, the ref source as sinking and sourcing, and its resistance's
+   share of the gain error.
+
 divider_short nearly lost with half-size units
    With the divider's units halved, one unit short moves the gain only from
    10.13 to about 9.62 V/V, 0.02 inside the function_tt row's limit. The fault

@@ -1,6 +1,7 @@
 import datetime
 import json
 import os
+import shutil
 import subprocess
 import sys
 
@@ -179,6 +180,24 @@ def test_complete_run_writes_every_table(complete_run, tmp_path):
         "extracted core, the sign-off run of 2026-12-25"]
     assert cells(lines, "tt")[:2] == ["1.5", "9.01"]  # Mref steps up between 9.00 and 9.01 us
     assert lines.count("Model against transistors, 20 V/V") == 1
+
+
+def test_committed_tables_are_the_generators_apart_from_figures(complete_run, tmp_path):
+    # the committed tables come from a sign-off run that is not kept, so their titles, notes
+    # and row labels are compared with what the generator writes from the test run
+    spec, _ = complete_run
+    shutil.copytree(spec.parent, tmp_path / "schematic")
+    result = run(spec, tmp_path / "schematic" / "spec", tmp_path / "tables.rst",
+                 "--run-name", "the sign-off run", "--schematic-name", "the schematic run")
+    assert result.returncode == 0, result.stderr
+
+    def frame(text):
+        lines = text.splitlines()
+        return [line for line in lines[lines.index("Specification"):]
+                if not line.startswith("     -")]
+
+    committed = (ROOT / "doc" / "datasheet_tables.rst").read_text()
+    assert frame(committed) == frame((tmp_path / "tables.rst").read_text())
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
